@@ -1,0 +1,53 @@
+* hoisink mirror and bipolar sink
+
+.subckt hoisink_sink VLO DRIVE VSS
+
+* 1:8 mirror, nine unit devices
+XM4 DRIVE DRIVE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32  ; unit device, L above minimum for ratio accuracy
+XM5_1 B DRIVE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32  ; eight units, M5 reaches 4 mA with the PNPs at full sink
+XM5_2 B DRIVE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+XM5_3 B DRIVE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+XM5_4 B DRIVE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+XM5_5 B DRIVE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+XM5_6 B DRIVE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+XM5_7 B DRIVE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+XM5_8 B DRIVE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+
+* base resistor
+XR4 VLO B VSS sky130_fd_pr__res_high_po w=2.85 l=2.1  ; about 300 ohm, PNPs fire above 2 mA in M5 and empty fast
+
+* substrate PNP array
+XQ1 VSS B VLO sky130_fd_pr__pnp_05v5_W3p40L3p40  ; 32 devices carry 10 mA at about 0.85 V base drive
+XQ2 VSS B VLO sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ3 VSS B VLO sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ4 VSS B VLO sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ5 VSS B VLO sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ6 VSS B VLO sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ7 VSS B VLO sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ8 VSS B VLO sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ9 VSS B VLO sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ10 VSS B VLO sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ11 VSS B VLO sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ12 VSS B VLO sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ13 VSS B VLO sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ14 VSS B VLO sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ15 VSS B VLO sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ16 VSS B VLO sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ17 VSS B VLO sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ18 VSS B VLO sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ19 VSS B VLO sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ20 VSS B VLO sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ21 VSS B VLO sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ22 VSS B VLO sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ23 VSS B VLO sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ24 VSS B VLO sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ25 VSS B VLO sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ26 VSS B VLO sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ27 VSS B VLO sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ28 VSS B VLO sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ29 VSS B VLO sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ30 VSS B VLO sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ31 VSS B VLO sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ32 VSS B VLO sky130_fd_pr__pnp_05v5_W3p40L3p40
+
+.ends hoisink_sink

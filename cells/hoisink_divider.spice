@@ -2,28 +2,28 @@
 
 .subckt hoisink_divider VHI VLO FB VSS READY
 
-* feedback divider, 7:4 units of 37.5k for a 1.2/3.3 ratio
-XR1_1 VLO r1__1 VSS sky130_fd_pr__res_high_po w=0.69 l=78.5  ; unit resistor, 0.69 um wide so that R1/R2 mismatch stays near 5 mV at VLO
-XR1_2 r1__1 r1__2 VSS sky130_fd_pr__res_high_po w=0.69 l=78.5
-XR1_3 r1__2 r1__3 VSS sky130_fd_pr__res_high_po w=0.69 l=78.5
-XR1_4 r1__3 r1__4 VSS sky130_fd_pr__res_high_po w=0.69 l=78.5
-XR1_5 r1__4 r1__5 VSS sky130_fd_pr__res_high_po w=0.69 l=78.5
-XR1_6 r1__5 r1__6 VSS sky130_fd_pr__res_high_po w=0.69 l=78.5
-XR1_7 r1__6 FB VSS sky130_fd_pr__res_high_po w=0.69 l=78.5
-XR2_1 FB r2__1 VSS sky130_fd_pr__res_high_po w=0.69 l=78.5  ; same unit as R1 for ratio tracking
-XR2_2 r2__1 r2__2 VSS sky130_fd_pr__res_high_po w=0.69 l=78.5
-XR2_3 r2__2 r2__3 VSS sky130_fd_pr__res_high_po w=0.69 l=78.5
-XR2_4 r2__3 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=78.5
+* feedback divider, 7:4 units of 37.8k for a 1.2/3.3 ratio
+XR1_1 VLO r1__1 VSS sky130_fd_pr__res_high_po w=0.69 l=79.3  ; unit resistor, 0.69 um wide so that R1/R2 mismatch stays near 5 mV at VLO
+XR1_2 r1__1 r1__2 VSS sky130_fd_pr__res_high_po w=0.69 l=79.3
+XR1_3 r1__2 r1__3 VSS sky130_fd_pr__res_high_po w=0.69 l=79.3
+XR1_4 r1__3 r1__4 VSS sky130_fd_pr__res_high_po w=0.69 l=79.3
+XR1_5 r1__4 r1__5 VSS sky130_fd_pr__res_high_po w=0.69 l=79.3
+XR1_6 r1__5 r1__6 VSS sky130_fd_pr__res_high_po w=0.69 l=79.3
+XR1_7 r1__6 FB VSS sky130_fd_pr__res_high_po w=0.69 l=79.3
+XR2_1 FB r2__1 VSS sky130_fd_pr__res_high_po w=0.69 l=79.3  ; same unit as R1 for ratio tracking
+XR2_2 r2__1 r2__2 VSS sky130_fd_pr__res_high_po w=0.69 l=79.3
+XR2_3 r2__2 r2__3 VSS sky130_fd_pr__res_high_po w=0.69 l=79.3
+XR2_4 r2__3 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=79.3
 
 * feed-forward across R1, zero near 1.5 MHz
 XCFF VLO FB sky130_fd_pr__cap_mim_m3_1 w=14 l=14  ; 0.4 pF, 28 degrees of lead at crossover
 
 * sleep path, rests VLO at 0.690 of VHI
-XR3_1 VHI r3__1 VSS sky130_fd_pr__res_high_po w=0.69 l=77.3  ; five units for (R1+R2)/(R1+R2+R3) = 0.690
-XR3_2 r3__1 r3__2 VSS sky130_fd_pr__res_high_po w=0.69 l=77.3
-XR3_3 r3__2 r3__3 VSS sky130_fd_pr__res_high_po w=0.69 l=77.3
-XR3_4 r3__3 r3__4 VSS sky130_fd_pr__res_high_po w=0.69 l=77.3
-XR3_5 r3__4 VLO VSS sky130_fd_pr__res_high_po w=0.69 l=77.3
+XR3_1 VHI r3__1 VSS sky130_fd_pr__res_high_po w=0.69 l=78.4  ; five units for (R1+R2)/(R1+R2+R3) = 0.690
+XR3_2 r3__1 r3__2 VSS sky130_fd_pr__res_high_po w=0.69 l=78.4
+XR3_3 r3__2 r3__3 VSS sky130_fd_pr__res_high_po w=0.69 l=78.4
+XR3_4 r3__3 r3__4 VSS sky130_fd_pr__res_high_po w=0.69 l=78.4
+XR3_5 r3__4 VLO VSS sky130_fd_pr__res_high_po w=0.69 l=78.4
 
 * standing source, on once READY is high
 XMSW VHI SWG NS VHI sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=2.9 pd=22.32 ps=22.32  ; wide switch, under 5 percent of the standing drop

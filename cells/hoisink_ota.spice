@@ -30,8 +30,8 @@ XRZ OUT zc VSS sky130_fd_pr__res_high_po w=0.69 l=40
 XCC zc VSS sky130_fd_pr__cap_mim_m3_1 w=110 l=110
 
 * high clamp
-* M3 replica at 1/20 size, mirrored against one 10 uA unit, trips where M3 would carry about 200 uA
-XMX mx OUT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* M3 replica at 1/11 size, mirrored against one 10 uA unit, trips where M3 would carry about 110 uA
+XMX mx OUT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3.6 l=0.5 ad=1.044 as=1.044 pd=7.78 ps=7.78
 XMXS hx enl mx VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPX hx hx VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XPF fc hx VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -46,8 +46,8 @@ XHXU hx enl VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 XFCD fc ENB_INT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * low clamp
-* M3 replica at 1/4 size, mirrored 8:1 against one 10 uA unit, trips where M3 would carry about 5 uA
-XML hl OUT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* M3 replica at 1/4.4 size, mirrored 8:1 against one 10 uA unit, trips where M3 would carry about 5.5 uA
+XML hl OUT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
 XPL hl hl vx VDD sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XPG gl hl vx VDD sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 XNG gl NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -67,9 +67,8 @@ XIVN enl ENB_INT VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 
 XPR1 rf1 enl VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPR2 rf2 enl rf1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPR3 rep enl rf2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* M3 replica, two L=0.5 devices in series match its gate voltage at 40 uA within 15 mV over corners
-XRD1 rep rep rd VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRD2 rd rep VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* M3 replica at 1/48 size, the current density of M3 at its 22 uA standing point
+XRD1 rep rep VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XSN OUT ENB_INT rep VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSP OUT enl rep VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

@@ -3,15 +3,15 @@
 .subckt hoisink_sink VLO DRIVE VSS
 
 * 1:8 mirror, nine unit devices
-XM4 DRIVE DRIVE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32  ; unit device, L above minimum for ratio accuracy
-XM5_1 B DRIVE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32  ; eight units, M5 reaches 4 mA with the PNPs at full sink
-XM5_2 B DRIVE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
-XM5_3 B DRIVE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
-XM5_4 B DRIVE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
-XM5_5 B DRIVE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
-XM5_6 B DRIVE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
-XM5_7 B DRIVE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
-XM5_8 B DRIVE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+XM4 DRIVE DRIVE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32  ; unit device, L=1 keeps DIBL from skewing the 1:8 ratio at 3 V of drain difference
+XM5_1 B DRIVE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32  ; eight units, M5 reaches 4 mA with the PNPs at full sink
+XM5_2 B DRIVE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+XM5_3 B DRIVE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+XM5_4 B DRIVE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+XM5_5 B DRIVE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+XM5_6 B DRIVE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+XM5_7 B DRIVE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+XM5_8 B DRIVE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
 
 * base resistor
 XR4 VLO B VSS sky130_fd_pr__res_high_po w=2.85 l=2.1  ; about 300 ohm, PNPs fire above 2 mA in M5 and empty fast
@@ -49,5 +49,8 @@ XQ29 VSS B VLO sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ30 VSS B VLO sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ31 VSS B VLO sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ32 VSS B VLO sky130_fd_pr__pnp_05v5_W3p40L3p40
+
+* estimated wire load, dropped when the layout is extracted
+Cw_base B VSS 150f
 
 .ends hoisink_sink

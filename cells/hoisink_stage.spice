@@ -3,14 +3,25 @@
 .subckt hoisink_stage VLO GATE DRIVE VSS EN_INT
 
 * level shifter
-XM3 G2 GATE S3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32  ; 20 uA standing near 0.9 V, 400 uA at full OTA swing
-XMEN S3 EN_INT VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=24.0 ps=36.0  ; cuts M3 in sleep, under 10 mV drop at 400 uA
-XM1 G2 G2 VLO VLO sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; diode, well at VLO to avoid body effect
+* weak inversion at 22 uA standing, so 0.29 V of OTA swing lifts it to about 0.6 mA
+XM3 G2 GATE S3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+* sleep switch, 10 mV at 0.6 mA
+XMEN S3 EN_INT VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=24.0 ps=36.0
+* diode, 1.5 times M2 so M2 idles near 15 uA
+XM1 G2 G2 VLO VLO sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 
 * G2 hold
-XCG2 G2 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2  ; 3.6 pF, G2 pole well above crossover, still holds G2 through a VLO edge
+* 12 pF holds G2 for about 20 ns against the M1 diode, so the local path lasts the whole pulse
+XCG2_1 G2 VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+XCG2_2 G2 VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+XCG2_3 G2 VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+XCG2_4 G2 VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
-* M2, N = 1.5
-XM2 DRIVE G2 VLO VLO sky130_fd_pr__pfet_g5v0d10v5 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58  ; 1.5 times M1 keeps the standing sink near 300 uA
+* M2
+* moderate inversion at standing, so 250 mV on VLO gives about 6 mA of sink at ss_cold
+XM2 DRIVE G2 VLO VLO sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+
+* estimated wire load, dropped when the layout is extracted
+Cw_g2 G2 VSS 60f
 
 .ends hoisink_stage

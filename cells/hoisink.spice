@@ -1,0 +1,22 @@
+* hoisink top level
+
+.subckt hoisink VHI VLO VDD VSS VREF EN
+
+* blocks
+Xbias VDD VSS EN nbias en_int enb_int ready hoisink_bias
+Xota VDD VSS fb VREF out nbias enb_int hoisink_ota
+Xstage VLO out drive VSS en_int hoisink_stage
+Xsink VLO drive VSS hoisink_sink
+Xdivider VHI VLO fb VSS ready hoisink_divider
+Xdecap VLO VSS hoisink_decap
+
+* estimated wire loads, removed once a block is drawn
+Cw_out out VSS 30f
+Cw_fb fb VSS 20f
+Cw_nbias nbias VSS 50f
+Cw_en en_int VSS 40f
+Cw_enb enb_int VSS 40f
+Cw_ready ready VSS 30f
+Cw_drive drive VSS 100f
+
+.ends hoisink

@@ -30,8 +30,8 @@ XRZ OUT zc VSS sky130_fd_pr__res_high_po w=0.69 l=40
 XCC zc VSS sky130_fd_pr__cap_mim_m3_1 w=110 l=110
 
 * high clamp
-* M3 replica at 1/11 size, mirrored against one 10 uA unit, trips where M3 would carry about 110 uA
-XMX mx OUT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3.6 l=0.5 ad=1.044 as=1.044 pd=7.78 ps=7.78
+* M3 replica at 1/95 size, mirrored against one 10 uA unit, trips where M3 would carry about 0.95 mA
+XMX mx OUT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMXS hx enl mx VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPX hx hx VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XPF fc hx VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -47,7 +47,7 @@ XFCD fc ENB_INT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 
 * low clamp
 * M3 replica at 1/4.4 size, mirrored 8:1 against one 10 uA unit, trips where M3 would carry about 5.5 uA
-XML hl OUT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XML hl OUT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 XPL hl hl vx VDD sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XPG gl hl vx VDD sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 XNG gl NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -14,7 +14,7 @@ XM5_7 B DRIVE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=2 ad=1.45 as=2.9 
 XM5_8 B DRIVE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
 
 * base resistor
-XR4 VLO B VSS sky130_fd_pr__res_high_po w=2.85 l=2.1  ; about 300 ohm, PNPs fire above 2 mA in M5 and empty fast
+XR4 VLO B VSS sky130_fd_pr__res_high_po w=2.85 l=4.2  ; about 580 ohm, PNPs fire above 1.2 mA in M5 and the base still empties in a few ns
 
 * substrate PNP array
 XQ1 VSS B VLO sky130_fd_pr__pnp_05v5_W3p40L3p40  ; 32 devices carry 10 mA at about 0.85 V base drive

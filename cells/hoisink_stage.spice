@@ -7,8 +7,8 @@
 XM3 G2 GATE S3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 * sleep switch, 10 mV at 0.6 mA
 XMEN S3 EN_INT VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=24.0 ps=36.0
-* diode, 1.5 times M2 so M2 idles near 15 uA
-XM1 G2 G2 VLO VLO sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+* diode, same size as M2, so M2 idles at about M3's current
+XM1 G2 G2 VLO VLO sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 
 * G2 hold
 * 12 pF holds G2 for about 20 ns against the M1 diode, so the local path lasts the whole pulse
@@ -18,8 +18,8 @@ XCG2_3 G2 VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 XCG2_4 G2 VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * M2
-* moderate inversion at standing, so 250 mV on VLO gives about 6 mA of sink at ss_cold
-XM2 DRIVE G2 VLO VLO sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+* weak inversion at standing, so 150 mV on VLO with G2 held gives about 4 mA of sink at ss_cold
+XM2 DRIVE G2 VLO VLO sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 
 * estimated wire load, dropped when the layout is extracted
 Cw_g2 G2 VSS 60f

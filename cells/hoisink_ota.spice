@@ -26,12 +26,14 @@ XNO OUT nc VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.
 
 * zero network
 * Rz sets the mid-band gain Gm*Rz, retune it with the loop
-XRZ OUT zc VSS sky130_fd_pr__res_high_po w=0.69 l=60
+XRZ OUT zc VSS sky130_fd_pr__res_high_po w=0.69 l=100
 XCC zc VSS sky130_fd_pr__cap_mim_m3_1 w=110 l=110
 
 * high clamp
 * M3 replica at 1/95 size, mirrored against one 10 uA unit, trips where M3 would carry about 0.95 mA
-XMX mx OUT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMX mx OUT mxs VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 95 times the degeneration of M3
+XMXR mxs VSS VSS sky130_fd_pr__res_high_po w=0.69 l=60
 XMXS hx enl mx VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPX hx hx VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XPF fc hx VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -68,7 +70,9 @@ XPR1 rf1 enl VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1
 XPR2 rf2 enl rf1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPR3 rep enl rf2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * M3 replica at 1/48 size, the current density of M3 at its 22 uA standing point
-XRD1 rep rep VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XRD1 rep rep reps VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 48 times the degeneration of M3
+XRDR reps VSS VSS sky130_fd_pr__res_high_po w=0.69 l=30
 XSN OUT ENB_INT rep VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSP OUT enl rep VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

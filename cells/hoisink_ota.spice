@@ -26,14 +26,14 @@ XNO OUT nc VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.
 
 * zero network
 * Rz sets the mid-band gain Gm*Rz, retune it with the loop
-XRZ OUT zc VSS sky130_fd_pr__res_high_po w=0.69 l=100
+XRZ OUT zc VSS sky130_fd_pr__res_high_po w=0.69 l=125
 XCC zc VSS sky130_fd_pr__cap_mim_m3_1 w=140 l=140
 
 * high clamp
 * M3 replica at 1/95 size, mirrored against one 10 uA unit, trips where M3 would carry about 0.95 mA
 XMX mx OUT mxs VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 95 times the degeneration of M3
-XMXR mxs VSS VSS sky130_fd_pr__res_high_po w=0.69 l=60
+XMXR mxs VSS VSS sky130_fd_pr__res_high_po w=0.69 l=87
 XMXS hx enl mx VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPX hx hx VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XPF fc hx VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -49,8 +49,8 @@ XFCD fc ENB_INT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 
 * low clamp
 * M3 replica at 1/4.4 size, mirrored 8:1 against one 10 uA unit, trips where M3 would carry about 5.5 uA
-XML hl OUT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-XPL hl hl vx VDD sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XML hl OUT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XPL hl hl vx VDD sky130_fd_pr__pfet_01v8 w=0.75 l=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 XPG gl hl vx VDD sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 XNG gl NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMU OUT gl vx VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -72,7 +72,7 @@ XPR3 rep enl rf2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1
 * M3 replica at 1/48 size, the current density of M3 at its 22 uA standing point
 XRD1 rep rep reps VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 48 times the degeneration of M3
-XRDR reps VSS VSS sky130_fd_pr__res_high_po w=0.69 l=30
+XRDR reps VSS VSS sky130_fd_pr__res_high_po w=0.69 l=43
 XSN OUT ENB_INT rep VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSP OUT enl rep VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

@@ -26,7 +26,7 @@ XNO OUT nc VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.
 
 * zero network
 * Rz sets the mid-band gain Gm*Rz, retune it with the loop
-XRZ OUT zc VSS sky130_fd_pr__res_high_po w=0.69 l=125
+XRZ OUT zc VSS sky130_fd_pr__res_high_po w=0.69 l=160
 XCC zc VSS sky130_fd_pr__cap_mim_m3_1 w=140 l=140
 
 * high clamp

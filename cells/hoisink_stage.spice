@@ -19,6 +19,8 @@ XCG2_1 G2 VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 XCG2_2 G2 VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 XCG2_3 G2 VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 XCG2_4 G2 VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+XCG2_5 G2 VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+XCG2_6 G2 VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * M2
 * weak inversion at standing, so 150 mV on VLO with G2 held gives about 4 mA of sink at ss_cold

@@ -4,7 +4,7 @@
 .subckt hoisink_loop VHI VLO VDD VSS VREF EN FB_DIV FB_OTA DRIVE_STAGE DRIVE_SINK NBIAS READY
 Xbias VDD VSS EN NBIAS en_int enb_int READY hoisink_bias
 Xota VDD VSS FB_OTA VREF out NBIAS enb_int hoisink_ota
-Xstage VLO out DRIVE_STAGE VSS en_int hoisink_stage
+Xstage VLO out DRIVE_STAGE VSS en_int enb_int hoisink_stage
 Xsink VLO DRIVE_SINK VSS hoisink_sink
 Xdivider VHI VLO FB_DIV VSS READY hoisink_divider
 Xdecap VLO VSS hoisink_decap

@@ -5,7 +5,7 @@
 * blocks
 Xbias VDD VSS EN nbias en_int enb_int ready hoisink_bias
 Xota VDD VSS fb VREF out nbias enb_int hoisink_ota
-Xstage VLO out drive VSS en_int hoisink_stage
+Xstage VLO out drive VSS en_int enb_int hoisink_stage
 Xsink VLO drive VSS hoisink_sink
 Xdivider VHI VLO fb VSS ready hoisink_divider
 Xdecap VLO VSS hoisink_decap

@@ -1,6 +1,6 @@
 * hoisink level-shifting output stage
 
-.subckt hoisink_stage VLO GATE DRIVE VSS EN_INT
+.subckt hoisink_stage VLO GATE DRIVE VSS EN_INT ENB_INT
 
 * level shifter
 * weak inversion at 22 uA standing, so 0.29 V of OTA swing lifts it to about 0.6 mA
@@ -14,13 +14,15 @@ XMEN S3B EN_INT VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 
 XM1 G2 G2 VLO VLO sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 
 * G2 hold
-* 12 pF holds G2 for about 20 ns against the M1 diode, so the local path lasts the whole pulse
+* 19.5 pF holds G2 for about 30 ns against the M1 diode, so the local path lasts the whole pulse
 XCG2_1 G2 VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 XCG2_2 G2 VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 XCG2_3 G2 VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 XCG2_4 G2 VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-XCG2_5 G2 VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-XCG2_6 G2 VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* a third of the hold capacitance returns to ENB_INT instead of VSS
+* its fall at wake-up kicks G2 down by about 0.55 V, near its standing level, which M3 alone would take 250 ns to reach
+XCG2_5 G2 ENB_INT sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+XCG2_6 G2 ENB_INT sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * M2
 * weak inversion at standing, so 150 mV on VLO with G2 held gives about 4 mA of sink at ss_cold

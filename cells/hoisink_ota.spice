@@ -47,15 +47,17 @@ XEC2 ec NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps
 XHXU hx enl VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XFCD fc ENB_INT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* low clamp
-* M3 replica at 1/4.4 size, mirrored 8:1 against one 10 uA unit, trips where M3 would carry about 5.5 uA
-XML hl OUT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* low clamp on Cc
+* the clamp holds the integrator itself, so Cc can neither wind down during a long low error nor start from 0 V at power-up
+* M3 replica at a quarter of its size, mirrored 32:1 against one 10 uA unit, trips where M3 would carry about 2 uA
+XML hl zc VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XPL hl hl vx VDD sky130_fd_pr__pfet_01v8 w=0.75 l=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 XPG gl hl vx VDD sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 XNG gl NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMU OUT gl vx VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* dominant pole of the pull-up loop, which rings near 110 MHz without it
-XCGL gl vx sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* charges Cc at about 80 uA, 0.5 us from 0 V at power-up
+XMU zc gl vx VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCGL gl vx sky130_fd_pr__cap_mim_m3_1 w=44 l=44
+
 * cut the replica current and the pull-up in sleep
 * hl then starts low on wake, so the pull-up stays off while NBIAS comes up
 XSX vx ENB_INT VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -12,20 +12,20 @@ Ren en_src en 1k
 
 Xdut vhi vlo vdd 0 vref en hoisink
 
-* DC sink load, 4 mA from 5 us
+* DC sink load, 4 mA from 5 us, read 9.6 us later once Cc has settled
 Iload 0 vlo PWL(0 0 5u 0 5.2u 4m)
 
 .control
 set num_threads=1
 save v(vlo) v(xdut.ready)
-tran 2n 10u 0 5n
+tran 2n 15u 0 5n
 meas tran ready_v find v(xdut.ready) at=4.5u
 if ready_v < 0.9
   echo "error: READY is low, the bias did not start"
   quit 1
 end
 meas tran vlo_0ma avg v(vlo) from=4.6u to=4.9u
-meas tran vlo_4ma avg v(vlo) from=9.6u to=9.9u
+meas tran vlo_4ma avg v(vlo) from=14.6u to=14.9u
 meas tran vlo_0ma_drift pp v(vlo) from=4.0u to=4.9u
 echo "vlo_0ma = $&vlo_0ma"
 echo "vlo_4ma = $&vlo_4ma"

@@ -4,7 +4,7 @@
 
 * 1:8 mirror, nine unit devices
 XM4 DRIVE DRIVE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32  ; unit device, L=1 keeps DIBL from skewing the 1:8 ratio at 3 V of drain difference
-XM5_1 B DRIVE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32  ; eight units, M5 reaches 4 mA with the PNPs at full sink
+XM5_1 B DRIVE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32  ; eight units, 1.9 mA in M5 turns the PNPs on for an 8 mA sink
 XM5_2 B DRIVE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
 XM5_3 B DRIVE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
 XM5_4 B DRIVE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
@@ -17,7 +17,7 @@ XM5_8 B DRIVE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=2 ad=1.45 as=2.9 
 XR4 VLO B VSS sky130_fd_pr__res_high_po w=2.85 l=4.2  ; about 580 ohm, PNPs fire above 1.2 mA in M5 and the base still empties in a few ns
 
 * substrate PNP array
-XQ1 VSS B VLO sky130_fd_pr__pnp_05v5_W3p40L3p40  ; 32 devices carry 10 mA at about 0.85 V base drive
+XQ1 VSS B VLO sky130_fd_pr__pnp_05v5_W3p40L3p40  ; 32 devices keep each near 0.3 mA at a 10 mA sink, where beta is still about 9 at tt
 XQ2 VSS B VLO sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ3 VSS B VLO sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ4 VSS B VLO sky130_fd_pr__pnp_05v5_W3p40L3p40

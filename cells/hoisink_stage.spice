@@ -3,14 +3,14 @@
 .subckt hoisink_stage VLO GATE DRIVE VSS EN_INT ENB_INT
 
 * level shifter
-* weak inversion at 22 uA standing, so 0.29 V of OTA swing lifts it to about 0.6 mA
+* weak inversion at its 16 uA standing current, and 0.2 mA carries an 8 mA sink at tt
 XM3 G2 GATE S3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-* source degeneration, 300 ohm takes M3's gm down by a fifth at standing and by two thirds at 8 mA
-* this narrows the loop gain's rise with load
+* source degeneration, 420 ohm takes M3's gm down by a tenth at standing and by half at 8 mA
+* this narrows the rise of the loop gain with load, which sets the margin at 8 mA
 XRS3 S3 S3B VSS sky130_fd_pr__res_high_po w=2.85 l=2.9
-* sleep switch, 10 mV at 0.6 mA
+* sleep switch, under 10 mV at 0.2 mA
 XMEN S3B EN_INT VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=24.0 ps=36.0
-* diode, same size as M2, so M2 idles at about M3's current
+* diode, same size as M2, so M2 follows M3's current
 XM1 G2 G2 VLO VLO sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 
 * G2 hold

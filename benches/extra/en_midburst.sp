@@ -42,10 +42,12 @@ save v(vlo) v(in1) v(en)
 tran 1n 100u 0 1n
 meas tran vlo_before find v(vlo) at=3.24u
 meas tran vlo_peak max v(vlo) from=3.25u to=10u
+* the sleep window is 3.300 to 3.465 V, entered from above
 meas tran t_back when v(vlo)=3.465 fall=last
 let rise_mv = (vlo_peak - vlo_before) * 1000
 let return_us = (t_back - 3.25u) * 1e6
 meas tran vlo_end find v(vlo) at=99u
+echo "vlo_before_v = $&vlo_before"
 echo "vlo_peak_v = $&vlo_peak"
 echo "rise_mv = $&rise_mv"
 echo "return_us = $&return_us"

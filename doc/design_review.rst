@@ -1,0 +1,86 @@
+Design review
+=============
+
+The plan of hoisink was reviewed before design by readers who had no part in it, and a second reading of the plan and the specification added three cases. This table keeps each finding, the fix taken, and the bench or run that covers it. Results are from ``signoff run signoff/hoisink.toml`` on the schematic at tt, ss_cold and ff_hot (see doc/results.md for the run).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At the standing point the OTA's output pole and the 300 pF at VLO form two integrators at crossover, with about 21 degrees of margin at standing and none at 8 mA.
+     - blocks the design
+     - Series Rz and Cc from OUT to VSS give full DC gain and a flat mid-band gain. Rz is 75 kOhm and Cc 20 pF, so the zero sits near 100 kHz and the loop crosses near 1 MHz at standing. M3's source degeneration narrows the rise of loop gain with load.
+     - loop bench, phase_margin_standing (68 degrees or more) and phase_margin_8ma (52 degrees or more) at every corner
+   * - 2
+     - The inner loop through G2, M2, M5 and the PNPs at ff_hot with an 8 mA sink is not seen by a loop broken only at FB.
+     - misses a row in substance
+     - The loop bench also breaks at the M4/M5 gates and prints the smaller margin of the two breaks. The local path gives about 4 mA at 150 mV above target at ss_cold and the full capacity comes through M3.
+     - loop bench, both breaks, standing and 8 mA, every corner
+   * - 3
+     - The OTA stores about 2.7 V ns of error on each edge at ss_cold and keeps M3 above its standing current afterwards.
+     - misses recovery
+     - OUT is clamped near 1 mA of M3 current by a replica with M3's degeneration, and Cc is clamped from below by a second replica.
+     - burst bench, recovery (50 to 85 ns)
+   * - 4
+     - The PNP array's stored charge, a base emptied through a kilohm and the OTA's return give 71 to 132 mV of undershoot.
+     - misses undershoot
+     - R4 is about 580 Ohm, and the PNPs turn on only above 1.2 mA in M5.
+     - burst bench, undershoot (10 mV or less)
+   * - 5
+     - At ss_cold the standing source lifts VLO at only 0.55 mV/ns after an undershoot, so recovery needs 30 mV of undershoot or less.
+     - misses recovery
+     - Recovery is judged at ss_cold with the weakest standing source and the largest decap.
+     - burst bench at ss_cold, recovery
+   * - 6
+     - From sleep at ss_cold, with OUT starting at VSS, VLO came within 20 mV only after about 250 ns.
+     - misses wakeup
+     - In sleep OUT is held at a replica of M3's standing gate voltage and the sleep ratio is 0.690. A third of the G2 hold capacitance returns to ENB_INT, so G2 is kicked near its standing level at wake-up.
+     - wakeup bench, wakeup (48 to 131 ns)
+   * - 7
+     - At ff_hot a standing source switched by EN lifts VLO for 100 ns before the loop can sink.
+     - weakens margin
+     - The standing source is switched by READY, which rises once the bias current has started.
+     - wakeup bench at ff_hot
+   * - 8
+     - EN falling in the middle of a burst leaves no sink, each remaining edge adds about 320 mV, and the sleep path takes tens of microseconds to return.
+     - weakens margin, no row
+     - EN must fall only between bursts, as the datasheet states. ``make en-midburst`` runs the case.
+     - make en-midburst, result in doc/datasheet.md
+   * - 9
+     - push_ua measured at the pin during a burst is blind, because the internal decap absorbs any push.
+     - bench fault
+     - The sinkonly bench holds VLO through 10 Ohm and ramps it slowly across 3.22 to 3.38 V.
+     - sinkonly bench, sink_only (280 uA or less)
+   * - 10
+     - The decap is 265 pF at ff_hot and 337 pF at ss_cold, so the charge budgets differ.
+     - weakens margin
+     - Every bench runs at both corners with their capacitor corners.
+     - burst bench at ss_cold and ff_hot
+   * - 11
+     - No passive sleep ratio meets the rest window over the whole VHI range.
+     - misses sleep_rest at ss_cold and ff_hot
+     - k = 0.690 meets the window at tt and keeps the ss_cold rest 23 mV below target. The row stays binding and pending, with three attempts recorded.
+     - sleep bench, sleep_rest, doc/attempts.md
+   * - 12
+     - In sleep the OTA holds M3's gate at its standing level, and with no enable in the stage the sink keeps drawing, so VLO collapses towards 1 V.
+     - misses sleep_rest and wakeup
+     - hoisink_stage has an EN_INT switch in series with M3, and OUT's preset comes from a 0.45 uA replica. G2 is kicked near its standing level at wake-up through the hold capacitance.
+     - sleep bench (3.449 V and 8.7 uA at tt), wakeup bench
+   * - 13
+     - A dead or late bias passes the startup and wakeup rows at ss_cold, because the sleep rest is already within 80 mV and 20 mV of target.
+     - bench fault
+     - The powerup bench requires READY high after the ramp and the wakeup bench 200 ns after EN, and each then applies a load edge. Either fails unless VLO rises by 250 mV or less.
+     - powerup and wakeup benches, every corner
+   * - 14
+     - A recovery window cut at the next edge reads at most 100 ns, so a slow recovery passes.
+     - measurement fault
+     - tools/burst_metrics.py ends each window at the next edge, and when VLO is outside 20 mV there it counts on until VLO is back within 20 mV. The last window runs on after the burst.
+     - tests/test_burst_metrics.py (40 mV low at 100 ns, back at 160 ns, reads 160 ns)
+
+Two smaller points were folded in. R1 and R2 are 0.69 um wide units, and the static mismatch rows hold with 30 samples at every corner. The sleep path draws about 9 uA in active mode, which the power figure includes.

@@ -15,8 +15,8 @@ XR2_2 r2__1 r2__2 VSS sky130_fd_pr__res_high_po w=0.69 l=79.3
 XR2_3 r2__2 r2__3 VSS sky130_fd_pr__res_high_po w=0.69 l=79.3
 XR2_4 r2__3 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=79.3
 
-* feed-forward across R1, zero near 1.5 MHz
-XCFF VLO FB sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* feed-forward across R1, zero near 6 MHz
+XCFF VLO FB sky130_fd_pr__cap_mim_m3_1 w=7 l=7  ; 0.1 pF, a larger one lifts the loop gain at 10 to 20 MHz and costs the margin at 8 mA
 
 * sleep path, rests VLO at 0.690 of VHI
 XR3_1 VHI r3__1 VSS sky130_fd_pr__res_high_po w=0.69 l=78.4  ; five units for (R1+R2)/(R1+R2+R3) = 0.690

@@ -25,7 +25,7 @@ XNC nc nc VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.5
 XNO OUT nc VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * zero network
-* 75 kOhm sets a mid-band gain of about 4.9, which puts the loop near 1 MHz at standing and under 10 MHz at 8 mA
+* 75 kOhm sets a mid-band gain of about 4.9, which puts the loop crossover near 1.5 MHz at standing and 11 MHz at 8 mA
 XRZ OUT zc VSS sky130_fd_pr__res_high_po w=0.69 l=160
 * 20 pF puts the zero near 100 kHz, and the clamp on Cc limits its wind-up
 XCC zc VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100

@@ -15,7 +15,7 @@ The plan of hoisink was reviewed before design by readers who had no part in it,
    * - 1
      - At the standing point the OTA's output pole and the 300 pF at VLO form two integrators at crossover, with about 21 degrees of margin at standing and none at 8 mA.
      - blocks the design
-     - Series Rz and Cc from OUT to VSS give full DC gain and a flat mid-band gain. Rz is 75 kOhm and Cc 20 pF, so the zero sits near 100 kHz and the loop crosses near 1 MHz at standing. M3's source degeneration narrows the rise of loop gain with load.
+     - Series Rz and Cc from OUT to VSS give full DC gain and a flat mid-band gain. Rz is 75 kOhm and Cc 20 pF, so the zero sits near 100 kHz and the loop crosses near 1.5 MHz at standing and 11 MHz at 8 mA. M3's source degeneration narrows the rise of loop gain with load.
      - loop bench, phase_margin_standing (68 degrees or more) and phase_margin_8ma (52 degrees or more) at every corner
    * - 2
      - The inner loop through G2, M2, M5 and the PNPs at ff_hot with an 8 mA sink is not seen by a loop broken only at FB.

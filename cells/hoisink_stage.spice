@@ -14,7 +14,7 @@ XMEN S3B EN_INT VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 
 XM1 G2 G2 VLO VLO sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 
 * G2 hold
-* 19.5 pF holds G2 for about 30 ns against the M1 diode, so the local path lasts the whole pulse
+* 19.5 pF holds G2 for about 70 ns against the M1 diode at standing, so the local path lasts the whole pulse
 XCG2_1 G2 VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 XCG2_2 G2 VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 XCG2_3 G2 VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40

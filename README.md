@@ -57,6 +57,8 @@ Run the tests and `signoff run` on every configuration (this is the command that
 
     python3 -m pip install -r requirements.txt && make check
 
+`make check` first builds the gm/ID and delay tables of `make tables` into build/gmid. The whole of .ci/run took 134 s on 8 cores on 2026-12-22, in a clean clone with an empty HOME.
+
 ## Where things are
 
 | Path | Contents |

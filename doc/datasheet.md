@@ -71,9 +71,9 @@ EN must fall only between bursts. With EN falling at 3.25 us, between the two ri
 | Sleep ratio 0.690 | It rests VLO inside the window at tt and 23 mV below target at ss_cold, which keeps wake-up short. No passive ratio meets the window over the whole VHI range. |
 | OUT preset in sleep from a 0.45 uA replica | OUT leaves sleep at M3's standing gate voltage, so the OTA need not slew at wake-up. |
 
-## Departures from the plan
+## Changes from the original architecture
 
-The plan asked for about 40 uA in M1 and M3. M3 carries 16 uA at tt, because a wide M3 in weak inversion gives the full sink with a small OTA swing, and its share of the standing current then stays small during recovery. M1 and M2 are equal (N = 1). R4 is 580 Ohm rather than 300 Ohm, and the feed-forward capacitor is 0.1 pF rather than 0.4 pF. The G2 hold capacitance is 19.5 pF, within the plan's 30 pF. M4 and M5 use L = 1 um, so that drain-induced barrier lowering does not skew the 1:8 ratio across 3 V of drain difference.
+The original architecture set about 40 uA in M1 and M3. M3 carries 16 uA at tt, because a wide M3 in weak inversion gives the full sink with a small OTA swing, and its share of the standing current then stays small during recovery. M1 and M2 are equal (N = 1). R4 is 580 Ohm rather than 300 Ohm, and the feed-forward capacitor is 0.1 pF rather than 0.4 pF. The G2 hold capacitance is 19.5 pF, within the 30 pF that the architecture allows. M4 and M5 use L = 1 um, so that drain-induced barrier lowering does not skew the 1:8 ratio across 3 V of drain difference.
 
 ## Not yet done
 

@@ -13,7 +13,7 @@ The currents below are from the operating point of cells/hoisink.spice at tt wit
 | M4, M5 units, nfet_g5v0d10v5 10/1 | 28 to 30 uA each | 237 uA each | 2.9 uA/um at L = 1: gm/ID about 7, gm/gds over 300, so the 1:8 ratio holds across 3 V of drain difference |
 | R4, about 580 Ohm | 150 mV | 830 mV, PNPs on | |
 
-M3 works in weak inversion at standing, so a small rise of OUT raises the sink steeply. Its 420 Ohm source resistor (gm x R of 0.12 at standing and 0.9 at 8 mA) halves its gm at 8 mA but hardly changes it at standing, and this keeps the loop crossover between about 1.5 MHz and 11 MHz. M1 and M2 are equal, so M2 follows M3's current at DC. G2 is held by 19.5 pF. The M1 diode's gm of about 0.5 mS at standing gives a time constant near 40 ns, so a load edge raises M2's source-gate voltage directly for the whole 22 ns pulse.
+M3 works in weak inversion at standing, so a small rise of OUT raises the sink steeply. Its 420 Ohm source resistor (gm x R of 0.12 at standing and 0.9 at 8 mA) halves its gm at 8 mA but hardly changes it at standing, and this keeps the loop crossover between about 1.5 MHz and 11 MHz. M1 and M2 are equal, so M2 follows M3's current at DC. G2 is held by 19.5 pF. The M1 diode's gm of about 0.27 mS at standing gives a time constant near 70 ns, so a load edge raises M2's source-gate voltage directly for the whole 22 ns pulse.
 
 ## Sizes
 

@@ -72,7 +72,7 @@ The script takes every rising edge that has 50 ns of record after it, reports th
 
 ## Measured profile
 
-Four shifters, VLO held at 3.3 V, `tran 100p 420n`. The ss and ff runs use the combined library's ss and ff sections, whose resistors and capacitors are nominal.
+Four shifters, VLO held at 3.3 V, `tran 100p 420n`, simulated on the fixture's schematic netlist by `make load-char` (tt). The ss and ff runs use the combined library's ss and ff sections, whose resistors and capacitors are nominal.
 
 | Figure | tt, 1.8 V, 5.0 V, 27 C | ss, 1.71 V, 4.75 V, -40 C | ff, 1.89 V, 5.25 V, 125 C |
 |---|---|---|---|

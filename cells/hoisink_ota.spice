@@ -25,7 +25,7 @@ XNC nc nc VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.5
 XNO OUT nc VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * zero network
-* 75 kOhm sets a mid-band gain of about 4.9, which puts the loop crossover near 1.5 MHz at standing and 11 MHz at 8 mA
+* 75 kOhm sets a mid-band gain of about 4.7, which puts the loop crossover near 1.5 MHz at standing and 11 MHz at 8 mA
 XRZ OUT zc VSS sky130_fd_pr__res_high_po w=0.69 l=160
 * 20 pF puts the zero near 100 kHz, and the clamp on Cc limits its wind-up
 XCC zc VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
@@ -55,7 +55,7 @@ XML hl zc VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58
 XPL hl hl vx VDD sky130_fd_pr__pfet_01v8 w=0.75 l=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 XPG gl hl vx VDD sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 XNG gl NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* charges Cc at about 80 uA, 0.5 us from 0 V at power-up
+* brings Cc up from 0 V within a few microseconds of power-up, before the loop needs it
 XMU zc gl vx VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCGL gl vx sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 
@@ -72,9 +72,9 @@ XIVN enl ENB_INT VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 
 XPR1 rf1 enl VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPR2 rf2 enl rf1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPR3 rep enl rf2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* M3 replica at 1/48 size, the current density of M3 at its 22 uA standing point
+* M3 replica at 1/20 size, so OUT rests within 8 mV of M3's standing gate voltage at tt
 XRD1 rep rep reps VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 48 times the degeneration of M3
+* about 20 kOhm, a drop close to the 7 mV across M3's own degeneration at standing
 XRDR reps VSS VSS sky130_fd_pr__res_high_po w=0.69 l=43
 XSN OUT ENB_INT rep VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSP OUT enl rep VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -17,7 +17,7 @@ hoisink regulates VLO, the floating low rail of high-side level shifters, at 3.3
 
 FB, a 4:11 tap of VLO, goes to the OTA's non-inverting input against VREF. The OTA drives M3, whose current flows out of VLO through the diode M1 and sets the gate G2 of M2. M2 feeds the diode M4, and eight M5 units mirror it into the PNP base B. Above about 1.2 mA in M5 the drop across R4 turns on the 32 substrate PNPs, whose collectors are the substrate.
 
-Two paths act on a load edge. G2 is held by 19.5 pF, so a fast rise of VLO raises the source-gate voltage of M2 directly and fires the mirror within a few nanoseconds. The OTA then sets the DC level. Its output carries a series Rz and Cc to VSS for full DC gain and a flat mid-band gain of about 4.9. With M3's source degeneration the loop crossover moves only from about 1.5 MHz at standing to about 11 MHz at an 8 mA sink.
+Two paths act on a load edge. G2 is held by 19.5 pF, so a fast rise of VLO raises the source-gate voltage of M2 directly and fires the mirror within a few nanoseconds. The OTA then sets the DC level. Its output carries a series Rz and Cc to VSS for full DC gain and a flat mid-band gain of about 4.7. With M3's source degeneration the loop crossover moves only from about 1.5 MHz at standing to about 11 MHz at an 8 mA sink.
 
 In sleep the bias block stops, M3's switch opens, the standing source opens, and OUT is held at a replica of M3's standing gate voltage. The divider and R3 then rest VLO at 0.690 of VHI. At wake-up the bias starts within about 15 ns, READY closes the standing source, and the fall of ENB_INT kicks G2 close to its standing level through a third of its hold capacitance.
 

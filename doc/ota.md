@@ -17,9 +17,9 @@ A series Rz (res_high_po, 75 kOhm) and Cc (cap_mim_m3_1, 20 pF) from OUT to VSS 
 Two clamps bound the error that the OTA stores. Each compares a node with a scaled replica of M3 (nfet_g5v0d10v5, L=0.5) that carries M3's source degeneration scaled by the same ratio, so both follow M3 over corners.
 
 * The high clamp acts on OUT. A 1/95 replica with 95 times M3's degeneration is mirrored against one NBIAS unit, and when it carries more than 10 uA (M3 near 1 mA) XMC sinks OUT through a two-unit sink. The level is high, about 1 V above standing at tt, because M3 needs about 1 mA for the full DC sink at ss_cold.
-* The low clamp acts on Cc. A quarter-size replica senses Cc's voltage and is mirrored 32:1 against one NBIAS unit. Below about 2 uA of M3 current, XMU charges Cc. Cc therefore cannot wind down during a long low error, and it reaches its level within about 0.5 us of power-up. XCGL (4 pF) is the dominant pole of the clamp loop, which rang without it.
+* The low clamp acts on Cc. A quarter-size replica senses Cc's voltage and is mirrored 32:1 against one NBIAS unit. Below about 2 uA of M3 current, XMU charges Cc. Cc therefore cannot wind down during a long low error, and it reaches its level within a few microseconds of power-up. XCGL (4 pF) is the dominant pole of the clamp loop, which rang without it.
 
-In sleep the tail and both clamps are off, and a T-gate holds OUT at a replica of M3's standing gate voltage. The replica is one nfet_g5v0d10v5 W=2 L=0.5 with 48 times M3's degeneration, fed by about 0.45 uA from three pfet_01v8 W=0.42 L=8 in series, which conduct only in sleep. A single L=20 device is not used, because its ss model fails BSIM4 parameter checking. On wake, hx starts at VDD and hl starts low, so neither clamp fires while NBIAS comes up.
+In sleep the tail and both clamps are off, and a T-gate holds OUT at a replica of M3's standing gate voltage. The replica is one nfet_g5v0d10v5 W=2 L=0.5 over about 20 kOhm, fed by about 0.45 uA from three pfet_01v8 W=0.42 L=8 in series, which conduct only in sleep. A single L=20 device is not used, because its ss model fails BSIM4 parameter checking. On wake, hx starts at VDD and hl starts low, so neither clamp fires while NBIAS comes up.
 
 ## Sizes
 

@@ -50,7 +50,4 @@ XQ30 VSS B VLO sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ31 VSS B VLO sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ32 VSS B VLO sky130_fd_pr__pnp_05v5_W3p40L3p40
 
-* estimated wire load, dropped when the layout is extracted
-Cw_base B VSS 150f
-
 .ends hoisink_sink

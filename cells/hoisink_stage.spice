@@ -28,7 +28,4 @@ XCG2_6 G2 ENB_INT sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 * weak inversion at standing, so 150 mV on VLO with G2 held gives about 4 mA of sink at ss_cold
 XM2 DRIVE G2 VLO VLO sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 
-* estimated wire load, dropped when the layout is extracted
-Cw_g2 G2 VSS 60f
-
 .ends hoisink_stage

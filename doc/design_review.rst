@@ -66,7 +66,7 @@ The plan of hoisink was reviewed before design by readers who had no part in it,
      - No passive sleep ratio meets the rest window over the whole VHI range.
      - misses sleep_rest at ss_cold and ff_hot
      - k = 0.690 meets the window at tt and keeps the ss_cold rest 23 mV below target. The row stays binding and pending, with three attempts recorded.
-     - sleep bench, sleep_rest, doc/attempts.md
+     - sleep bench, sleep_rest, doc/attempts/sleep_rest_1.md to _3.md
    * - 12
      - In sleep the OTA holds M3's gate at its standing level, and with no enable in the stage the sink keeps drawing, so VLO collapses towards 1 V.
      - misses sleep_rest and wakeup

@@ -235,7 +235,7 @@ def test_bad_input_fails(capsys, name, message):
     assert code != 0
     assert message in output.err
     assert not figures
-    with pytest.raises(burst.BurstError):
+    with pytest.raises(burst.RecordError):
         burst.metrics(*burst.read_record(CASES / name))
 
 

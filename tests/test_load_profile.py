@@ -154,7 +154,7 @@ def test_bad_input_fails(capsys, name, message):
     assert code != 0
     assert message in output.err
     assert not figures
-    with pytest.raises(load.ProfileError):
+    with pytest.raises(load.RecordError):
         load.profile(*load.read_record(CASES / name))
 
 

@@ -6,6 +6,9 @@ import sys
 
 import numpy as np
 
+import wrdata
+from wrdata import RecordError, find_edges
+
 TARGET_V = 3.300
 BAND_V = 0.020
 PRE_BURST_S = 20e-9
@@ -13,59 +16,12 @@ SETTLE_SAMPLE_S = 10e-9
 TAIL_S = 100e-9
 
 
-class BurstError(Exception):
+class BurstError(RecordError):
     pass
 
 
 def read_record(path):
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except FileNotFoundError:
-        raise BurstError(f"{path}: no such file")
-    except OSError as error:
-        raise BurstError(f"{path}: cannot read ({error.strerror})")
-    if not lines:
-        raise BurstError(f"{path}: empty file")
-
-    # skip the vector names written by wr_vecnames
-    try:
-        [float(word) for word in lines[0]]
-    except ValueError:
-        lines = lines[1:]
-    if not lines:
-        raise BurstError(f"{path}: header only, no samples")
-
-    widths = {len(line) for line in lines}
-    if len(widths) != 1:
-        raise BurstError(f"{path}: garbled record (rows of unequal length)")
-    if widths != {3}:
-        raise BurstError(f"{path}: expected 3 columns (time, VLO, IN), found "
-                         f"{widths.pop()}; write the record with wr_singlescale")
-    try:
-        rows = np.array([[float(word) for word in line] for line in lines])
-    except ValueError:
-        raise BurstError(f"{path}: garbled record (a value is not a number)")
-    if len(rows) < 4:
-        raise BurstError(f"{path}: only {len(rows)} samples")
-    if not np.all(np.isfinite(rows)):
-        raise BurstError(f"{path}: record holds nan or inf")
-    time = rows[:, 0]
-    if np.any(np.diff(time) <= 0):
-        raise BurstError(f"{path}: time does not increase")
-    return time, rows[:, 1], rows[:, 2]
-
-
-def find_edges(time, signal):
-    """Return the times at which signal crosses half its maximum, and
-    whether each crossing is a rising one."""
-    level = signal.max() / 2
-    if level <= 0:
-        return np.array([]), np.array([], dtype=bool)
-    above = signal > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
-    return time[index] + fraction * (time[index + 1] - time[index]), above[index + 1]
+    return wrdata.read_record(path, ("time", "VLO", "IN"))
 
 
 def interpolate(time, signal, at):
@@ -192,7 +148,7 @@ def main(argv=None):
         print(f"reading {arguments.record}", file=sys.stderr)
         time, vlo, vin = read_record(arguments.record)
         result = metrics(time, vlo, vin)
-    except BurstError as error:
+    except RecordError as error:
         print(f"burst_metrics: error: {error}", file=sys.stderr)
         return 1
 

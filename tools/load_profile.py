@@ -6,6 +6,9 @@ import sys
 
 import numpy as np
 
+import wrdata
+from wrdata import RecordError, find_edges
+
 PEAK_LEVEL_A = 6e-3
 PLATEAU_START_S = 2e-9
 PLATEAU_STOP_S = 20e-9
@@ -13,56 +16,12 @@ EDGE_WINDOW_S = 50e-9
 FALL_MEAN_S = 20e-9
 
 
-class ProfileError(Exception):
+class ProfileError(RecordError):
     pass
 
 
 def read_record(path):
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except FileNotFoundError:
-        raise ProfileError(f"{path}: no such file")
-    except OSError as error:
-        raise ProfileError(f"{path}: cannot read ({error.strerror})")
-    if not lines:
-        raise ProfileError(f"{path}: empty file")
-
-    # skip the vector names written by wr_vecnames
-    try:
-        [float(word) for word in lines[0]]
-    except ValueError:
-        lines = lines[1:]
-    if not lines:
-        raise ProfileError(f"{path}: header only, no samples")
-
-    widths = {len(line) for line in lines}
-    if len(widths) != 1:
-        raise ProfileError(f"{path}: garbled record (rows of unequal length)")
-    if widths != {3}:
-        raise ProfileError(f"{path}: expected 3 columns (time, VLO current, IN), "
-                           f"found {widths.pop()}")
-    try:
-        rows = np.array([[float(word) for word in line] for line in lines])
-    except ValueError:
-        raise ProfileError(f"{path}: garbled record (a value is not a number)")
-    if len(rows) < 4 or not np.all(np.isfinite(rows)):
-        raise ProfileError(f"{path}: too few samples or nan in the record")
-    if np.any(np.diff(rows[:, 0]) <= 0):
-        raise ProfileError(f"{path}: time does not increase")
-    return rows[:, 0], rows[:, 1], rows[:, 2]
-
-
-def find_edges(time, signal):
-    """Return the times at which signal crosses half its maximum, and
-    whether each crossing is a rising one."""
-    level = signal.max() / 2
-    if level <= 0:
-        return np.array([]), np.array([], dtype=bool)
-    above = signal > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
-    return time[index] + fraction * (time[index + 1] - time[index]), above[index + 1]
+    return wrdata.read_record(path, ("time", "VLO current", "IN"))
 
 
 def clip(time, signal, start, stop):
@@ -181,7 +140,7 @@ def main(argv=None):
         print(f"reading {arguments.record}", file=sys.stderr)
         time, current, vin = read_record(arguments.record)
         result = profile(time, current, vin)
-    except ProfileError as error:
+    except RecordError as error:
         print(f"load_profile: error: {error}", file=sys.stderr)
         return 1
 

@@ -39,7 +39,7 @@ All figures are from `signoff run signoff/hoisink.toml` at commit 4785041 on 202
 | Overshoot, stretch | 150 mV | 200 mV (ff_hot) | missed, stretch |
 | VLO noise, 10 kHz to 10 MHz, from .noise | none | 275 to 366 uVrms | stretch, printed |
 
-The sleep rest cannot meet its window over the whole VHI range with a passive path, as doc/attempts.md shows. signoff/pending lists every row, layout and planted fault that is not done yet.
+The sleep rest cannot meet its window over the whole VHI range with a passive path, as doc/attempts/sleep_rest_1.md shows. signoff/pending lists every row, layout and planted fault that is not done yet.
 
 ![Burst at tt](doc/burst_tt.png)
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of hoisink was reviewed before design by readers who had no part in it, and a second reading of the plan and the specification added three cases. This table keeps each finding, the fix taken, and the bench or run that covers it. Results are from ``signoff run signoff/hoisink.toml`` on the schematic at tt, ss_cold and ff_hot (see doc/results.md for the run).
+The plan of hoisink was reviewed before design by readers who had no part in it, and a second reading of the plan and the specification added three cases. A review of the drawn core added the last two. This table keeps each finding, the fix taken, and the bench or run that covers it. Results are from ``signoff run signoff/hoisink.toml`` on the schematic at tt, ss_cold and ff_hot (see doc/results.md for the run).
 
 .. list-table::
    :header-rows: 1
@@ -82,5 +82,15 @@ The plan of hoisink was reviewed before design by readers who had no part in it,
      - measurement fault
      - tools/burst_metrics.py ends each window at the next edge, and when VLO is outside 20 mV there it counts on until VLO is back within 20 mV. The last window runs on after the burst.
      - tests/test_burst_metrics.py (40 mV low at 100 ns, back at 160 ns, reads 160 ns)
+   * - 15
+     - The EN switch is a thin-oxide nfet_01v8 with L = 0.15 um. Placed in M3's thick-oxide tap ring, the ring crosses the edge of HVI, where thin and thick diffusion touch, and drawn wholly under HVI the switch becomes a thick-oxide device below its least length.
+     - blocks the layout
+     - The switch has its own thin-oxide p-tap ring at least 0.7 um outside HVI, and no ring crosses the HVI edge.
+     - Magic and KLayout DRC and LVS of hoisink_stage in signoff/hoisink_core.toml
+   * - 16
+     - The kit PNP cell is 6.70 um square with its collector ring 0.13 um inside its edge, so cells abutted at their own size leave 0.26 um between rings, under the 0.27 um diffusion spacing.
+     - blocks the layout
+     - The 32 PNPs are placed at a pitch of 6.44 um, where the collector rings merge and the base wells stand exactly 1.27 um apart.
+     - Magic and KLayout DRC and LVS (32 PNPs) of hoisink_sink in signoff/hoisink_core.toml
 
 Two smaller points were folded in. R1 and R2 are 0.69 um wide units, and the static mismatch rows hold with 30 samples at every corner. The sleep path draws about 9 uA in active mode, which the power figure includes.

@@ -32,6 +32,15 @@ def test_garbled_row_fails():
 def test_main_writes_page(tmp_path):
     print("writing a results page")
     out = tmp_path / "results.md"
-    assert results_table.main([str(CASES / "results_table_good.md"), str(out)]) == 0
+    good = CASES / "results_table_good.md"
+    assert results_table.main([str(out), f"hoisink={good}", f"hoisink_core={good}"]) == 0
     text = out.read_text()
     assert "Do not edit" in text and "| Static VLO at zero load |" in text
+    assert text.index("## signoff/hoisink.toml") < text.index("## signoff/hoisink_core.toml")
+
+
+def test_main_refuses_unnamed_table(tmp_path):
+    print("writing a results page from a table with no configuration name")
+    out = tmp_path / "results.md"
+    assert results_table.main([str(out), str(CASES / "results_table_good.md")]) != 0
+    assert not out.exists()

@@ -127,3 +127,17 @@ def test_inverter_delays_without_output_edge_raise():
     node_in = ramp_wave(t, [(1e-9, 1.1e-9, True), (5e-9, 5.1e-9, False)], 1.8)
     with pytest.raises(gmid_tables.SimulationError):
         gmid_tables.inverter_delays(t, node_in, np.zeros_like(t), 1.8)
+
+
+def test_kit_library_needs_pdk_root(monkeypatch):
+    print("asking for the kit library with PDK_ROOT unset")
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(gmid_tables.SimulationError, match="PDK_ROOT"):
+        gmid_tables.build_deck("tt")
+
+
+def test_kit_library_refuses_missing_kit(monkeypatch, tmp_path):
+    print("asking for the kit library under a folder with no kit")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(gmid_tables.SimulationError, match="no kit library"):
+        gmid_tables.build_deck("tt")

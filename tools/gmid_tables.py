@@ -13,8 +13,17 @@ import time
 
 import numpy as np
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-LIBRARY = f"{PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice"
+LIBRARY_PATH = ("sky130A", "libs.tech", "combined", "sky130.lib.spice")
+
+
+def kit_library():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set")
+    path = os.path.join(root, *LIBRARY_PATH)
+    if not os.path.isfile(path):
+        raise SimulationError(f"no kit library at {path}")
+    return path
 
 # process, temperature, 1.8 V supply, 5 V supply
 CORNERS = {
@@ -144,7 +153,7 @@ def instance_name(device, length):
 def build_deck(corner):
     process, temp, vdd_low, vdd_high = CORNERS[corner]
     lines = [f"gm/ID and delay characterisation at {corner}",
-             f".lib {LIBRARY} {process}",
+             f".lib {kit_library()} {process}",
              f".options temp={temp}",
              "",
              "* gm/ID sweep, every gate follows one 0 to 1 control",

@@ -41,3 +41,23 @@ Cutting the G2 hold capacitance to 6 pF, to speed up wake-up, dropped the margin
 ## The power-up bench read VLO too early
 
 The first power-up bench read VLO 2.9 us after the ramp, before VLO had even reached its target through the 5.7 kOhm standing source. The bench now reads VLO 8.9 us after the ramp.
+
+## Cuts came out 5 nm too large
+
+The first sink failed both DRC decks on cut size (ct.1_b 456 times, via.1a, via2.1a_b and Magic's via1 width). Each edge of a cut was snapped to the 5 nm grid on its own, so a 0.17 um contact could come out 0.175 um wide. layout/hoisink_core.py now snaps the lower left corner and adds the exact cut size. The runs were `signoff run` of a scratch configuration holding the sink alone, with drc, lvs and pex.
+
+## The DRIVE spine ended flush with a gate bar
+
+met3 enclosed the top via2 of the DRIVE stack by 0.06 um against 0.065 um (m3.4 and met3.4), because the spine stopped exactly at the top row's gate bar. The spine now runs 0.2 um past the bar.
+
+## A pfet gate contact stood too close to its diffusion
+
+A probe cell of the helpers failed licon.9 with psdm.5a. The poly contact of a pfet_g5v0d10v5 gate bar stood 0.225 um from the p diffusion against 0.235 um. The gate-bar contacts of every finger row now stand 0.255 um from the diffusion.
+
+## Stage notches, enclosures and implant spacing
+
+The first stage had four kinds of DRC error. Via pads 0.26 um wide, stacked 0.42 um apart on 0.23 um strips, left 0.1 um notches in met1 (met1.2), so the pads now abut. The VLO via array ran across a met1 tie wider than the met2 trunk (m2.4 and met2.5), so it is now limited to the trunk. RS3's p-implant stood 0.375 um from the ring's implant against 0.38 um (psdm.1), so the gap between the resistor and the ring was widened. The corner contacts of the tap rings had only 0.06 um of tap and li around them (li.5 and licon.7), so the contacts now start 0.15 um from the end of each side, with li running to the ends.
+
+## Full met4 plates loaded G2 with 0.85 pF that is not there
+
+With a full met4 plate over each MIM unit, the extracted stage carried 1042 fF of wiring, of which 577 fF was between G2 and VSS and 276 fF between G2 and ENB_INT. Magic counts met4 over the capm plate as coupling to the met3 bottom plate, although the top plate of the MIM lies between them, so about 0.85 pF of false load appeared on G2. The top plates are now joined by a 2 um cross of met4 on via3 over each unit, and those two figures fell to 119 and 48 fF. The stage's wiring is 361.5 fF in the C-only extraction.

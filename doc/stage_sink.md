@@ -24,7 +24,7 @@ M3 works in weak inversion at standing, so a small rise of OUT raises the sink s
 | stage | XMEN | nfet_01v8 W=20 L=0.15, nf=4 | sleep switch, under 10 mV at 0.2 mA |
 | stage | M1, M2 | pfet_g5v0d10v5 W=80 L=0.5, nf=8 | weak inversion at standing, so 150 mV on VLO gives about 4 mA of sink at ss_cold with G2 held |
 | stage | XCG2 | 6 x cap_mim_m3_1 40/40, 19.5 pF | four to VSS and two to ENB_INT for the wake-up kick |
-| sink | M4, M5 | 9 x nfet_g5v0d10v5 W=10 L=1, nf=2 | unit devices for the 1:8 ratio and the 3 x 3 common-centroid layout to come |
+| sink | M4, M5 | 9 x nfet_g5v0d10v5 W=10 L=1, nf=2 | unit devices for the 1:8 ratio and the 3 x 3 common-centroid layout |
 | sink | R4 | res_high_po 2.85/4.2 | PNPs on above 1.2 mA in M5 |
 | sink | Q1 to Q32 | pnp_05v5_W3p40L3p40 | 0.3 mA each at a 10 mA sink, beta about 9 at tt |
 | divider | R1, R2 | 7 + 4 units of res_high_po 0.69/79.3 | 1.200/3.300 ratio from one unit |
@@ -34,4 +34,36 @@ M3 works in weak inversion at standing, so a small rise of OUT raises the sink s
 | divider | XMPD, XRPU | nfet_g5v0d10v5 W=2, 5 x res_high_po 0.35/100 | switch gate pulled down by READY, up to VHI by 500 kOhm |
 | decap | XC1 | 165 x cap_mim_m3_1 30/30 | 300 pF at tt |
 
-Each block is sized by hand from these readings and checked in the regulator's own benches. No block bench of its own exists for the stage, the sink or the divider.
+Each block is sized by hand from these readings and checked in the regulator's own benches. The stage and sink together have the bench benches/core_edge.sp, described below. The divider has no block bench of its own.
+
+## Layout
+
+The stage and the sink are drawn by layout/hoisink_core.py with gdstk. `make layout` writes build/gds/hoisink_stage.gds and build/gds/hoisink_sink.gds, and `make layout-png` draws the two pictures below from them. The device sizes are constants at the top of the script, equal to the values in the cell netlists, so a resize redraws and LVS catches any difference. The kit's PNP cell is read from the PDK's GDS at build time and placed as an instance, so no copy of it is kept in the project.
+
+| Cell | Size | Wiring capacitance | Devices matched by LVS |
+|---|---|---|---|
+| hoisink_stage | 151.7 x 110.5 um | 361.5 fF | 11 devices, 6 ports |
+| hoisink_sink | 76.0 x 51.1 um | 224.4 fF | 42 devices, 3 ports |
+
+The figures are from `signoff run signoff/hoisink_core.toml` on 2026-12-22, which found no violation in Magic's full rules or the kit's KLayout deck. The wiring capacitance is that of the C-only extraction, which every bench of signoff/hoisink.toml now simulates in place of the two schematics.
+
+![hoisink_sink layout](layout_sink.png)
+
+The sink has three rows of five unit devices on one diffusion each, a dummy at each end and three units between them. M4 is the centre unit of the centre row, so M4 and the eight M5 units share one centroid and every unit sees the same neighbours. The dummies tie their gates and both diffusions to VSS, inside one thick-oxide p-tap ring. M5's drains join on met2 buses to a met3 spine for B, and DRIVE leaves on met3. R4 stands between the B spine and the PNPs. The 32 PNPs are a 4 x 8 array of the kit cell at a pitch of 6.44 um, where the collector rings merge. At the cell's own 6.70 um they would stand 0.26 um apart, under the 0.27 um diffusion spacing. Their collector rings are meshed on met1 to VSS, the emitters rise on met2 to VLO, and the bases run on met3 to B. VLO (met2) and VSS (met1) are 12 um trunks, wide enough for a 12 mA sink.
+
+![hoisink_stage layout](layout_stage.png)
+
+The six 40 x 40 um MIM units of the G2 hold take most of the stage. The two that return to ENB_INT stand in the far column on a met3 plate of their own. The top plates are joined on met4 through a cross of met4 on each unit rather than a full plate, because Magic counts met4 over the capm plate as coupling to the bottom plate, and full plates added about 0.85 pF of false load on G2. M1 and M2 share one row of 16 fingers in an n-well at VLO, with their drains alternating between the two devices (each drain serves two fingers of one device) and an n-tap ring at VLO. M3 and its degeneration resistor share a thick-oxide p-tap ring. The EN switch is a thin-oxide device, so it has a thin-oxide p-tap ring of its own 1.2 um outside HVI, and no ring crosses the edge of HVI. VLO and VSS run as 12 um met2 straps along the top and bottom edges.
+
+## Core bench
+
+benches/core_edge.sp holds the two drawn cells alone, with 300 pF of cap_mim_m3_1 and the standing source's res_high_po from VHI on VLO. A servo sets GATE in the operating point so that VLO sits at 3.300 V, and a 1000 s RC freezes GATE through the transient. EN_INT is at VDD and ENB_INT at VSS. One load edge (8 mA for 2 ns, then 4 mA for 20 ns, 0.5 ns ramps) enters VLO through the fixture's four wires in parallel. The bench prints rise_mv, the rise of VLO above its level before the edge, which the row core_edge holds to the specification's overshoot limit of 250 mV.
+
+| Corner | rise_mv, schematic | rise_mv, extracted | G2 rise, schematic |
+|---|---|---|---|
+| tt | 225.4 | 225.3 | 146 mV |
+| ss_cold | 215.3 | 215.4 | 142 mV |
+| ff_hot | 216.5 | 216.1 | 130 mV |
+
+The extracted figures are from the run above. The schematic figures are from `signoff sim` of the same bench on the two cell netlists, on 2026-12-22. The local path alone absorbs an edge with about 25 mV to spare, and the drawn core keeps it. G2 is not held during the plateau. It rises by 130 to 146 mV, because M1 carries about as much current as M2 and charges the hold capacitance.
+

@@ -2,13 +2,22 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all check test tables signoff burst load-char en-midburst results clean
+.PHONY: all check test tables layout layout-png signoff burst load-char en-midburst crossings results clean
 
-all: tables
+all: tables layout
 
 # build the sizing tables from the kit
 tables:
 	$(PYTHON) tools/gmid_tables.py build/gmid
+
+# draw the stage and sink into build/gds
+layout:
+	$(PYTHON) layout/hoisink_core.py build/gds
+
+# draw the layout pictures of the datasheet
+layout-png: layout
+	$(PYTHON) tools/plot_layout.py build/gds/hoisink_stage.gds doc/layout_stage.png --zoom 0 8 22 48
+	$(PYTHON) tools/plot_layout.py build/gds/hoisink_sink.gds doc/layout_sink.png
 
 # run the unit tests of the project's own measurements
 test:
@@ -16,10 +25,10 @@ test:
 
 # run sign-off on every configuration
 signoff:
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@status=0; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || status=1; done; exit $$status
 
 # build, test and sign off
-check: tables test signoff
+check: tables test layout signoff
 
 # run the burst at tt and plot its waveform
 burst:
@@ -28,20 +37,25 @@ burst:
 
 # characterise the load fixture at tt
 load-char:
-	mkdir -p build/load
-	cd build/load && ngspice -b ../../benches/load_char.sp > load_char.log
-	$(PYTHON) tools/load_profile.py build/load/load_current.txt --plot doc/load_current.png
+	signoff sim sweeps/extra.toml load_char --corner tt
+	$(PYTHON) tools/load_profile.py build/signoff/hoisink_extra.sim.load_char/spec/load_char/tt/load_current.txt --plot doc/load_current.png
 
 # run the burst with EN falling in its middle, at tt
 en-midburst:
-	mkdir -p build/en_midburst
-	cd build/en_midburst && ngspice -b ../../benches/extra/en_midburst.sp > run.log
-	grep -E '^(vlo_before_v|vlo_peak_v|rise_mv|return_us|vlo_end_v) = ' build/en_midburst/run.log
-	$(PYTHON) tools/plot_wave.py build/en_midburst/en_midburst.txt doc/en_midburst.png
+	signoff sim sweeps/extra.toml en_midburst --corner tt
+	$(PYTHON) tools/plot_wave.py build/signoff/hoisink_extra.sim.en_midburst/spec/en_midburst/tt/en_midburst.txt doc/en_midburst.png
 
-# copy the last sign-off table for the datasheet
+# run the block benches, the core, static and loop benches and the burst at the corner crossings
+# A missed row (exit 1) is a result to record here, so the table is kept; an error still stops the target.
+crossings: layout
+	signoff run sweeps/crossings.toml -j 4; status=$$?; [ $$status -le 1 ] || exit $$status
+	mkdir -p build/crossings
+	cp build/signoff/hoisink_crossings/spec/table.md build/signoff/hoisink_crossings/spec/values.csv build/crossings/
+	@echo "crossings: table in build/crossings/table.md"
+
+# copy the last sign-off tables for the datasheet
 results:
-	$(PYTHON) tools/results_table.py build/signoff/hoisink/spec/table.md doc/results.md
+	$(PYTHON) tools/results_table.py doc/results.md hoisink=build/signoff/hoisink/spec/table.md hoisink_core=build/signoff/hoisink_core/spec/table.md
 
 clean:
 	rm -rf build spec

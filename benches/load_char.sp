@@ -1,25 +1,19 @@
 * hoisink load fixture characterisation
 
-* corner: edit the .lib line and the .param line together
-* tt 1.8 V 5.0 V 27 C, ss 1.71 V 4.75 V -40 C, ff 1.89 V 5.25 V 125 C
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vdd_supply=1.8 vhi_supply=5.0 temp_c=27
-
-.include fixture/hoisink_load.spice
-.options temp={temp_c}
+.include $ROOT/benches/fixture/hoisink_load.spice
 
 * supplies, VLO held by the bench
-VVHI vhi 0 {vhi_supply}
+VVHI vhi 0 {vhi}
 VVLO vlo 0 3.3
-VVDD vdd 0 {vdd_supply}
+VVDD vdd 0 {vdd}
 
 * drive through 100 ohm with 0.5 ns edges
 * IN starts high so that the first edge resets every latch from whatever state the operating point left
 * falls at 10, 210 and 410 ns, rises at 110.5 and 310.5 ns
-VIN1 src1 0 PULSE({vdd_supply} 0 10n 0.5n 0.5n 100n 200n)
-VIN2 src2 0 PULSE({vdd_supply} 0 10n 0.5n 0.5n 100n 200n)
-VIN3 src3 0 PULSE({vdd_supply} 0 10n 0.5n 0.5n 100n 200n)
-VIN4 src4 0 PULSE({vdd_supply} 0 10n 0.5n 0.5n 100n 200n)
+VIN1 src1 0 PULSE({vdd} 0 10n 0.5n 0.5n 100n 200n)
+VIN2 src2 0 PULSE({vdd} 0 10n 0.5n 0.5n 100n 200n)
+VIN3 src3 0 PULSE({vdd} 0 10n 0.5n 0.5n 100n 200n)
+VIN4 src4 0 PULSE({vdd} 0 10n 0.5n 0.5n 100n 200n)
 RIN1 src1 in1 100
 RIN2 src2 in2 100
 RIN3 src3 in3 100
@@ -31,7 +25,6 @@ Xload vhi vlo vdd 0 in1 in2 in3 in4 hoisink_load
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-shell rm -f load_current.txt
 save vvlo#branch v(vhi) v(in1) v(xload.gate1) v(xload.gate2) v(xload.gate3) v(xload.gate4)
 
 * run VLO at target, then at both ends of the flip check

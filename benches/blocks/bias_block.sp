@@ -1,17 +1,11 @@
-hoisink_bias block testbench
+* hoisink_bias block testbench
 
-* corner: tt 1.8 V 27 C, ss_cold ss 1.71 V -40 C, ff_hot ff 1.89 V 125 C
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vdd_supply=1.8 temp_c=27
-.options temp={temp_c}
-.csparam vdd_final={vdd_supply}
-
-.include ../../cells/hoisink_bias.spice
+.csparam vdd_final={vdd}
 
 * EN step: sleep, wake at 1 us, sleep again at 3 us
-VDDS vdds 0 {vdd_supply}
-VHALFS halfs 0 {vdd_supply/2}
-VENS en_sources 0 PWL(0 0 1u 0 1.001u {vdd_supply} 3u {vdd_supply} 3.001u 0)
+VDDS vdds 0 {vdd}
+VHALFS halfs 0 {vdd/2}
+VENS en_sources 0 PWL(0 0 1u 0 1.001u {vdd} 3u {vdd} 3.001u 0)
 RENS en_sources ens 1k
 XSTEP vdds 0 ens nbiass en_ints enb_ints readys hoisink_bias
 
@@ -24,8 +18,8 @@ XREADYS halfs readys 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=12 nf=1 ad=3.48 as
 XOTAS halfs nbiass 0 0 sky130_fd_pr__nfet_01v8 L=1 W=128 nf=32 ad=18.56 as=20.3 pd=164.64 ps=180.96
 
 * supply ramp over 1 us with EN tied high
-VDDR vddr 0 PWL(0 0 0.1u 0 1.1u {vdd_supply})
-VHALFR halfr 0 PWL(0 0 0.1u 0 1.1u {vdd_supply/2})
+VDDR vddr 0 PWL(0 0 0.1u 0 1.1u {vdd})
+VHALFR halfr 0 PWL(0 0 0.1u 0 1.1u {vdd/2})
 RENR vddr enr 1k
 XRAMP vddr 0 enr nbiasr en_intr enb_intr readyr hoisink_bias
 
@@ -54,6 +48,7 @@ let inbias = -1
 let inbias_ramp = -1
 let idd_on = -1
 let idd_sleep = -1
+let inbias_sleep = -1
 let ikick_on = -1
 let ready_final_v = -1
 let nbias_sleep_v = -1
@@ -62,6 +57,7 @@ meas tran inbias avg ibias from=2.8u to=3u
 meas tran inbias_ramp avg iramp from=2.8u to=3u
 meas tran idd_on avg idd from=2.8u to=3u
 meas tran idd_sleep avg idd from=0.6u to=1u
+meas tran inbias_sleep avg ibias from=0.6u to=1u
 meas tran ikick_on avg ikick from=2.8u to=3u
 meas tran ready_final_v avg v(readys) from=2.8u to=3u
 meas tran nbias_sleep_v max v(nbiass) from=3.3u to=3.5u
@@ -114,6 +110,7 @@ let inbias_ua = -1
 let inbias_ramp_ua = -1
 let idd_ua = -1
 let idd_sleep_ua = -1
+let inbias_sleep_na = -1
 let istartup_ua = -1
 let never = 1e6
 let t_start_ns = never
@@ -133,6 +130,9 @@ if idd_on > 0
 end
 if idd_sleep > -1
   let idd_sleep_ua = idd_sleep*1e6
+end
+if inbias_sleep > -1
+  let inbias_sleep_na = inbias_sleep*1e9
 end
 if ikick_on > -1
   let istartup_ua = ikick_on*1e6
@@ -164,6 +164,7 @@ end
 echo "inbias_ua = $&inbias_ua"
 echo "idd_ua = $&idd_ua"
 echo "idd_sleep_ua = $&idd_sleep_ua"
+echo "inbias_sleep_na = $&inbias_sleep_na"
 echo "istartup_ua = $&istartup_ua"
 echo "t_start_ns = $&t_start_ns"
 echo "t_settle_ns = $&t_settle_ns"

@@ -1,22 +1,14 @@
-hoisink_ota block testbench
-
-* corner: edit both lines together
-* tt 1.8 V 27 C, ss 1.71 V -40 C, ff 1.89 V 125 C
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vdd_supply=1.8 temp_c=27
-
-.include ../../cells/hoisink_ota.spice
-.options temp={temp_c}
+* hoisink_ota block testbench
 
 * supplies
 * the OTA has its own source so idd covers the block alone
-VDD vdd 0 {vdd_supply}
-VAUX vaux 0 {vdd_supply}
+VDD vdd 0 {vdd}
+VAUX vaux 0 {vdd}
 VHV hv 0 2.3
 
 * sleep control, 1 = sleep
 * active until 14 us, asleep until 34 us, then awake again
-VENB enb 0 PWL(0 0 14u 0 14.001u {vdd_supply} 34u {vdd_supply} 34.001u 0)
+VENB enb 0 PWL(0 0 14u 0 14.001u {vdd} 34u {vdd} 34.001u 0)
 
 * bias block model
 * 10 uA into the W=4 L=1 diode, off in sleep and ramped over 20 ns on wake
@@ -67,7 +59,10 @@ echo "gain_db = $&gain_db"
 echo "mid_gain = $&mid_gain"
 let zero_hz = -1
 meas ac zero_hz when mag=1.414*mid_gain fall=1
-let zero_khz = zero_hz/1000
+let zero_khz = -1
+if zero_hz > 0
+  let zero_khz = zero_hz/1000
+end
 echo "zero_khz = $&zero_khz"
 
 * run active, clamp, pull-low, sleep and wake
@@ -84,7 +79,10 @@ let clamp_v = -1
 let clamp_peak_v = -1
 meas tran clamp_v avg v(out) from=5.5u to=6u
 meas tran clamp_peak_v max v(out) from=2u to=6u
-let clamp_rise_v = clamp_v - $standing
+let clamp_rise_v = -1
+if clamp_v > 0
+  let clamp_rise_v = clamp_v - $standing
+end
 echo "clamp_v = $&clamp_v"
 echo "clamp_peak_v = $&clamp_peak_v"
 echo "clamp_rise_v = $&clamp_rise_v"
@@ -94,7 +92,10 @@ let low_v = -1
 let recover_at = -1
 meas tran low_v min v(out) from=6u to=10u
 meas tran recover_at when v(out)=$standing rise=1 from=10u
-let recover_ns = 1e9*(recover_at-10u)
+let recover_ns = 1e6
+if recover_at > 0
+  let recover_ns = 1e9*(recover_at-10u)
+end
 echo "low_v = $&low_v"
 echo "recover_ns = $&recover_ns"
 
@@ -103,7 +104,10 @@ let sleep_ua = -1
 let preset_v = -1
 meas tran sleep_ua avg idd from=32u to=34u
 meas tran preset_v find v(out) at=34u
-let preset_error_mv = 1000*(preset_v-$standing)
+let preset_error_mv = 1e6
+if preset_v > 0
+  let preset_error_mv = 1000*(preset_v-$standing)
+end
 echo "sleep_ua = $&sleep_ua"
 echo "preset_v = $&preset_v"
 echo "preset_error_mv = $&preset_error_mv"
@@ -125,7 +129,10 @@ ac dec 50 1meg 10g
 let gain = vdb(out)
 let gbw = -1
 meas ac gbw when gain=0 fall=1
-let gbw_mhz = gbw/1e6
+let gbw_mhz = -1
+if gbw > 0
+  let gbw_mhz = gbw/1e6
+end
 echo "gbw_mhz = $&gbw_mhz"
 .endc
 .end

@@ -1,16 +1,7 @@
 * hoisink EN falling in the middle of a burst
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../cells/hoisink_bias.spice
-.include ../../cells/hoisink_ota.spice
-.include ../../cells/hoisink_stage.spice
-.include ../../cells/hoisink_sink.spice
-.include ../../cells/hoisink_divider.spice
-.include ../../cells/hoisink_decap.spice
-.include ../../cells/hoisink.spice
-.include ../fixture/hoisink_load.spice
-.temp 27
-.param vdd=1.8 vhi=5.0
+.include $ROOT/cells/hoisink.spice
+.include $ROOT/benches/fixture/hoisink_load.spice
 
 * supplies and references
 Vhi vhi 0 {vhi}
@@ -40,13 +31,36 @@ set wr_singlescale
 set wr_vecnames
 save v(vlo) v(in1) v(en)
 tran 1n 100u 0 1n
+
+* preset every result, a failed meas keeps its old value
+let vlo_before = -1
+let vlo_peak = -1
+let t_back = -1
+let vlo_end = -1
 meas tran vlo_before find v(vlo) at=3.24u
 meas tran vlo_peak max v(vlo) from=3.25u to=10u
 * the sleep window is 3.300 to 3.465 V, entered from above
 meas tran t_back when v(vlo)=3.465 fall=last
-let rise_mv = (vlo_peak - vlo_before) * 1000
-let return_us = (t_back - 3.25u) * 1e6
 meas tran vlo_end find v(vlo) at=99u
+if vlo_before < 0
+  echo "error: no VLO before EN falls"
+  quit 1
+end
+if vlo_peak < 0
+  echo "error: no VLO peak after EN falls"
+  quit 1
+end
+if vlo_end < 0
+  echo "error: no VLO at the end of the run"
+  quit 1
+end
+
+* report, a return that never happened reads 1e6 us
+let rise_mv = (vlo_peak - vlo_before) * 1000
+let return_us = 1e6
+if t_back > 0
+  let return_us = (t_back - 3.25u) * 1e6
+end
 echo "vlo_before_v = $&vlo_before"
 echo "vlo_peak_v = $&vlo_peak"
 echo "rise_mv = $&rise_mv"

@@ -61,6 +61,7 @@ The mirror and diode sizes were read from the gm/ID tables of `tools/gmid_tables
 | inbias_ua | NBIAS diode current averaged over 2.8 to 3 us |
 | idd_ua | VDD current of the block over the same window |
 | idd_sleep_ua | VDD current over 0.6 to 1 us, EN low |
+| inbias_sleep_na | NBIAS diode current over the same window, in nA |
 | istartup_ua | XMS1 current once started |
 | t_start_ns | EN at 50 % to the NBIAS current at 90 % of inbias_ua |
 | t_settle_ns | EN at 50 % to the last exit of the NBIAS current from a 5 % band |
@@ -72,27 +73,17 @@ The mirror and diode sizes were read from the gm/ID tables of `tools/gmid_tables
 
 A failed measurement reads -1 for a current and 1e6 ns for a time. A core below 1 uA counts as dead, and its start times are left failed. Negative ramp times mean that the core and READY were up before VDD reached 1.6 V.
 
-Run the bench from a scratch folder, because ngspice writes `bsim4v5.out` into its working folder. With `REPO` set to the repository, the tt run is
+The deck is a signoff deck. signoff supplies the models, the temperature, the cell and the corner's VDD, and each run has its own folder under build/signoff/. Run it at tt with
 
 ```
-ngspice -b $REPO/benches/blocks/bias_block.sp
+signoff sim sweeps/extra.toml bias_block --corner tt
 ```
 
-and the other corners are made by editing the corner lines, for example for ss_cold:
-
-```
-sed -e 's/sky130.lib.spice tt$/sky130.lib.spice ss/' \
-    -e 's/vdd_supply=1.8 temp_c=27/vdd_supply=1.71 temp_c=-40/' \
-    -e "s#\.\./\.\./cells#$REPO/cells#" \
-    $REPO/benches/blocks/bias_block.sp > bias_ss_cold.sp
-ngspice -b bias_ss_cold.sp
-```
-
-For ff_hot, use `ff` and `vdd_supply=1.89 temp_c=125`.
+and at a crossing of the ranges with `signoff sim sweeps/crossings.toml bias_block --corner ss_hot` (the crossings are listed in doc/crossings.md).
 
 ## Results
 
-Schematic, combined library, nominal resistors and capacitors at every corner (the ss and ff sections of the combined library keep them nominal).
+These figures are from the earlier hand-run form of the bench (schematic, combined library, nominal resistors and capacitors at every corner, since the ss and ff sections of the combined library keep them nominal).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -115,7 +106,7 @@ The sleep current at ff_hot is subthreshold leakage of the wide mirror and the b
 
 With the resistor and capacitor corners added (`parameters_res_high.spice` and `parameters_cap_high.spice` from the library's `continuous` folder included after the `.lib` line for ss_cold, the `low` ones for ff_hot), the current is 7.13 uA at ss_cold and 14.83 uA at ff_hot, with idd_ua of 17.2 and 34.4, t_start_ns of 7.6 and 6.1, and t_ready_ns of 17.9 and 8.8.
 
-The crossings were run once with the same bench and nominal passives:
+The crossings were first run with the hand-run bench and nominal passives. doc/crossings.md has the run of the signoff deck at the crossings, with the resistor and capacitor corners.
 
 | Crossing | inbias_ua | idd_ua | t_start_ns | t_ready_ns |
 |---|---|---|---|---|
@@ -126,4 +117,4 @@ The crossings were run once with the same bench and nominal passives:
 
 ## Start-up check
 
-To check that the kick is what starts the core, delete the XMS1 and XMS2 lines from a copy of the cell and run the bench against it at tt (also drop the `@m.xstep.xms1` save). With the start-up removed, both copies stay dead. The EN-stepped copy carries 1.6e-8 uA in NBIAS with idd_ua of 0.001, and the ramped copy 5.9e-6 uA. READY never rises (t_ready_ns and t_ready_ramp_ns read 1e6), and it peaks at 94 mV during the supply ramp. This check is not part of the bench.
+To check that the kick is what starts the core, delete the XMS1 and XMS2 lines from cells/hoisink_bias.spice in a scratch clone and run `signoff sim sweeps/extra.toml bias_block --corner tt` there (also drop the `@m.xstep.xms1` save). With the start-up removed, both copies stay dead. The EN-stepped copy carries 1.6e-8 uA in NBIAS with idd_ua of 0.001, and the ramped copy 5.9e-6 uA. READY never rises (t_ready_ns and t_ready_ramp_ns read 1e6), and it peaks at 94 mV during the supply ramp. This check is not part of the bench.

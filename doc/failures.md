@@ -61,3 +61,11 @@ The first stage had four kinds of DRC error. Via pads 0.26 um wide, stacked 0.42
 ## Full met4 plates loaded G2 with 0.85 pF that is not there
 
 With a full met4 plate over each MIM unit, the extracted stage carried 1042 fF of wiring, of which 577 fF was between G2 and VSS and 276 fF between G2 and ENB_INT. Magic counts met4 over the capm plate as coupling to the met3 bottom plate, although the top plate of the MIM lies between them, so about 0.85 pF of false load appeared on G2. The top plates are now joined by a 2 um cross of met4 on via3 over each unit, and those two figures fell to 119 and 48 fF. The stage's wiring is 361.5 fF in the C-only extraction.
+
+## Recovery missed at two corner crossings
+
+`make crossings` found the recovery after an edge at 127.7 ns at ss_hot (ss, 125 C, low supplies) and 100.6 ns at ff_cold (ff, -40 C, high supplies), against 100 ns. At ss_hot the weak-inversion stage has the least gm per unit of current and the standing current is at its least, so the loop crosses over at 0.81 MHz at standing. At ff_cold the overshoot is the largest and the sink rings with 46.9 degrees of margin at 8 mA. A larger OTA Rz, a larger standing current and a doubled M3 degeneration were each tried on scratch copies, and none met both crossings without losing a locked row. Both misses are listed in signoff/pending and doc/crossings.md until the stage is reworked.
+
+## The core alone missed its edge at ss_rc_low
+
+core_edge read 261.7 mV against 250 mV at ss devices with the low capacitor corner, where the local path is weakest and the decap smallest. The whole regulator overshoots 130 mV there, because the load draws less at slow corners and the OTA helps. The miss is listed, and its lever is the same as that of the 150 mV overshoot stretch.

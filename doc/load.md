@@ -37,26 +37,15 @@ Note that the operating point can leave a latch in either state. Start IN high, 
 
 ## Characterisation
 
-`benches/load_char.sp` holds VLO at 3.3 V with a source and drives all four inputs through 100 ohm with 0.5 ns edges at 5 MHz (falling at 10, 210 and 410 ns, rising at 110.5 and 310.5 ns). It repeats the run at VLO 3.0 and 3.6 V and prints `latch_flips_MV` (gates found at the expected rail 40 to 60 ns after the edges at 110.5, 210 and 310.5 ns, out of 12) and `iload_max_ma_MV`. At 3.3 V it writes `load_current.txt` (time, current into VLO, v(in1)) into the current folder. `tools/load_profile.py` reads that file:
+`benches/load_char.sp` holds VLO at 3.3 V with a source and drives all four inputs through 100 ohm with 0.5 ns edges at 5 MHz (falling at 10, 210 and 410 ns, rising at 110.5 and 310.5 ns). It repeats the run at VLO 3.0 and 3.6 V and prints `latch_flips_MV` (gates found at the expected rail 40 to 60 ns after the edges at 110.5, 210 and 310.5 ns, out of 12) and `iload_max_ma_MV`. At 3.3 V it writes `load_current.txt` (time, current into VLO, v(in1)) into its run folder, and `tools/load_profile.py` reads that file. The deck is a bench of sweeps/extra.toml, so signoff supplies the models, the supplies and the temperature of each corner:
 
 ```
-cd /tmp/hs_load/tt
-ngspice -b /work/main/benches/load_char.sp
-python3 /work/main/tools/load_profile.py load_current.txt --plot load_current.png
+make load-char
+signoff sim sweeps/extra.toml load_char --corner ss_cold
+signoff sim sweeps/extra.toml load_char --corner ff_hot
 ```
 
-For the slow and fast corners, edit the `.lib` and `.param` lines. The deck includes `fixture/hoisink_load.spice` relative to its own folder, so link that folder beside the edited copy:
-
-```
-cd /tmp/hs_load/ss
-ln -sfn /work/main/benches/fixture fixture
-sed -e 's/lib.spice tt/lib.spice ss/' \
-    -e 's/^\.param .*/.param vdd_supply=1.71 vhi_supply=4.75 temp_c=-40/' \
-    /work/main/benches/load_char.sp > load_char_ss.sp
-ngspice -b load_char_ss.sp
-```
-
-The fast corner uses `ff` and `.param vdd_supply=1.89 vhi_supply=5.25 temp_c=125`.
+`make load-char` runs the bench at tt and draws doc/load_current.png from its record.
 
 The script takes every rising edge that has 50 ns of record after it, reports the one with the most charge, and takes the worst falling edge. The edges are where v(in1) crosses half its maximum.
 
@@ -72,19 +61,19 @@ The script takes every rising edge that has 50 ns of record after it, reports th
 
 ## Measured profile
 
-Four shifters, VLO held at 3.3 V, `tran 100p 420n`, simulated on the fixture's schematic netlist by `make load-char` (tt). The ss and ff runs use the combined library's ss and ff sections, whose resistors and capacitors are nominal.
+Four shifters, VLO held at 3.3 V, `tran 100p 420n`, simulated on the fixture's schematic netlist by `signoff sim sweeps/extra.toml load_char` at each corner on 2026-12-22. The slow and fast corners carry their resistor and capacitor corners (high at ss_cold, low at ff_hot).
 
-| Figure | tt, 1.8 V, 5.0 V, 27 C | ss, 1.71 V, 4.75 V, -40 C | ff, 1.89 V, 5.25 V, 125 C |
+| Figure | tt, 1.8 V, 5.0 V, 27 C | ss_cold, 1.71 V, 4.75 V, -40 C | ff_hot, 1.89 V, 5.25 V, 125 C |
 |---|---|---|---|
-| i_peak_ma | 8.53 | 4.88 | 11.17 |
-| t_peak_ns | 1.66 | 0 | 2.12 |
-| i_plateau_ma | 4.10 | 2.89 | 4.81 |
-| plateau_ns | 20.8 | 22.1 | 21.6 |
-| q_edge_pc | 95.0 | 67.4 | 118.2 |
+| i_peak_ma | 8.52 | 4.77 | 11.45 |
+| t_peak_ns | 1.67 | 0 | 2.29 |
+| i_plateau_ma | 4.10 | 2.79 | 4.62 |
+| plateau_ns | 20.9 | 28.1 | 16.1 |
+| q_edge_pc | 95.0 | 79.6 | 98.8 |
 | i_fall_ma | 1.04 | 0.61 | 1.34 |
-| i_fall_avg_ma | 0.12 | 0.11 | 0.14 |
+| i_fall_avg_ma | 0.12 | 0.13 | 0.13 |
 
-Every latch flips at VLO 3.0, 3.3 and 3.6 V at tt and ff (12 of 12). At ss with VLO at 3.6 V the count is 8 of 12. The latches do flip there, but with VHI - VLO at 1.15 V the gate driver takes more than 100 ns to return a gate to VHI, and the set current falls to about 0.2 mA a shifter because the mirror runs out of headroom. The largest current into VLO at tt is 11.9 mA with VLO at 3.0 V and 5.1 mA at 3.6 V.
+Every latch flips at VLO 3.0, 3.3 and 3.6 V at tt and ff (12 of 12). At ss with VLO at 3.6 V the count is 8 of 12. The latches do flip there, but with VHI - VLO at 1.15 V the gate driver takes more than 100 ns to return a gate to VHI, and the set current falls to about 0.2 mA a shifter because the mirror runs out of headroom. The largest current into VLO at tt is 11.9 mA with VLO at 3.0 V and 5.1 mA at 3.6 V. At ss_cold t_peak_ns reads 0 because the current never reaches the 6 mA level of that figure.
 
 ![Current into VLO at tt](load_current.png)
 

@@ -31,7 +31,7 @@ signoff:
 check: tables test layout signoff
 
 # run the burst at tt and plot its waveform
-burst:
+burst: layout
 	signoff sim signoff/hoisink.toml burst --corner tt
 	$(PYTHON) tools/burst_metrics.py build/signoff/hoisink.sim.burst/spec/burst/tt/burst_wave.txt --plot doc/burst_tt.png
 

@@ -19,27 +19,30 @@ hoisink is a current-sinking linear regulator IP on SKY130. It holds VLO, the fl
 
 ## Results
 
-All figures are from `signoff run signoff/hoisink.toml` at commit 4785041 on 2026-12-22, simulated on the schematic netlists of cells/ with estimated wire loads at the corners tt, ss_cold and ff_hot. doc/results.md has the full table of that run.
+All figures are from `signoff run` of signoff/hoisink.toml and signoff/hoisink_core.toml at commit ea69507 on 2026-12-22, at the corners tt, ss_cold and ff_hot. The whole regulator is simulated with the C-only extraction of the drawn stage and sink and the schematic of the bias block, OTA, divider and decap, with estimated wire loads at the top level. doc/results.md has the full tables of those runs.
 
-| Row | Limit | Worst over the corners | Status |
-|---|---|---|---|
-| Static VLO, zero load and 4 mA, 30 mismatch samples | 3.22 to 3.38 V | 3.284 to 3.325 V | met |
-| Regulation through a burst (settled error) | 80 mV | 11.3 mV (ff_hot) | met |
-| Peak overshoot during a burst | 250 mV | 200 mV (ff_hot) | met |
-| Peak undershoot during a burst | 80 mV | 11.8 mV (ff_hot) | met |
-| Recovery to within 20 mV after each edge | 100 ns | 84 ns (ss_cold) | met |
-| Current pushed out of VLO across the static window | 500 uA | 324 uA (ff_hot) | met |
-| Active power at tt, load excluded | 4.5 mW | 1.62 mW | met |
-| Wake-up from EN to VLO within 20 mV | 200 ns | 129 ns (tt) | met |
-| VLO error after a supply ramp | 80 mV | 2.8 mV (ff_hot) | met |
-| Sleep current at tt | 10 uA | 8.74 uA | met |
-| Sleep rest of VLO | 3.300 to 3.465 V | 3.277 V (ss_cold), 3.612 V (ff_hot) | missed, pending |
-| Phase margin at standing and at 8 mA | 45 degrees | 67.9 and 52.1 degrees (tt) | met |
-| Model against transistors on overshoot | 25 mV | model not built | pending |
-| Overshoot, stretch | 150 mV | 200 mV (ff_hot) | missed, stretch |
-| VLO noise, 10 kHz to 10 MHz, from .noise | none | 275 to 366 uVrms | stretch, printed |
+| Row | Limit | Worst over the corners | Netlist | Status |
+|---|---|---|---|---|
+| Static VLO, zero load and 4 mA | 3.22 to 3.38 V | 3.297 to 3.307 V | extracted core | met |
+| Static VLO, 30 mismatch samples at tt | 3.22 to 3.38 V | 3.282 to 3.316 V | extracted core | met |
+| Regulation through a burst (settled error) | 80 mV | 11.6 mV (ff_hot) | extracted core | met |
+| Peak overshoot during a burst | 250 mV | 201 mV (ff_hot) | extracted core | met |
+| Peak undershoot during a burst | 80 mV | 11.9 mV (ff_hot) | extracted core | met |
+| Recovery to within 20 mV after each edge | 100 ns | 84.7 ns (ss_cold) | extracted core | met |
+| Current pushed out of VLO across the static window | 500 uA | 324 uA (ff_hot) | extracted core | met |
+| Active power at tt, load excluded | 4.5 mW | 1.62 mW | extracted core | met |
+| Wake-up from EN to VLO within 20 mV | 200 ns | 134 ns (ss_cold) | extracted core | met |
+| VLO error after a supply ramp | 80 mV | 2.8 mV (ff_hot) | extracted core | met |
+| Sleep current at tt | 10 uA | 8.74 uA | extracted core | met |
+| Sleep rest of VLO | 3.300 to 3.465 V | 3.277 V (ss_cold), 3.612 V (ff_hot) | extracted core | missed, out of reach |
+| Phase margin at standing and at 8 mA | 45 degrees | 67.6 and 51.9 degrees (tt) | extracted core | met |
+| Rise of VLO on one edge, core alone with GATE held | 250 mV | 225 mV (tt) | extracted core | met |
+| DRC (Magic and KLayout) and LVS of the stage and sink | clean | no violation, both match | drawn layout | met |
+| Model against transistors on overshoot | 25 mV | model not built | | pending |
+| Overshoot, stretch | 150 mV | 201 mV (ff_hot) | extracted core | missed, stretch |
+| VLO noise, 10 kHz to 10 MHz, from .noise | none | 275 to 366 uVrms | extracted core | stretch, printed |
 
-The sleep rest cannot meet its window over the whole VHI range with a passive path, as doc/attempts/sleep_rest_1.md shows. signoff/pending lists every row, layout and planted fault that is not done yet.
+The sleep rest cannot meet its window over the whole VHI range with a passive path, as doc/attempts/sleep_rest_1.md shows, and the row is recorded as out of reach. The corner crossings outside the locked corners (doc/crossings.md) miss recovery at two crossings and the core's edge row at one. signoff/pending lists every row and planted fault that is not met or not built yet.
 
 ![Burst at tt](doc/burst_tt.png)
 
@@ -47,7 +50,7 @@ The plot shows VLO through wake-up from sleep at 100 ns and one 400 ns burst of 
 
 ## Running it
 
-The project needs ngspice 45, the sky130A PDK under $PDK_ROOT, GNU make, Python 3.11 and the `signoff` command. `signoff` is the project's sign-off tool. It judges every row of the specification at every corner, and only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
+The project needs ngspice 45, Magic, netgen and KLayout, the sky130A PDK under $PDK_ROOT, GNU make, Python 3.11 with the packages of requirements.txt (gdstk draws the layout), and the `signoff` command. `signoff` is the project's sign-off tool. It judges every row of the specification at every corner, and only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
 
 On a fresh machine, run the burst at tt and plot its waveform to doc/burst_tt.png:
 
@@ -57,15 +60,19 @@ Run the tests and `signoff run` on every configuration (this is the command that
 
     python3 -m pip install -r requirements.txt && make check
 
-`make check` first builds the gm/ID and delay tables of `make tables` into build/gmid. The whole of .ci/run took 134 s on 8 cores on 2026-12-22, in a clean clone with an empty HOME.
+`make check` first builds the gm/ID and delay tables of `make tables` into build/gmid and draws the stage and sink into build/gds (`make layout`), which the sign-off of both configurations needs. The whole of .ci/run took CI_TIME s on 8 cores on 2026-12-22, in a clean clone with an empty HOME.
+
+Longer runs stay outside CI, and their results are recorded: `make crossings` runs the block benches, the core bench and the burst at six corner crossings (doc/crossings.md, about 5 minutes), `make en-midburst` runs a burst with EN falling in its middle, `make load-char` characterises the load fixture, and `make layout-png` draws the layout pictures of doc/.
 
 ## Where things are
 
 | Path | Contents |
 |---|---|
 | cells/ | one block a file, hoisink.spice wires them |
+| layout/ | the gdstk script that draws the stage and sink |
 | benches/ | testbenches of the sign-off rows, the load fixture and extra runs |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| tools/ | gm/ID tables, load profile, burst figures, plots |
-| tests/ | unit tests, their input cases and the planted fault |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| sweeps/ | configurations of the runs outside CI, the corner crossings and extra runs at tt |
+| tools/ | gm/ID tables, wrdata reader, load profile, burst figures, results page, plots |
+| tests/ | unit tests, their input cases and the planted faults |
 | doc/ | datasheet, design review, block notes, failures and attempts |

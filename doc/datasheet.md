@@ -1,6 +1,6 @@
 # hoisink datasheet
 
-hoisink regulates VLO, the floating low rail of high-side level shifters, at 3.30 V from a 5 V VHI. It only sinks current. A standing source of about 300 uA from VHI keeps VLO charged, and the regulator removes that current and the charge that the load dumps into VLO. It is built from hand-written SPICE blocks on the sky130A PDK. All figures on this page come from the schematic with estimated wire loads; none comes from a drawn layout yet.
+hoisink regulates VLO, the floating low rail of high-side level shifters, at 3.30 V from a 5 V VHI. It only sinks current. A standing source of about 300 uA from VHI keeps VLO charged, and the regulator removes that current and the charge that the load dumps into VLO. It is built from hand-written SPICE blocks on the sky130A PDK. The output stage and the sink, which carry the load's edge current, are drawn and extracted. Unless a figure says otherwise, it comes from the whole regulator with the C-only extraction of those two cells and the schematic of the other blocks, with estimated wire loads at the top level.
 
 ## Pins
 
@@ -27,21 +27,22 @@ The load is not part of the IP. The testbench fixture is four pulse-triggered le
 
 ## Results
 
-doc/results.md is the full table of the last sign-off run. Its main figures, from `signoff run signoff/hoisink.toml` at commit 4785041 on the schematic:
+doc/results.md holds the full tables of the last sign-off runs. Its main figures, from `signoff run` of signoff/hoisink.toml at commit ea69507 (extracted stage and sink, schematic of the other blocks):
 
 | Figure | tt | worst corner |
 |---|---|---|
 | static VLO, zero load | 3.300 V | 3.297 V (ff_hot) |
-| static VLO, 4 mA sink | 3.303 V | 3.307 V (ss_cold) |
-| overshoot in a burst | 182 mV | 200 mV (ff_hot) |
-| undershoot in a burst | 10.5 mV | 11.8 mV (ff_hot) |
-| recovery after each edge | 63 ns | 84 ns (ss_cold) |
-| wake-up from EN | 129 ns | 129 ns (tt) |
-| phase margin, standing and 8 mA | 67.9 and 52.1 degrees | 52.1 degrees (tt) |
+| static VLO, 4 mA sink | 3.305 V | 3.307 V (ss_cold) |
+| overshoot in a burst | 183 mV | 201 mV (ff_hot) |
+| undershoot in a burst | 11.1 mV | 11.9 mV (ff_hot) |
+| recovery after each edge | 63.8 ns | 84.7 ns (ss_cold) |
+| wake-up from EN | 129 ns | 134 ns (ss_cold) |
+| phase margin, standing and 8 mA | 67.6 and 51.9 degrees | 51.9 degrees (tt) |
 | active power | 1.62 mW | |
 | sleep current | 8.74 uA | |
 | sleep rest | 3.449 V | 3.277 V (ss_cold), 3.612 V (ff_hot) |
 | VLO noise, 10 kHz to 10 MHz | 318 uVrms | 366 uVrms |
+| rise of VLO on one edge, core alone with GATE held | 225 mV | 225 mV (tt) |
 
 The noise is an estimate from .noise at the operating point. The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise, and the READY pull-down of the standing source's switch is such a device, so the figure may read low.
 
@@ -49,9 +50,31 @@ The noise is an estimate from .noise at the operating point. The kit gives a ful
 
 The burst plot is from `make burst` at tt on the schematic.
 
+## Layout
+
+The stage and the sink are drawn by layout/hoisink_core.py (gdstk) and pass Magic's full DRC, the kit's KLayout deck and LVS in `signoff run signoff/hoisink_core.toml`. The sink is 76.0 x 51.1 um and the stage 151.7 x 110.5 um, most of it the 19.5 pF G2 hold. M4 sits at the centre of a 3 x 3 array of the mirror's unit devices with a dummy at each end of every row, so the 1:8 ratio shares one centroid. The 32 PNPs are the kit's own cell, placed at a pitch of 6.44 um so that their collector rings merge. doc/stage_sink.md describes both cells.
+
+![hoisink_sink layout](layout_sink.png)
+
+![hoisink_stage layout](layout_stage.png)
+
+Both pictures are drawn from the GDS by `make layout-png`.
+
+## Corner crossings
+
+Beyond the three locked corners, `make crossings` runs the block benches, the core bench, the static and loop benches and the burst at six crossings of process, supply, temperature and passives, on the extracted core (doc/crossings.md). The bias block, the OTA and the divider work at every crossing, and every static, stability and overshoot row is met. Three rows are missed:
+
+| Crossing | Row | Figure | Limit |
+|---|---|---|---|
+| ss, 125 C, 1.71 V, 4.75 V | recovery | 127.7 ns | 100 ns |
+| ff, -40 C, 1.89 V, 5.25 V | recovery | 100.6 ns | 100 ns |
+| ss, -40 C, 1.71 V, 4.75 V, res and cap low | core alone on one edge | 261.7 mV | 250 mV |
+
+At 125 C with slow devices the weak-inversion stage gives the least gain at the standing point, so VLO returns slowly after an edge. Fast and cold, the overshoot is the largest and the sink rings briefly. The core alone is weakest with slow devices and the smallest decap, although the whole regulator's burst overshoots only 130 mV there. Each miss is listed in signoff/pending.
+
 ## EN falling in a burst
 
-EN must fall only between bursts. With EN falling at 3.25 us, between the two rising edges of the testbench burst (`make en-midburst`, tt, schematic), the sink stops and the second rising edge lifts VLO by 288 mV to 3.58 V. The sleep path then takes 54 us to bring VLO back below 3.465 V, into the sleep window, and VLO rests at 3.450 V.
+EN must fall only between bursts. With EN falling at 3.25 us, between the two rising edges of the testbench burst (`make en-midburst`, tt, schematic of every block), the sink stops and the second rising edge lifts VLO by 291 mV to 3.58 V. The sleep path then takes 55.5 us to bring VLO back below 3.465 V, into the sleep window, and VLO rests at 3.451 V.
 
 ![EN falling mid-burst at tt](en_midburst.png)
 
@@ -77,4 +100,4 @@ The original architecture set about 40 uA in M1 and M3. M3 carries 16 uA at tt, 
 
 ## Not yet done
 
-The Python model and its agreement row, the drawn stage and sink with DRC, LVS and extraction, the second circuit fault and the layout fault are not built yet. The crossings of corners (slow and hot, fast and cold, passives against transistors) were not run. signoff/pending lists each of these.
+The Python model, its agreement row and the yield estimate are not built yet, and neither is the second circuit fault, which moves a figure of the model. The three crossing misses above are open. signoff/pending lists each of these.

@@ -46,7 +46,7 @@ The sleep rest cannot meet its window over the whole VHI range with a passive pa
 
 ![Burst at tt](doc/burst_tt.png)
 
-The plot shows VLO through wake-up from sleep at 100 ns and one 400 ns burst of the four level shifters at 3.0 us, from `make burst` at tt on the schematic.
+The plot shows VLO through wake-up from sleep at 100 ns and one 400 ns burst of the four level shifters at 3.0 us, from `make burst` at tt, with the extracted stage and sink and the schematic of the other blocks.
 
 ## Running it
 

@@ -48,7 +48,7 @@ The noise is an estimate from .noise at the operating point. The kit gives a ful
 
 ![Burst at tt](burst_tt.png)
 
-The burst plot is from `make burst` at tt on the schematic.
+The burst plot is from `make burst` at tt, with the extracted stage and sink and the schematic of the other blocks.
 
 ## Layout
 

@@ -70,6 +70,11 @@ foreach load 0 8m
   let this_pm = pm[k]
   let this_fc = fc[k]
   echo "FB break at $load A: low-frequency gain $&low_db dB, crossover $&this_fc MHz, margin $&this_pm deg"
+
+  * write the FB break's return ratio, which sets the margin at both loads
+  set wr_singlescale
+  set wr_vecnames
+  wrdata loop_fb_{$load}.txt tdb tph
   let k = k + 1
 
   * return ratio at the M4/M5 gates

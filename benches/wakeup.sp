@@ -56,6 +56,11 @@ if edge_mv > 250
 end
 echo "wake_edge_mv = $&edge_mv"
 echo "settle_ns = $&settle_ns"
+
+* write VLO and EN of the copy without load
+set wr_singlescale
+set wr_vecnames
+wrdata wakeup_wave.txt v(vlo_a) v(en_a)
 .endc
 
 .end

@@ -1,6 +1,6 @@
 # hoisink datasheet
 
-hoisink regulates VLO, the floating low rail of high-side level shifters, at 3.30 V from a 5 V VHI. It only sinks current. A standing source of about 300 uA from VHI keeps VLO charged, and the regulator removes that current and the charge that the load dumps into VLO. It is built from hand-written SPICE blocks on the sky130A PDK. The output stage and the sink, which carry the load's edge current, are drawn and extracted. Unless a figure says otherwise, it comes from the whole regulator with the C-only extraction of those two cells and the schematic of the other blocks, with estimated wire loads at the top level.
+hoisink holds VLO, the floating low rail of high-side level shifters, at 3.30 V from a 5 V supply VHI, and absorbs the charge that the shifters dump into VLO on every rising edge. It only sinks current. A standing source of about 300 uA from VHI keeps VLO charged, and the regulator removes that current and the load's through a 1:8 NMOS mirror that fires 32 substrate PNPs. A 300 pF MIM capacitor holds VLO for the first nanoseconds of an edge. hoisink is built on the sky130A PDK from hand-written SPICE blocks, and its output stage and sink are drawn, checked and extracted.
 
 ## Pins
 
@@ -13,56 +13,78 @@ hoisink regulates VLO, the floating low rail of high-side level shifters, at 3.3
 | EN | input | 0 or VDD | high to regulate, low to sleep |
 | VLO | output | 3.30 V | regulated rail, sinks the load's current |
 
-## Operation
+The temperature range is -40 to 125 C. VLO carries up to 12 mA, so connect it and VSS with straps that can carry that current.
 
-FB, a 4:11 tap of VLO, goes to the OTA's non-inverting input against VREF. The OTA drives M3, whose current flows out of VLO through the diode M1 and sets the gate G2 of M2. M2 feeds the diode M4, and eight M5 units mirror it into the PNP base B. Above about 1.2 mA in M5 the drop across R4 turns on the 32 substrate PNPs, whose collectors are the substrate.
+## Normal operation
 
-Two paths act on a load edge. G2 is held by 19.5 pF, so a fast rise of VLO raises the source-gate voltage of M2 directly and fires the mirror within a few nanoseconds. The OTA then sets the DC level. Its output carries a series Rz and Cc to VSS for full DC gain and a flat mid-band gain of about 4.7. With M3's source degeneration the loop crossover moves only from about 1.5 MHz at standing to about 11 MHz at an 8 mA sink.
+With EN high, FB, a 4:11 tap of VLO, goes to the OTA's non-inverting input against VREF. The OTA drives M3, whose current flows out of VLO through the diode M1 and sets the gate G2 of M2. M2 feeds the diode M4, and eight M5 units mirror it into the PNP base B. Above about 1.2 mA in M5 the drop across R4 turns on the PNPs, whose collectors are the substrate. Every path of the regulator takes current out of VLO, and only the standing source and the sleep path lift it.
 
-In sleep the bias block stops, M3's switch opens, the standing source opens, and OUT is held at a replica of M3's standing gate voltage. The divider and R3 then rest VLO at 0.690 of VHI. At wake-up the bias starts within about 15 ns, READY closes the standing source, and the fall of ENB_INT kicks G2 close to its standing level through a third of its hold capacitance.
+Two paths act on a load edge. G2 is held by 19.5 pF, so a fast rise of VLO raises the source-gate voltage of M2 directly and fires the mirror within a few nanoseconds. The OTA then sets the DC level. Its output carries a series Rz and Cc to VSS for full DC gain and a flat mid-band gain, and with M3's source degeneration the loop crossover moves only from about 1.5 MHz at standing to about 11 MHz at an 8 mA sink.
 
-The load is not part of the IP. The testbench fixture is four pulse-triggered level shifters in g5v0d10v5 devices, which together draw about 8.5 mA for 2 ns and then 4.1 mA for 21 ns into VLO on each rising edge at tt (doc/load.md).
+The load is not part of the IP. The testbench fixture is four pulse-triggered level shifters in g5v0d10v5 devices, fed through a wire RC, which together draw about 8.5 mA for 2 ns and then 4.1 mA for 21 ns into VLO on each rising edge at tt (doc/load.md). They switch at 5 MHz in 400 ns bursts.
 
 ![VLO current of the four level shifters at tt](load_current.png)
 
+![VLO through a burst at the three corners](burst_corners.png)
+
+Each rising edge lifts VLO by 138 to 201 mV, and VLO is back within 20 mV of its level before the burst within 50 to 85 ns. The peak comes near the end of the 20 ns plateau, when the local path through M2 has caught up with the load.
+
+## Sleep, wake-up and EN timing
+
+With EN low, the bias block stops, M3's switch opens, the standing source opens, and the OTA's output is held at a replica of M3's standing gate voltage. The divider and R3 then rest VLO at 0.690 of VHI, which is 3.449 V at 5.0 V. The sleep current from both supplies is 8.74 uA at tt.
+
+When EN rises, the bias starts within about 15 ns, READY closes the standing source, and the fall of ENB_INT kicks G2 close to its standing level through a third of its hold capacitance. VLO is within 20 mV of its final level 107 to 134 ns after EN.
+
+![Wake-up from sleep at tt](wakeup_tt.png)
+
+EN must fall only between bursts. With EN falling between two rising edges of a burst (`make en-midburst`, tt, schematic of every block), the sink stops and the next edge lifts VLO by 291 mV to 3.58 V. The sleep path then takes 55.5 us to bring VLO back below 3.465 V, and VLO rests at 3.451 V.
+
+![EN falling mid-burst at tt](en_midburst.png)
+
 ## Results
 
-doc/results.md holds the full tables of the last sign-off runs. Its main figures, from `signoff run` of signoff/hoisink.toml at commit ea69507 (extracted stage and sink, schematic of the other blocks):
+The figures below are from `signoff run signoff/hoisink.toml` and `signoff run signoff/hoisink_core.toml` at commit 46f8b09 on 2026-12-22, in a clean clone, except the noise, which is from the bench of doc/noise.md at commit 0b7e8bb. "Extracted core" means the C-only extraction of the drawn stage and sink with the schematic of the bias block, OTA, divider and decap and estimated wire loads at the top level. doc/results.md holds the full tables.
 
-| Figure | tt | worst corner |
-|---|---|---|
-| static VLO, zero load | 3.300 V | 3.297 V (ff_hot) |
-| static VLO, 4 mA sink | 3.305 V | 3.307 V (ss_cold) |
-| overshoot in a burst | 183 mV | 201 mV (ff_hot) |
-| undershoot in a burst | 11.1 mV | 11.9 mV (ff_hot) |
-| recovery after each edge | 63.8 ns | 84.7 ns (ss_cold) |
-| wake-up from EN | 129 ns | 134 ns (ss_cold) |
-| phase margin, standing and 8 mA | 67.6 and 51.9 degrees | 51.9 degrees (tt) |
-| active power | 1.62 mW | |
-| sleep current | 8.74 uA | |
-| sleep rest | 3.449 V | 3.277 V (ss_cold), 3.612 V (ff_hot) |
-| VLO noise, 10 kHz to 10 MHz | 318 uVrms | 366 uVrms |
-| rise of VLO on one edge, core alone with GATE held | 225 mV | 225 mV (tt) |
+| Figure | Limit | tt | ss_cold | ff_hot | Netlist |
+|---|---|---|---|---|---|
+| static VLO, zero load | 3.22 to 3.38 V | 3.300 V | 3.303 V | 3.297 V | extracted core |
+| static VLO, 4 mA sink | 3.22 to 3.38 V | 3.305 V | 3.307 V | 3.302 V | extracted core |
+| settled error through a burst | 80 mV | 8.5 mV | 5.2 mV | 11.6 mV | extracted core |
+| overshoot in a burst | 250 mV | 183 mV | 138 mV | 201 mV | extracted core |
+| undershoot in a burst | 80 mV | 11.1 mV | 9.9 mV | 11.9 mV | extracted core |
+| recovery after each edge | 100 ns | 63.8 ns | 84.7 ns | 50.2 ns | extracted core |
+| current pushed out of VLO, DC | 500 uA | 275 uA | 219 uA | 324 uA | extracted core |
+| wake-up from EN | 200 ns | 129 ns | 134 ns | 108 ns | extracted core |
+| VLO error after a supply ramp | 80 mV | 0.4 mV | 2.2 mV | 2.8 mV | extracted core |
+| phase margin at standing | 45 degrees | 67.6 | 67.8 | 68.0 | extracted core |
+| phase margin at 8 mA | 45 degrees | 51.9 | 53.6 | 55.5 | extracted core |
+| active power, load excluded | 4.5 mW | 1.62 mW | | | extracted core |
+| sleep current | 10 uA | 8.74 uA | | | extracted core |
+| sleep rest of VLO | 3.300 to 3.465 V | 3.449 V | 3.277 V | 3.612 V | extracted core |
+| rise of VLO on one edge, core alone | 250 mV | 225 mV | 215 mV | 216 mV | extracted layout |
+| VLO noise, 10 kHz to 10 MHz | none | 318 uVrms | 274 uVrms | 366 uVrms | extracted core |
 
-The noise is an estimate from .noise at the operating point. The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise, and the READY pull-down of the standing source's switch is such a device, so the figure may read low.
+Every binding row is met at every corner except the sleep rest, which no passive path can meet (see below). The overshoot stays above the 150 mV stretch goal at tt and ff_hot.
 
-![Burst at tt](burst_tt.png)
+![Loop gain and phase at tt](loop_gain_tt.png)
 
-The burst plot is from `make burst` at tt, with the extracted stage and sink and the schematic of the other blocks.
+The loop bench breaks the loop at FB and again at the M4/M5 gates, and reports the smaller margin of the two. The FB break sets it at both loads.
 
-## Layout
+![Static VLO against temperature at tt](static_temp_tt.png)
 
-The stage and the sink are drawn by layout/hoisink_core.py (gdstk) and pass Magic's full DRC, the kit's KLayout deck and LVS in `signoff run signoff/hoisink_core.toml`. The sink is 76.0 x 51.1 um and the stage 151.7 x 110.5 um, most of it the 19.5 pF G2 hold. M4 sits at the centre of a 3 x 3 array of the mirror's unit devices with a dummy at each end of every row, so the 1:8 ratio shares one centroid. The 32 PNPs are the kit's own cell, placed at a pitch of 6.44 um so that their collector rings merge. doc/stage_sink.md describes both cells.
+Static VLO moves by less than 5 mV from -40 to 125 C at the tt process and supplies (`make plot-static-temp`).
 
-![hoisink_sink layout](layout_sink.png)
+## Mismatch
 
-![hoisink_stage layout](layout_stage.png)
+The static rows run 30 mismatch samples at tt with fixed seeds, each sample drawing its own mismatch in every device. VLO stays between 3.282 and 3.312 V at zero load and between 3.287 and 3.316 V at a 4 mA sink, against 3.22 to 3.38 V.
 
-Both pictures are drawn from the GDS by `make layout-png`.
+## Noise
+
+The VLO noise from 10 kHz to 10 MHz is 274 to 366 uVrms over the corners, from .noise at the operating point. The OTA's input pair and mirrors give about 62 % of the noise power at tt and the R2 units of the divider about 19 %. The bench lists every device's term and would drop any negative one. The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise at high gate drive. The READY pull-down of the standing source's switch is such a device, but its gate sees only VDD, and no negative term appears at any corner. The reference's own noise is not included. doc/noise.md has the breakdown.
 
 ## Corner crossings
 
-Beyond the three locked corners, `make crossings` runs the block benches, the core bench, the static and loop benches and the burst at six crossings of process, supply, temperature and passives, on the extracted core (doc/crossings.md). The bias block, the OTA and the divider work at every crossing, and every static, stability and overshoot row is met. Three rows are missed:
+Beyond the three signed-off corners, `make crossings` runs the block benches, the core bench, the static and loop benches and the burst at six crossings of process, supply, temperature and passives, on the extracted core (doc/crossings.md). The bias block, the OTA and the divider work at every crossing, and every static, stability and overshoot row is met. Three rows are missed:
 
 | Crossing | Row | Figure | Limit |
 |---|---|---|---|
@@ -70,34 +92,39 @@ Beyond the three locked corners, `make crossings` runs the block benches, the co
 | ff, -40 C, 1.89 V, 5.25 V | recovery | 100.6 ns | 100 ns |
 | ss, -40 C, 1.71 V, 4.75 V, res and cap low | core alone on one edge | 261.7 mV | 250 mV |
 
-At 125 C with slow devices the weak-inversion stage gives the least gain at the standing point, so VLO returns slowly after an edge. Fast and cold, the overshoot is the largest and the sink rings briefly. The core alone is weakest with slow devices and the smallest decap, although the whole regulator's burst overshoots only 130 mV there. Each miss is listed in signoff/pending.
+At 125 C with slow devices the weak-inversion stage gives the least gain at the standing point, so VLO returns slowly after an edge. Fast and cold, the overshoot is the largest and the sink rings briefly. The core alone is weakest with slow devices and the smallest decap, although the whole regulator's burst overshoots only 130 mV there. If your application runs slow silicon hot, allow about 130 ns between edges for VLO to settle within 20 mV.
 
-## EN falling in a burst
+## Layout
 
-EN must fall only between bursts. With EN falling at 3.25 us, between the two rising edges of the testbench burst (`make en-midburst`, tt, schematic of every block), the sink stops and the second rising edge lifts VLO by 291 mV to 3.58 V. The sleep path then takes 55.5 us to bring VLO back below 3.465 V, into the sleep window, and VLO rests at 3.451 V.
+The stage and the sink are drawn by layout/hoisink_core.py (gdstk, `make layout`) and pass Magic's full DRC, the kit's KLayout deck and LVS in `signoff run signoff/hoisink_core.toml`. The sink is 76.0 x 51.1 um and the stage 151.7 x 110.5 um, most of it the 19.5 pF G2 hold. M4 sits at the centre of a 3 x 3 array of the mirror's unit devices with a dummy at each end of every row, so the 1:8 ratio shares one centroid. The 32 PNPs are the kit's own cell, placed at a pitch of 6.44 um so that their collector rings merge. doc/stage_sink.md describes both cells.
 
-![EN falling mid-burst at tt](en_midburst.png)
+![hoisink_sink layout](layout_sink.png)
+
+![hoisink_stage layout](layout_stage.png)
 
 ## Design choices
 
 | Choice | Reason |
 |---|---|
 | Substrate PNP array fired by a 1:8 NMOS mirror | The PNPs sink tens of milliamps from a small base current, with their collector in the substrate, as in the high-voltage current-sinking regulator of the reference paper (Section III). |
-| Standing source of 5.7 kOhm res_high_po switched by READY | Its current follows VHI - VLO over a resistor and moves far less over the corners than a beta multiplier's (219 to 324 uA out of VLO at 3.22 V in the sinkonly bench). It stays off until the bias has started, so VLO does not climb before the loop can sink. |
+| Standing source of 5.7 kOhm res_high_po switched by READY | Its current follows VHI - VLO over a resistor and moves far less over the corners than a beta multiplier's. It stays off until the bias has started, so VLO does not climb before the loop can sink. |
 | G2 held by 19.5 pF | The local path through M2 then lasts the whole 22 ns pulse of the load. |
 | A third of the G2 hold capacitance to ENB_INT | Its fall at wake-up moves G2 by about 0.55 V towards its standing level, which M3 alone would need 250 ns to reach. |
 | M3 in weak inversion with 420 Ohm of degeneration | Weak inversion gives a large current swing for a small OTA swing. The degeneration halves M3's gm at 8 mA and leaves the standing gm nearly unchanged, which keeps the margin at 8 mA. |
+| M1 equal to M2 | M2 follows M3's current at DC. A smaller M1 or a filter between M1 and G2 holds G2 better during an edge, but each cost the 8 mA margin or the recovery (doc/attempts/overshoot_stretch_1.md to _3.md). |
 | R4 of about 580 Ohm | The PNPs turn on once M5 carries 1.2 mA, and the base still empties within a few nanoseconds. |
+| M4 and M5 at L = 1 um | Drain-induced barrier lowering does not skew the 1:8 ratio across 3 V of drain difference. |
 | Rz of 75 kOhm and Cc of 20 pF at the OTA output | Full DC gain for accuracy, a flat mid-band gain above 100 kHz, and a crossover near 1.5 MHz at standing. |
 | OUT clamp and Cc clamp from replicas of M3 | The OTA stores little error during an edge, Cc cannot wind down during a long low error, and Cc starts near its level at power-up. |
 | Feed-forward capacitor of 0.1 pF across R1 | A larger one raised the loop gain at 10 to 20 MHz and cost the margin at 8 mA. |
-| Sleep ratio 0.690 | It rests VLO inside the window at tt and 23 mV below target at ss_cold, which keeps wake-up short. No passive ratio meets the window over the whole VHI range. |
+| Sleep ratio 0.690 | It rests VLO inside the window at tt and 23 mV below target at ss_cold, which keeps wake-up short. |
 | OUT preset in sleep from a 0.45 uA replica | OUT leaves sleep at M3's standing gate voltage, so the OTA need not slew at wake-up. |
+| MIM top plates joined by a cross of met4 | A full met4 plate over each unit is extracted as 0.85 pF of false load on G2. |
 
-## Changes from the original architecture
+## Out of reach: the sleep rest
 
-The original architecture set about 40 uA in M1 and M3. M3 carries 16 uA at tt, because a wide M3 in weak inversion gives the full sink with a small OTA swing, and its share of the standing current then stays small during recovery. M1 and M2 are equal (N = 1). R4 is 580 Ohm rather than 300 Ohm, and the feed-forward capacitor is 0.1 pF rather than 0.4 pF. The G2 hold capacitance is 19.5 pF, within the 30 pF that the architecture allows. M4 and M5 use L = 1 um, so that drain-induced barrier lowering does not skew the 1:8 ratio across 3 V of drain difference.
+In sleep the passive path rests VLO at a fixed share k of VHI, because R1, R2 and R3 are one resistor type. Over VHI from 4.75 to 5.25 V the window of 3.300 to 3.465 V would need k of at least 0.695 and at most 0.660 at once, so no ratio meets it at both ends. Three attempts (k = 0.690, 0.695 and 0.660) confirmed this (doc/attempts/sleep_rest_1.md to _3.md). hoisink uses k = 0.690, which rests VLO at 3.449 V at 5.0 V, 3.277 V at 4.75 V and 3.612 V at 5.25 V. The loop pulls VLO back to 3.30 V within the wake-up time from either end. An active clamp in sleep would meet the window, but the specification asks that the passive path rest VLO.
 
-## Not yet done
+## What is not built
 
-The Python model, its agreement row and the yield estimate are not built yet, and neither is the second circuit fault, which moves a figure of the model. The three crossing misses above are open. signoff/pending lists each of these.
+The 150 mV overshoot stretch is missed (201 mV at ff_hot), and three recorded attempts found no change that keeps the 8 mA margin and the recovery. The recovery misses at two corner crossings and the core's edge row at one are open. hoisink has no synthesised logic, because EN is buffered by transistor-level inverters, so no logic bench or logic flow applies. The OTA, bias block, divider and decap are not drawn. A higher-voltage variant on the 10.5 V drain-extended devices is later work. signoff/pending lists every open row.

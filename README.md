@@ -44,6 +44,8 @@ All figures are from `signoff run` of signoff/hoisink.toml and signoff/hoisink_c
 
 The sleep rest cannot meet its window over the whole VHI range with a passive path, as doc/attempts/sleep_rest_1.md shows, and the row is recorded as out of reach. The corner crossings outside the locked corners (doc/crossings.md) miss recovery at two crossings and the core's edge row at one. signoff/pending lists every row and planted fault that is not met or not built yet.
 
+doc/datasheet.md is the user guide: pins, operation, sleep and wake-up, the results at every corner with their plots, the crossings, mismatch, noise, layout and the design choices.
+
 ![Burst at tt](doc/burst_tt.png)
 
 The plot shows VLO through wake-up from sleep at 100 ns and one 400 ns burst of the four level shifters at 3.0 us, from `make burst` at tt, with the extracted stage and sink and the schematic of the other blocks.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of hoisink was reviewed before design by readers who had no part in it, and a second reading of the plan and the specification added three cases. A review of the drawn core added the last two. This table keeps each finding, the fix taken, and the bench or run that covers it. Results are from ``signoff run signoff/hoisink.toml`` on the schematic at tt, ss_cold and ff_hot (see doc/results.md for the run).
+The plan of hoisink was reviewed before design by readers who had no part in it, and a second reading of the plan and the specification added three cases. A review of the drawn core and the model added the last five. This table keeps each finding, the fix taken, and the bench or run that covers it. Results are from ``signoff run`` of signoff/hoisink.toml and signoff/hoisink_core.toml at tt, ss_cold and ff_hot, with the stage and sink extracted (see doc/results.md for the runs).
 
 .. list-table::
    :header-rows: 1
@@ -92,5 +92,20 @@ The plan of hoisink was reviewed before design by readers who had no part in it,
      - blocks the layout
      - The 32 PNPs are placed at a pitch of 6.44 um, where the collector rings merge and the base wells stand exactly 1.27 um apart.
      - Magic and KLayout DRC and LVS (32 PNPs) of hoisink_sink in signoff/hoisink_core.toml
+   * - 17
+     - A model that takes the local path with G2 held misses the overshoot. During the 4 mA plateau M1 carries about as much as M2 and charges the hold capacitance, so G2 rises 130 to 146 mV per edge in core_edge, and the core with G2 clamped rises 162 mV at tt against 226 mV with G2 free.
+     - misses model_agreement
+     - The model integrates G2 from M1's current, taken from a block run, and M3's, with C_G2 read from the netlist.
+     - model bench, model_agreement at every corner; `make model-core` (core with G2 free and clamped against the model, doc/model.md)
+   * - 18
+     - A circuit fault planted in a drawn cell (R4 or an M5 unit) no longer matches the layout, so LVS fails first and no figure of the model moves.
+     - misses the model fault
+     - The circuit fault that moves a model figure is the standing resistor XRST at half its length in the divider, which stays schematic. It doubles the standing current that the model reads.
+     - [[fault]] tests/faults/standing_resistor_halved.patch, caught by sink_only (632 uA at ff_hot)
+   * - 19
+     - The corners load the models without mismatch, so OTA instances in one deck are identical, the offset spread reads zero and a yield computed from it reads 100 % whatever the design.
+     - bench fault
+     - The yield is its own command bench, yield, whose stretch row has three samples. Each sample loads the mismatch models, runs many OTA and divider instances in one deck and prints the spreads beside the model's yield.
+     - yield bench, row static_yield (samples = 3)
 
 Two smaller points were folded in. R1 and R2 are 0.69 um wide units, and the static mismatch rows hold with 30 samples at every corner. The sleep path draws about 9 uA in active mode, which the power figure includes.

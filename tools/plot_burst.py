@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """VLO through a burst at several corners."""
 
-import argparse
 import pathlib
 import sys
 
@@ -10,7 +9,7 @@ import numpy as np
 import burst_metrics
 import plot_common
 from plot_common import PlotError
-from wrdata import RecordError, find_edges
+from wrdata import find_edges
 
 BEFORE_S = 50e-9
 AFTER_S = 200e-9
@@ -64,30 +63,12 @@ def plot(path, records, run):
     lower.set_xlim(start * 1e9, stop * 1e9)
     lower.grid(linewidth=0.3)
 
-    plot_common.title(figure, f"VLO through a burst at {', '.join(records)}", run,
-                      "tools/plot_burst.py")
-    figure.tight_layout()
-    plot_common.save(figure, path)
-    plt.close(figure)
+    plot_common.finish(figure, f"VLO through a burst at {', '.join(records)}", run, "tools/plot_burst.py", path)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("records", nargs="+", metavar="CORNER=FILE",
-                        help="burst_wave.txt of the burst bench at each corner")
-    parser.add_argument("--plot", metavar="FILE", required=True, help="PNG to write")
-    parser.add_argument("--run", required=True, help="the run, for the title")
-    arguments = parser.parse_args(argv)
-
-    try:
-        for pair in arguments.records:
-            print(f"reading {pair}")
-        records = read_corners(arguments.records)
-        plot(arguments.plot, records, arguments.run)
-    except (RecordError, PlotError) as error:
-        print(f"plot_burst: error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return plot_common.paired_main(argv, __doc__, "plot_burst", "CORNER=FILE",
+                                   "burst_wave.txt of the burst bench at each corner", read_corners, plot)
 
 
 if __name__ == "__main__":

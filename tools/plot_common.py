@@ -1,8 +1,12 @@
 """Shared parts of the datasheet plots."""
 
+import argparse
 import pathlib
 import re
+import sys
 import textwrap
+
+from wrdata import RecordError
 
 DRAWN = ("hoisink_stage", "hoisink_sink")
 MAX_PNG_BYTES = 100_000
@@ -72,6 +76,18 @@ def title(figure, what, run, script):
     figure.suptitle("\n".join(lines), fontsize=8.5)
 
 
+def finish(figure, what, run, script, path):
+    """Title the figure, lay it out, write it and close it."""
+    import matplotlib.pyplot as plt
+
+    title(figure, what, run, script)
+    figure.tight_layout()
+    try:
+        save(figure, path)
+    finally:
+        plt.close(figure)
+
+
 def save(figure, path):
     """Write the PNG and report its size, failing on one too large for the datasheet."""
     figure.savefig(path, dpi=100)
@@ -79,3 +95,22 @@ def save(figure, path):
     print(f"wrote {path} ({size / 1000:.0f} kB)")
     if size > MAX_PNG_BYTES:
         raise PlotError(f"{path}: {size} bytes, more than {MAX_PNG_BYTES}")
+
+
+def paired_main(argv, description, script, metavar, records_help, read, plot):
+    """Command line of a plot drawn from NAME=FILE pairs, one record a pair."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("records", nargs="+", metavar=metavar, help=records_help)
+    parser.add_argument("--plot", metavar="FILE", required=True, help="PNG to write")
+    parser.add_argument("--run", required=True, help="the run, for the title")
+    arguments = parser.parse_args(argv)
+
+    try:
+        for pair in arguments.records:
+            print(f"reading {pair}")
+        records = read(arguments.records)
+        plot(arguments.plot, records, arguments.run)
+    except (RecordError, PlotError) as error:
+        print(f"{script}: error: {error}", file=sys.stderr)
+        return 1
+    return 0

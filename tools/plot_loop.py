@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Loop gain and phase at the FB break."""
 
-import argparse
 import pathlib
 import sys
 
@@ -10,7 +9,6 @@ import numpy as np
 import plot_common
 import wrdata
 from plot_common import PlotError
-from wrdata import RecordError
 
 
 def read_record(path):
@@ -68,30 +66,12 @@ def plot(path, records, run):
     lower.set_xlabel("frequency (Hz)")
     lower.grid(which="both", linewidth=0.3)
 
-    plot_common.title(figure, "Return ratio T at the FB break, crossover marked", run,
-                      "tools/plot_loop.py")
-    figure.tight_layout()
-    plot_common.save(figure, path)
-    plt.close(figure)
+    plot_common.finish(figure, "Return ratio T at the FB break, crossover marked", run, "tools/plot_loop.py", path)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("records", nargs="+", metavar="LABEL=FILE",
-                        help="loop_fb_LOAD.txt of the loop bench: frequency, db(T), phase of T")
-    parser.add_argument("--plot", metavar="FILE", required=True, help="PNG to write")
-    parser.add_argument("--run", required=True, help="the run, for the title")
-    arguments = parser.parse_args(argv)
-
-    try:
-        for pair in arguments.records:
-            print(f"reading {pair}")
-        records = read_loads(arguments.records)
-        plot(arguments.plot, records, arguments.run)
-    except (RecordError, PlotError) as error:
-        print(f"plot_loop: error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return plot_common.paired_main(argv, __doc__, "plot_loop", "LABEL=FILE",
+                                   "loop_fb_LOAD.txt of the loop bench: frequency, db(T), phase of T", read_loads, plot)
 
 
 if __name__ == "__main__":

@@ -85,11 +85,7 @@ def plot(path, values, supplies, run):
     axis.legend(loc="upper right", fontsize=8)
     axis.grid(linewidth=0.3)
 
-    plot_common.title(figure, f"Static VLO against temperature, {supplies}", run,
-                      "tools/plot_static_temp.py")
-    figure.tight_layout()
-    plot_common.save(figure, path)
-    plt.close(figure)
+    plot_common.finish(figure, f"Static VLO against temperature, {supplies}", run, "tools/plot_static_temp.py", path)
 
 
 def main(argv=None):

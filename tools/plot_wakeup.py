@@ -52,10 +52,7 @@ def plot(path, time, vlo, en, run):
     lower.set_xlim(0, SHOWN_S * 1e9)
     lower.grid(linewidth=0.3)
 
-    plot_common.title(figure, "Wake-up from sleep, no load", run, "tools/plot_wakeup.py")
-    figure.tight_layout()
-    plot_common.save(figure, path)
-    plt.close(figure)
+    plot_common.finish(figure, "Wake-up from sleep, no load", run, "tools/plot_wakeup.py", path)
 
 
 def main(argv=None):

@@ -57,5 +57,44 @@ crossings: layout
 results:
 	$(PYTHON) tools/results_table.py doc/results.md hoisink=build/signoff/hoisink/spec/table.md hoisink_core=build/signoff/hoisink_core/spec/table.md
 
+# run the core alone on one edge, G2 free and clamped, against the model at tt
+.PHONY: model-core
+model-core: layout
+	signoff sim sweeps/extra.toml model_core --corner tt
+
 clean:
 	rm -rf build spec
+
+# datasheet plots, each simulated into its own folder and drawn into doc/
+PLOT_OUT := build/signoff/hoisink.plot
+PLOT_CORNERS := tt ss_cold ff_hot
+PLOT_TEMPS := -40,-15,0,27,50,75,100,125
+
+.PHONY: plots plot-burst plot-wakeup plot-loop plot-static-temp
+
+plots: plot-burst plot-wakeup plot-loop plot-static-temp
+
+# run the burst at the three corners and plot VLO through it
+plot-burst: layout
+	signoff sim signoff/hoisink.toml burst --corner tt,ss_cold,ff_hot -j 2 --out $(PLOT_OUT).burst
+	$(PYTHON) tools/plot_burst.py $(foreach corner,$(PLOT_CORNERS),$(corner)=$(PLOT_OUT).burst/spec/burst/$(corner)/burst_wave.txt) \
+		--plot doc/burst_corners.png --run "make plot-burst: signoff sim signoff/hoisink.toml burst --corner tt,ss_cold,ff_hot"
+
+# run the wake-up at tt and plot VLO and EN
+plot-wakeup: layout
+	signoff sim signoff/hoisink.toml wakeup --corner tt -j 1 --out $(PLOT_OUT).wakeup
+	$(PYTHON) tools/plot_wakeup.py $(PLOT_OUT).wakeup/spec/wakeup/tt/wakeup_wave.txt \
+		--plot doc/wakeup_tt.png --run "make plot-wakeup: signoff sim signoff/hoisink.toml wakeup --corner tt"
+
+# run the loop at tt and plot the return ratio of the FB break at both loads
+plot-loop: layout
+	signoff sim signoff/hoisink.toml loop --corner tt -j 1 --out $(PLOT_OUT).loop
+	$(PYTHON) tools/plot_loop.py "standing, no load=$(PLOT_OUT).loop/spec/loop/tt/loop_fb_0.txt" "8 mA sink=$(PLOT_OUT).loop/spec/loop/tt/loop_fb_8m.txt" \
+		--plot doc/loop_gain_tt.png --run "make plot-loop: signoff sim signoff/hoisink.toml loop --corner tt"
+
+# sweep the static bench over temperature at tt and plot VLO at both loads
+# The mismatch rows of the static bench are left out (--samples 0), so each temperature is one run.
+plot-static-temp: layout
+	signoff sim signoff/hoisink.toml static --corner tt --samples 0 --at temp=$(PLOT_TEMPS) -j 2 --out $(PLOT_OUT).static
+	$(PYTHON) tools/plot_static_temp.py $(PLOT_OUT).static/spec --corner tt \
+		--plot doc/static_temp_tt.png --run "make plot-static-temp: signoff sim signoff/hoisink.toml static --corner tt --samples 0 --at temp=$(PLOT_TEMPS)"

@@ -38,7 +38,7 @@ All figures are from `signoff run` of signoff/hoisink.toml and signoff/hoisink_c
 | Phase margin at standing and at 8 mA | 45 degrees | 67.6 and 51.9 degrees (tt) | extracted core | met |
 | Rise of VLO on one edge, core alone with GATE held | 250 mV | 225 mV (tt) | extracted core | met |
 | DRC (Magic and KLayout) and LVS of the stage and sink | clean | no violation, both match | drawn layout | met |
-| Model against transistors on overshoot | 25 mV | model not built | | pending |
+| Model against transistors on overshoot | 25 mV | 5.9 mV (ff_hot) | model against extracted core | met |
 | Overshoot, stretch | 150 mV | 201 mV (ff_hot) | extracted core | missed, stretch |
 | VLO noise, 10 kHz to 10 MHz, from .noise | none | 275 to 366 uVrms | extracted core | stretch, printed |
 

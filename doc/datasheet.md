@@ -37,7 +37,7 @@ When EN rises, the bias starts within about 15 ns, READY closes the standing sou
 
 ![Wake-up from sleep at tt](wakeup_tt.png)
 
-EN must fall only between bursts. With EN falling between two rising edges of a burst (`make en-midburst`, tt, schematic of every block), the sink stops and the next edge lifts VLO by 291 mV to 3.58 V. The sleep path then takes 55.5 us to bring VLO back below 3.465 V, and VLO rests at 3.451 V.
+EN must fall only between bursts. With EN falling between two rising edges of a burst (`make en-midburst`, tt, extracted stage and sink), the sink stops and the next edge lifts VLO by 291 mV to 3.58 V. The sleep path then takes 54.4 us to bring VLO back below 3.465 V, and VLO rests at 3.450 V.
 
 ![EN falling mid-burst at tt](en_midburst.png)
 
@@ -81,6 +81,22 @@ The static rows run 30 mismatch samples at tt with fixed seeds, each sample draw
 ## Noise
 
 The VLO noise from 10 kHz to 10 MHz is 274 to 366 uVrms over the corners, from .noise at the operating point. The OTA's input pair and mirrors give about 62 % of the noise power at tt and the R2 units of the divider about 19 %. The bench lists every device's term and would drop any negative one. The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise at high gate drive. The READY pull-down of the standing source's switch is such a device, but its gate sees only VDD, and no negative term appears at any corner. The reference's own noise is not included. doc/noise.md has the breakdown.
+
+## Model
+
+The Python model in model/ predicts the static error, the overshoot and undershoot of one load edge and the VLO noise from block runs at the same corner (the OTA's gain, offset, GBW and noise, the divider, the local path's and M1's currents against the source-gate voltage of M2, the mirror and PNP turn-on, the standing current and the load's edge). It integrates G2 through the edge, because M1 charges the hold capacitance during the plateau. doc/model.md gives its equations. The model bench runs it and the transistor benches at each corner, from `signoff sim signoff/hoisink.toml model` on 2026-12-22 (transistors: extracted core):
+
+| Figure | tt, model / transistors | ss_cold, model / transistors | ff_hot, model / transistors |
+|---|---|---|---|
+| overshoot | 178.6 / 183.1 mV | 141.9 / 138.3 mV | 195.4 / 201.3 mV |
+| undershoot | 4.6 / 11.1 mV | 11.0 / 9.9 mV | 3.7 / 11.9 mV |
+| static error, zero load | +0.6 / +0.3 mV | +2.2 / +3.0 mV | -1.6 / -3.2 mV |
+| static error, 4 mA | +4.3 / +4.6 mV | +6.1 / +7.3 mV | +2.5 / +1.5 mV |
+| noise, 10 kHz to 10 MHz | 318 / 318 uVrms | 288 / 274 uVrms | 353 / 366 uVrms |
+
+The model's overshoot lies within 6 mV of the transistors' at every corner, against the 25 mV of the agreement row. It reads the undershoot 6 to 8 mV low at tt and ff_hot. On the core alone with GATE held (`make model-core`, tt, extracted), it gives 232.1 mV with G2 free and 164.6 mV with G2 clamped, against 225.3 and 163.8 mV.
+
+The yield bench runs three mismatch samples at tt, each with 12 OTA and 24 divider instances in one deck. The OTA's offset sigma reads 1.5 to 4.0 mV and the divider ratio's 415 to 533 ppm, which the model turns into a VLO sigma of 5.5 to 12.1 mV. Against the window of 3.22 to 3.38 V that is a static yield of 100 %, a stretch figure with only three samples behind it.
 
 ## Corner crossings
 

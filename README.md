@@ -19,7 +19,7 @@ hoisink is a current-sinking linear regulator IP on SKY130. It holds VLO, the fl
 
 ## Results
 
-All figures are from `signoff run` of signoff/hoisink.toml and signoff/hoisink_core.toml at commit ea69507 on 2026-12-22, at the corners tt, ss_cold and ff_hot. The whole regulator is simulated with the C-only extraction of the drawn stage and sink and the schematic of the bias block, OTA, divider and decap, with estimated wire loads at the top level. doc/results.md has the full tables of those runs.
+All figures are from `signoff run --release` of signoff/hoisink.toml and signoff/hoisink_core.toml at commit f18d0c6 on 2026-12-22, in a clean clone, at the corners tt, ss_cold and ff_hot. The whole regulator is simulated with the C-only extraction of the drawn stage and sink and the schematic of the bias block, OTA, divider and decap, with estimated wire loads at the top level. doc/results.md has the full tables of those runs.
 
 | Row | Limit | Worst over the corners | Netlist | Status |
 |---|---|---|---|---|
@@ -40,7 +40,8 @@ All figures are from `signoff run` of signoff/hoisink.toml and signoff/hoisink_c
 | DRC (Magic and KLayout) and LVS of the stage and sink | clean | no violation, both match | drawn layout | met |
 | Model against transistors on overshoot | 25 mV | 5.9 mV (ff_hot) | model against extracted core | met |
 | Overshoot, stretch | 150 mV | 201 mV (ff_hot) | extracted core | missed, stretch |
-| VLO noise, 10 kHz to 10 MHz, from .noise | none | 275 to 366 uVrms | extracted core | stretch, printed |
+| VLO noise, 10 kHz to 10 MHz, from .noise | none | 274 to 366 uVrms | extracted core | stretch, printed |
+| Static yield from the model, 3 mismatch samples | none | 100 % | model from extracted core | stretch, printed |
 
 The sleep rest cannot meet its window over the whole VHI range with a passive path, as doc/attempts/sleep_rest_1.md shows, and the row is recorded as out of reach. The corner crossings outside the locked corners (doc/crossings.md) miss recovery at two crossings and the core's edge row at one. signoff/pending lists every row and planted fault that is not met or not built yet.
 
@@ -62,7 +63,7 @@ Run the tests and `signoff run` on every configuration (this is the command that
 
     python3 -m pip install -r requirements.txt && make check
 
-`make check` first builds the gm/ID and delay tables of `make tables` into build/gmid and draws the stage and sink into build/gds (`make layout`), which the sign-off of both configurations needs. The whole of .ci/run took 279 s on 8 cores on 2026-12-22, in a clean clone with an empty HOME.
+`make check` first builds the gm/ID and delay tables of `make tables` into build/gmid and draws the stage and sink into build/gds (`make layout`), which the sign-off of both configurations needs. The whole of .ci/run took 515 s on 8 cores on 2026-12-22, in a clean clone with an empty HOME.
 
 Longer runs stay outside CI, and their results are recorded: `make crossings` runs the block benches, the core bench and the burst at six corner crossings (doc/crossings.md, about 5 minutes), `make en-midburst` runs a burst with EN falling in its middle, `make load-char` characterises the load fixture, and `make layout-png` draws the layout pictures of doc/.
 

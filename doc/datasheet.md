@@ -43,7 +43,7 @@ EN must fall only between bursts. With EN falling between two rising edges of a 
 
 ## Results
 
-The figures below are from `signoff run signoff/hoisink.toml` and `signoff run signoff/hoisink_core.toml` at commit 46f8b09 on 2026-12-22, in a clean clone, except the noise, which is from the bench of doc/noise.md at commit 0b7e8bb. "Extracted core" means the C-only extraction of the drawn stage and sink with the schematic of the bias block, OTA, divider and decap and estimated wire loads at the top level. doc/results.md holds the full tables.
+The figures below are from `signoff run --release` of signoff/hoisink.toml and signoff/hoisink_core.toml at commit f18d0c6 on 2026-12-22, in a clean clone. "Extracted core" means the C-only extraction of the drawn stage and sink with the schematic of the bias block, OTA, divider and decap and estimated wire loads at the top level. doc/results.md holds the full tables.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
@@ -62,7 +62,7 @@ The figures below are from `signoff run signoff/hoisink.toml` and `signoff run s
 | sleep current | 10 uA | 8.74 uA | | | extracted core |
 | sleep rest of VLO | 3.300 to 3.465 V | 3.449 V | 3.277 V | 3.612 V | extracted core |
 | rise of VLO on one edge, core alone | 250 mV | 225 mV | 215 mV | 216 mV | extracted layout |
-| VLO noise, 10 kHz to 10 MHz | none | 318 uVrms | 274 uVrms | 366 uVrms | extracted core |
+| VLO noise, 10 kHz to 10 MHz | none | 318 uVrms | 274 uVrms | 365 uVrms | extracted core |
 
 Every binding row is met at every corner except the sleep rest, which no passive path can meet (see below). The overshoot stays above the 150 mV stretch goal at tt and ff_hot.
 
@@ -84,7 +84,7 @@ The VLO noise from 10 kHz to 10 MHz is 274 to 366 uVrms over the corners, from .
 
 ## Model
 
-The Python model in model/ predicts the static error, the overshoot and undershoot of one load edge and the VLO noise from block runs at the same corner (the OTA's gain, offset, GBW and noise, the divider, the local path's and M1's currents against the source-gate voltage of M2, the mirror and PNP turn-on, the standing current and the load's edge). It integrates G2 through the edge, because M1 charges the hold capacitance during the plateau. doc/model.md gives its equations. The model bench runs it and the transistor benches at each corner, from `signoff sim signoff/hoisink.toml model` on 2026-12-22 (transistors: extracted core):
+The Python model in model/ predicts the static error, the overshoot and undershoot of one load edge and the VLO noise from block runs at the same corner (the OTA's gain, offset, GBW and noise, the divider, the local path's and M1's currents against the source-gate voltage of M2, the mirror and PNP turn-on, the standing current and the load's edge). It integrates G2 through the edge, because M1 charges the hold capacitance during the plateau. doc/model.md gives its equations. The model bench runs it and the transistor benches at each corner. The figures are from `signoff sim signoff/hoisink.toml model` on 2026-12-22, and the same run at commit f18d0c6 gave the same overshoot errors (transistors: extracted core):
 
 | Figure | tt, model / transistors | ss_cold, model / transistors | ff_hot, model / transistors |
 |---|---|---|---|

@@ -40,7 +40,7 @@ All figures are from `signoff run --release` of signoff/hoisink.toml and signoff
 | DRC (Magic and KLayout) and LVS of the stage and sink | clean | no violation, both match | drawn layout | met |
 | Model against transistors on overshoot | 25 mV | 5.9 mV (ff_hot) | model against extracted core | met |
 | Overshoot, stretch | 150 mV | 201 mV (ff_hot) | extracted core | missed, stretch |
-| VLO noise, 10 kHz to 10 MHz, from .noise | none | 274 to 366 uVrms | extracted core | stretch, printed |
+| VLO noise, 10 kHz to 10 MHz, from .noise | none | 274 to 365 uVrms | extracted core | stretch, printed |
 | Static yield from the model, 3 mismatch samples | none | 100 % | model from extracted core | stretch, printed |
 
 The sleep rest cannot meet its window over the whole VHI range with a passive path, as doc/attempts/sleep_rest_1.md shows, and the row is recorded as out of reach. The corner crossings outside the locked corners (doc/crossings.md) miss recovery at two crossings and the core's edge row at one. signoff/pending lists every row and planted fault that is not met or not built yet.

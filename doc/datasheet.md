@@ -80,7 +80,7 @@ The static rows run 30 mismatch samples at tt with fixed seeds, each sample draw
 
 ## Noise
 
-The VLO noise from 10 kHz to 10 MHz is 274 to 366 uVrms over the corners, from .noise at the operating point. The OTA's input pair and mirrors give about 62 % of the noise power at tt and the R2 units of the divider about 19 %. The bench lists every device's term and would drop any negative one. The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise at high gate drive. The READY pull-down of the standing source's switch is such a device, but its gate sees only VDD, and no negative term appears at any corner. The reference's own noise is not included. doc/noise.md has the breakdown.
+The VLO noise from 10 kHz to 10 MHz is 274 to 365 uVrms over the corners, from .noise at the operating point. The OTA's input pair and mirrors give about 62 % of the noise power at tt and the R2 units of the divider about 19 %. The bench lists every device's term and would drop any negative one. The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise at high gate drive. The READY pull-down of the standing source's switch is such a device, but its gate sees only VDD, and no negative term appears at any corner. The reference's own noise is not included. doc/noise.md has the breakdown.
 
 ## Model
 
@@ -92,7 +92,7 @@ The Python model in model/ predicts the static error, the overshoot and undersho
 | undershoot | 4.6 / 11.1 mV | 11.0 / 9.9 mV | 3.7 / 11.9 mV |
 | static error, zero load | +0.6 / +0.3 mV | +2.2 / +3.0 mV | -1.6 / -3.2 mV |
 | static error, 4 mA | +4.3 / +4.6 mV | +6.1 / +7.3 mV | +2.5 / +1.5 mV |
-| noise, 10 kHz to 10 MHz | 318 / 318 uVrms | 288 / 274 uVrms | 353 / 366 uVrms |
+| noise, 10 kHz to 10 MHz | 318 / 318 uVrms | 288 / 274 uVrms | 353 / 365 uVrms |
 
 The model's overshoot lies within 6 mV of the transistors' at every corner, against the 25 mV of the agreement row. It reads the undershoot 6 to 8 mV low at tt and ff_hot. On the core alone with GATE held (`make model-core`, tt, extracted), it gives 232.1 mV with G2 free and 164.6 mV with G2 clamped, against 225.3 and 163.8 mV.
 

@@ -69,3 +69,19 @@ With a full met4 plate over each MIM unit, the extracted stage carried 1042 fF o
 ## The core alone missed its edge at ss_rc_low
 
 core_edge read 261.7 mV against 250 mV at ss devices with the low capacitor corner, where the local path is weakest and the decap smallest. The whole regulator overshoots 130 mV there, because the load draws less at slow corners and the OTA helps. The miss is listed, and its lever is the same as that of the 150 mV overshoot stretch.
+
+## The noise bench lost most of its device terms
+
+The first per-device noise sum did not add up to ngspice's total. ngspice silently drops a word list of about 1,900 names, because a list variable holds only about 500 words. benches/noise.sp now reads the terms one kind of generator at a time and fails unless the terms add up to the total within 1e-6.
+
+## The yield deck grew slower than its size
+
+Under mismatch, the setup time of a deck grows with the square of its OTA count (about 4 s for 12 OTAs and 22 s for 24 at tt), and a standing-current sweep over a 24-OTA deck ran for more than 6 minutes. The yield deck now holds 12 OTAs and 24 dividers, and the sweep runs in the core deck of the model.
+
+## A transient failed beside the OTA servos
+
+A transient in the same deck as the model's OTA instances stopped with "timestep too small" at NBIAS, and a current-output servo gave singular-matrix warnings with several OTAs in one deck. The servo now drives a voltage through 1 GOhm into 1 F, and the model's transients run in a deck of their own.
+
+## The loop record named a variable that does not exist
+
+`wrdata loop_fb_$load.txt` in benches/loop.sp stopped ngspice with "load.txt: no such variable", because ngspice reads `$load.txt` as one name, and the margins were not printed. The name is now written `loop_fb_{$load}.txt`.

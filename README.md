@@ -19,7 +19,7 @@ hoisink is a current-sinking linear regulator IP on SKY130. It holds VLO, the fl
 
 ## Results
 
-All figures are from `signoff run --release` of signoff/hoisink.toml and signoff/hoisink_core.toml at commit f18d0c6 on 2026-12-22, in a clean clone, at the corners tt, ss_cold and ff_hot. The whole regulator is simulated with the C-only extraction of the drawn stage and sink and the schematic of the bias block, OTA, divider and decap, with estimated wire loads at the top level. doc/results.md has the full tables of those runs.
+All figures are from one clean clone at commit f18d0c6 on 2026-12-22: the whole regulator's from `signoff run --release signoff/hoisink.toml`, and the drawn core's from the `signoff run signoff/hoisink_core.toml` of .ci/run (its `--release` run also passed), at the corners tt, ss_cold and ff_hot. The whole regulator is simulated with the C-only extraction of the drawn stage and sink and the schematic of the bias block, OTA, divider and decap, with estimated wire loads at the top level. doc/results.md has the full tables of those runs.
 
 | Row | Limit | Worst over the corners | Netlist | Status |
 |---|---|---|---|---|

@@ -43,7 +43,7 @@ EN must fall only between bursts. With EN falling between two rising edges of a 
 
 ## Results
 
-The figures below are from `signoff run --release` of signoff/hoisink.toml and signoff/hoisink_core.toml at commit f18d0c6 on 2026-12-22, in a clean clone. "Extracted core" means the C-only extraction of the drawn stage and sink with the schematic of the bias block, OTA, divider and decap and estimated wire loads at the top level. doc/results.md holds the full tables.
+The figures below are from one clean clone at commit f18d0c6 on 2026-12-22: the whole regulator's from `signoff run --release signoff/hoisink.toml`, and the drawn core's from the `signoff run signoff/hoisink_core.toml` of .ci/run (its `--release` run also passed). "Extracted core" means the C-only extraction of the drawn stage and sink with the schematic of the bias block, OTA, divider and decap and estimated wire loads at the top level. doc/results.md holds the full tables.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|

@@ -4,7 +4,7 @@
 
 * 1:8 mirror, nine unit devices
 XM4 DRIVE DRIVE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32  ; unit device, L=1 keeps DIBL from skewing the 1:8 ratio at 3 V of drain difference
-XM5_1 B DRIVE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32  ; eight units, 1.9 mA in M5 turns the PNPs on for an 8 mA sink
+XM5_1 B DRIVE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32  ; eight units
 XM5_2 B DRIVE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
 XM5_3 B DRIVE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
 XM5_4 B DRIVE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
@@ -14,10 +14,10 @@ XM5_7 B DRIVE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=2 ad=1.45 as=2.9 
 XM5_8 B DRIVE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
 
 * base resistor
-XR4 VLO B VSS sky130_fd_pr__res_high_po w=2.85 l=4.2  ; about 580 ohm, PNPs fire above 1.2 mA in M5 and the base still empties in a few ns
+XR4 VLO B VSS sky130_fd_pr__res_high_po w=2.85 l=8.5  ; about 1.1 kOhm, PNPs fire above about 0.6 mA in M5, soon enough for an edge at ss and 125 C, and the base still empties before VLO undershoots 20 mV
 
 * substrate PNP array
-XQ1 VSS B VLO sky130_fd_pr__pnp_05v5_W3p40L3p40  ; 32 devices keep each near 0.3 mA at a 10 mA sink, where beta is still about 9 at tt
+XQ1 VSS B VLO sky130_fd_pr__pnp_05v5_W3p40L3p40  ; 20 devices, few enough that the base charge leaves the inner loop its margin at 8 mA, ss and 125 C
 XQ2 VSS B VLO sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ3 VSS B VLO sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ4 VSS B VLO sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -37,17 +37,5 @@ XQ17 VSS B VLO sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ18 VSS B VLO sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ19 VSS B VLO sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ20 VSS B VLO sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ21 VSS B VLO sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ22 VSS B VLO sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ23 VSS B VLO sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ24 VSS B VLO sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ25 VSS B VLO sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ26 VSS B VLO sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ27 VSS B VLO sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ28 VSS B VLO sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ29 VSS B VLO sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ30 VSS B VLO sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ31 VSS B VLO sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ32 VSS B VLO sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 .ends hoisink_sink

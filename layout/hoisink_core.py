@@ -11,16 +11,17 @@ MIRROR_W = 10.0
 MIRROR_L = 1.0
 MIRROR_NF = 2
 R4_W = 2.85
-R4_L = 4.2
+R4_L = 8.5
 PNP_CELL = "sky130_fd_pr__rf_pnp_05v5_W3p40L3p40"
-PNP_COLUMNS = 8
+PNP_COLUMNS = 5
 PNP_ROWS = 4
 PNP_PITCH = 6.44
 
 # stage sizes, as in cells/hoisink_stage.spice
-M12_W = 80.0
+M12_FINGER_W = 10.0
 M12_L = 0.5
-M12_NF = 8
+M1_NF = 12
+M2_NF = 10
 M3_W = 40.0
 M3_L = 0.5
 M3_NF = 4
@@ -29,8 +30,8 @@ RS3_L = 2.9
 MEN_W = 20.0
 MEN_L = 0.15
 MEN_NF = 4
-CG2_W = 40.0
-CG2_L = 40.0
+CG2_W = 46.0
+CG2_L = 46.0
 CG2_VSS_UNITS = 4
 CG2_ENB_UNITS = 2
 
@@ -406,6 +407,14 @@ def draw_sink(library):
     return cell
 
 
+def interleave(slots, picks):
+    """Indices of picks slots spread evenly and symmetrically among slots."""
+    chosen = [int((k + 0.5) * slots / picks) for k in range(picks)]
+    if len(set(chosen)) != picks or chosen != [slots - 1 - index for index in reversed(chosen)]:
+        raise ValueError(f"no symmetric spread of {picks} in {slots}")
+    return chosen
+
+
 def strip_vias(cell, centre, y0, y1):
     # met1 to met2 cuts along one source or drain strip
     cuts(cell, "via1", centre - 0.075, y0 + 0.1, centre + 0.075, y1 - 0.1)
@@ -444,13 +453,13 @@ def draw_stage(library):
     ring_b_y0 = channel_y0 + 2.6
     pair_x0 = ring_b_x0 + RING_W + RING_GAP
     pair_y0 = ring_b_y0 + RING_W + BAR_REACH + 0.5
-    pair = mos_row(cell, "pfet_g5v0d10v5", M12_W / M12_NF, M12_L, 2 * M12_NF, pair_x0, pair_y0, bar="bottom")
+    pair = mos_row(cell, "pfet_g5v0d10v5", M12_FINGER_W, M12_L, M1_NF + M2_NF, pair_x0, pair_y0, bar="bottom")
     ring_b = (ring_b_x0, ring_b_y0, pair["diff"][2] + RING_GAP + RING_W, pair["diff"][3] + 0.13 + 0.5 + RING_W)
     tap_ring(cell, *ring_b, "n", thick=True, width=RING_W)
     well_x1 = ring_b[2] + 0.33
     device_x1 = max(hvi_a_x1, ring_x[2], well_x1)
 
-    # place the 3 x 2 MIM block, VSS units first and ENB_INT units at the far end
+    # place the MIM block in two rows, VSS units first and ENB_INT units at the far end
     rows = 2
     columns = (CG2_VSS_UNITS + CG2_ENB_UNITS) // rows
     vss_columns = CG2_VSS_UNITS // rows
@@ -501,9 +510,11 @@ def draw_stage(library):
     for centre in pair["sd"][0::2]:
         rect(cell, "met1", centre - 0.145, pair["diff"][3] - 0.2, centre + 0.145, ring_b[3] - 0.2)
 
-    # alternate M1 and M2 drains along the row, each drain shared by two fingers of one device
-    m1_drains = pair["sd"][1::4]
-    m2_drains = pair["sd"][3::4]
+    # spread the M2 drains evenly among the M1 drains, each drain shared by two fingers of one device
+    drains = pair["sd"][1::2]
+    m2_slots = interleave(len(drains), M2_NF // 2)
+    m1_drains = [centre for index, centre in enumerate(drains) if index not in m2_slots]
+    m2_drains = [centre for index, centre in enumerate(drains) if index in m2_slots]
 
     # tie the M1 drains to the gate bar
     bar = pair["bars"][0]

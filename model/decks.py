@@ -5,7 +5,7 @@ import pathlib
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 # OTA standing point, M3's current at zero load
-M3_STANDING_A = 16e-6
+M3_STANDING_A = 21e-6
 
 # VLO held in the core deck
 CORE_VLO_V = 3.3

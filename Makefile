@@ -45,7 +45,7 @@ en-midburst:
 	signoff sim sweeps/extra.toml en_midburst --corner tt
 	$(PYTHON) tools/plot_wave.py build/signoff/hoisink_extra.sim.en_midburst/spec/en_midburst/tt/en_midburst.txt doc/en_midburst.png
 
-# run the block benches, the core, static and loop benches and the burst at the corner crossings
+# run the block benches, the core, static, loop and wake-up benches and the burst at the corner crossings
 # A missed row (exit 1) is a result to record here, so the table is kept; an error still stops the target.
 crossings: layout
 	signoff run sweeps/crossings.toml -j 4; status=$$?; [ $$status -le 1 ] || exit $$status

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of hoisink was reviewed before design by readers who had no part in it, and a second reading of the plan and the specification added three cases. A review of the drawn core and the model added the last five. This table keeps each finding, the fix taken, and the bench or run that covers it. Results are from ``signoff run`` of signoff/hoisink.toml and signoff/hoisink_core.toml at tt, ss_cold and ff_hot, with the stage and sink extracted (see doc/results.md for the runs).
+The plan of hoisink was reviewed before design by readers who had no part in it, and a second reading of the plan and the specification added three cases. A review of the drawn core and the model added rows 15 to 19. Row 20 is the resizing of the stage and sink after the corner crossings, and a review of that change by a reader who had no part in it added rows 21 and 22. This table keeps each finding, the fix taken, and the bench or run that covers it. Results are from ``signoff run`` of signoff/hoisink.toml and signoff/hoisink_core.toml at tt, ss_cold and ff_hot, with the stage and sink extracted (see doc/results.md for the runs).
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan of hoisink was reviewed before design by readers who had no part in it,
      - At the standing point the OTA's output pole and the 300 pF at VLO form two integrators at crossover, with about 21 degrees of margin at standing and none at 8 mA.
      - blocks the design
      - Series Rz and Cc from OUT to VSS give full DC gain and a flat mid-band gain. Rz is 75 kOhm and Cc 20 pF, so the zero sits near 100 kHz and the loop crosses near 1.5 MHz at standing and 11 MHz at 8 mA. M3's source degeneration narrows the rise of loop gain with load.
-     - loop bench, phase_margin_standing (68 degrees or more) and phase_margin_8ma (52 degrees or more) at every corner
+     - loop bench, phase_margin_standing (68.7 degrees or more) and phase_margin_8ma (61.8 degrees or more) at every corner
    * - 2
      - The inner loop through G2, M2, M5 and the PNPs at ff_hot with an 8 mA sink is not seen by a loop broken only at FB.
      - misses a row in substance
@@ -26,12 +26,12 @@ The plan of hoisink was reviewed before design by readers who had no part in it,
      - The OTA stores about 2.7 V ns of error on each edge at ss_cold and keeps M3 above its standing current afterwards.
      - misses recovery
      - OUT is clamped near 1 mA of M3 current by a replica with M3's degeneration, and Cc is clamped from below by a second replica.
-     - burst bench, recovery (50 to 85 ns)
+     - burst bench, recovery (25.6 to 80.3 ns)
    * - 4
      - The PNP array's stored charge, a base emptied through a kilohm and the OTA's return give 71 to 132 mV of undershoot.
      - misses undershoot
-     - R4 is about 580 Ohm, and the PNPs turn on only above 1.2 mA in M5.
-     - burst bench, undershoot (10 mV or less)
+     - R4 was first about 580 Ohm, so the PNPs turned on only above 1.2 mA in M5. Since row 20 it is about 1.1 kOhm, and a wider M1 keeps the undershoot low at the fast corners although the base now empties more slowly.
+     - burst bench, undershoot (11.2 mV or less at the corners, 14.5 mV or less at the crossings)
    * - 5
      - At ss_cold the standing source lifts VLO at only 0.55 mV/ns after an undershoot, so recovery needs 30 mV of undershoot or less.
      - misses recovery
@@ -41,7 +41,7 @@ The plan of hoisink was reviewed before design by readers who had no part in it,
      - From sleep at ss_cold, with OUT starting at VSS, VLO came within 20 mV only after about 250 ns.
      - misses wakeup
      - In sleep OUT is held at a replica of M3's standing gate voltage and the sleep ratio is 0.690. A third of the G2 hold capacitance returns to ENB_INT, so G2 is kicked near its standing level at wake-up.
-     - wakeup bench, wakeup (48 to 131 ns)
+     - wakeup bench, wakeup (129.5 to 147.3 ns)
    * - 7
      - At ff_hot a standing source switched by EN lifts VLO for 100 ns before the loop can sink.
      - weakens margin
@@ -56,7 +56,7 @@ The plan of hoisink was reviewed before design by readers who had no part in it,
      - push_ua measured at the pin during a burst is blind, because the internal decap absorbs any push.
      - bench fault
      - The sinkonly bench holds VLO through 10 Ohm and ramps it slowly across 3.22 to 3.38 V.
-     - sinkonly bench, sink_only (280 uA or less)
+     - sinkonly bench, sink_only (326 uA or less)
    * - 10
      - The decap is 265 pF at ff_hot and 337 pF at ss_cold, so the charge budgets differ.
      - weakens margin
@@ -90,8 +90,8 @@ The plan of hoisink was reviewed before design by readers who had no part in it,
    * - 16
      - The kit PNP cell is 6.70 um square with its collector ring 0.13 um inside its edge, so cells abutted at their own size leave 0.26 um between rings, under the 0.27 um diffusion spacing.
      - blocks the layout
-     - The 32 PNPs are placed at a pitch of 6.44 um, where the collector rings merge and the base wells stand exactly 1.27 um apart.
-     - Magic and KLayout DRC and LVS (32 PNPs) of hoisink_sink in signoff/hoisink_core.toml
+     - The PNPs (32 at first, 20 since row 20) are placed at a pitch of 6.44 um, where the collector rings merge and the base wells stand exactly 1.27 um apart.
+     - Magic and KLayout DRC and LVS (20 PNPs) of hoisink_sink in signoff/hoisink_core.toml
    * - 17
      - A model that takes the local path with G2 held misses the overshoot. During the 4 mA plateau M1 carries about as much as M2 and charges the hold capacitance, so G2 rises 130 to 146 mV per edge in core_edge, and the core with G2 clamped rises 162 mV at tt against 226 mV with G2 free.
      - misses model_agreement
@@ -107,5 +107,20 @@ The plan of hoisink was reviewed before design by readers who had no part in it,
      - bench fault
      - The yield is its own command bench, yield, whose stretch row has three samples. Each sample loads the mismatch models, runs many OTA and divider instances in one deck and prints the spreads beside the model's yield.
      - yield bench, row static_yield (samples = 3)
+   * - 20
+     - At the corner crossings the recovery after an edge took 127.7 ns at ss_hot and 100.6 ns at ff_cold, and the core alone rose 261.7 mV on one edge at ss with low passives. At 125 C the weak-inversion stage has the least gm per unit of current and the PNPs stayed off until M5 carried 1.2 mA. At ff_cold the OTA's push left G2 50 mV low after VLO had returned.
+     - misses recovery and core_edge at the crossings
+     - R4 is about 1.1 kOhm, so the PNPs fire at about 0.6 mA in M5, against the plan's few hundred ohms. M1 is 120 um and M2 100 um, the G2 hold is 26 pF with a third still on ENB_INT, and the sink has 20 PNPs instead of 32. The wider M1 offsets the slower release of the base, and the smaller array gives back the 8 mA margin of the inner loop at ss_hot.
+     - ``make crossings`` (doc/crossings.md): recovery 88.7 ns or less, core_edge 186.9 mV or less, 8 mA margin 50.8 degrees or more, undershoot 14.5 mV or less; the burst, loop and core_edge rows at the locked corners
+   * - 21
+     - Wake-up from sleep at ss, 125 C, VDD 1.71 V and VHI 5.25 V with high passives, a corner inside the specification's ranges that neither the locked corners nor the first six crossings held. The sleep path rests VLO at 3.62 V there, and with the least loop gain at standing VLO settles within 20 mV only 262.9 ns after EN (218 ns with the stage and sink before row 20).
+     - misses wakeup at a crossing
+     - None yet. A larger OTA Rz (213 ns with Rz raised to 200 um) costs the undershoot and recovery rows at the fast corners, and half of the hold capacitance on ENB_INT makes wake-up slower at ss_cold. The corner is now the crossing ss_hot_high with the wake-up bench, and its miss is listed in signoff/pending.
+     - ``make crossings``, row wakeup at ss_hot_high (doc/crossings.md)
+   * - 22
+     - The reason given for the wider M1 said that it takes a larger share of the standing current than M2. M2 still carries 1.3 to 1.5 times M1's current at standing, because its drain sits about 1.4 V lower.
+     - documentation fault
+     - The documents give the measured currents and state the wider M1 as what the scratch runs showed (less undershoot at the fast corners, more 8 mA margin).
+     - doc/stage_sink.md, operating point table (DC op at tt)
 
 Two smaller points were folded in. R1 and R2 are 0.69 um wide units, and the static mismatch rows hold with 30 samples at every corner. The sleep path draws about 9 uA in active mode, which the power figure includes.

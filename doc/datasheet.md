@@ -1,6 +1,6 @@
 # hoisink datasheet
 
-hoisink holds VLO, the floating low rail of high-side level shifters, at 3.30 V from a 5 V supply VHI, and absorbs the charge that the shifters dump into VLO on every rising edge. It only sinks current. A standing source of about 300 uA from VHI keeps VLO charged, and the regulator removes that current and the load's through a 1:8 NMOS mirror that fires 32 substrate PNPs. A 300 pF MIM capacitor holds VLO for the first nanoseconds of an edge. hoisink is built on the sky130A PDK from hand-written SPICE blocks, and its output stage and sink are drawn, checked and extracted.
+hoisink holds VLO, the floating low rail of high-side level shifters, at 3.30 V from a 5 V supply VHI, and absorbs the charge that the shifters dump into VLO on every rising edge. It only sinks current. A standing source of about 300 uA from VHI keeps VLO charged, and the regulator removes that current and the load's through a 1:8 NMOS mirror that fires 20 substrate PNPs. A 300 pF MIM capacitor holds VLO for the first nanoseconds of an edge. hoisink is built on the sky130A PDK from hand-written SPICE blocks, and its output stage and sink are drawn, checked and extracted.
 
 ## Pins
 
@@ -17,9 +17,9 @@ The temperature range is -40 to 125 C. VLO carries up to 12 mA, so connect it an
 
 ## Normal operation
 
-With EN high, FB, a 4:11 tap of VLO, goes to the OTA's non-inverting input against VREF. The OTA drives M3, whose current flows out of VLO through the diode M1 and sets the gate G2 of M2. M2 feeds the diode M4, and eight M5 units mirror it into the PNP base B. Above about 1.2 mA in M5 the drop across R4 turns on the PNPs, whose collectors are the substrate. Every path of the regulator takes current out of VLO, and only the standing source and the sleep path lift it.
+With EN high, FB, a 4:11 tap of VLO, goes to the OTA's non-inverting input against VREF. The OTA drives M3, whose current flows out of VLO through the diode M1 and sets the gate G2 of M2. M2 feeds the diode M4, and eight M5 units mirror it into the PNP base B. Above about 0.6 mA in M5 the drop across R4 turns on the PNPs, whose collectors are the substrate. Every path of the regulator takes current out of VLO, and only the standing source and the sleep path lift it.
 
-Two paths act on a load edge. G2 is held by 19.5 pF, so a fast rise of VLO raises the source-gate voltage of M2 directly and fires the mirror within a few nanoseconds. The OTA then sets the DC level. Its output carries a series Rz and Cc to VSS for full DC gain and a flat mid-band gain, and with M3's source degeneration the loop crossover moves only from about 1.5 MHz at standing to about 11 MHz at an 8 mA sink.
+Two paths act on a load edge. G2 is held by 26 pF, so a fast rise of VLO raises the source-gate voltage of M2 directly and fires the mirror within a few nanoseconds. The OTA then sets the DC level. Its output carries a series Rz and Cc to VSS for full DC gain and a flat mid-band gain, and with M3's source degeneration the loop crossover moves only from about 1.4 MHz at standing to about 8 MHz at an 8 mA sink (tt).
 
 The load is not part of the IP. The testbench fixture is four pulse-triggered level shifters in g5v0d10v5 devices, fed through a wire RC, which together draw about 8.5 mA for 2 ns and then 4.1 mA for 21 ns into VLO on each rising edge at tt (doc/load.md). They switch at 5 MHz in 400 ns bursts.
 
@@ -27,48 +27,48 @@ The load is not part of the IP. The testbench fixture is four pulse-triggered le
 
 ![VLO through a burst at the three corners](burst_corners.png)
 
-Each rising edge lifts VLO by 138 to 201 mV, and VLO is back within 20 mV of its level before the burst within 50 to 85 ns. The peak comes near the end of the 20 ns plateau, when the local path through M2 has caught up with the load.
+Each rising edge lifts VLO by 113 to 154 mV, and VLO is back within 20 mV of its level before the burst within 26 to 80 ns. The peak comes within the 20 ns plateau, 10 to 25 ns after the edge, once the local path through M2 and the PNPs has caught up with the load.
 
 ## Sleep, wake-up and EN timing
 
 With EN low, the bias block stops, M3's switch opens, the standing source opens, and the OTA's output is held at a replica of M3's standing gate voltage. The divider and R3 then rest VLO at 0.690 of VHI, which is 3.449 V at 5.0 V. The sleep current from both supplies is 8.74 uA at tt.
 
-When EN rises, the bias starts within about 15 ns, READY closes the standing source, and the fall of ENB_INT kicks G2 close to its standing level through a third of its hold capacitance. VLO is within 20 mV of its final level 107 to 134 ns after EN.
+When EN rises, the bias starts within about 15 ns, READY closes the standing source, and the fall of ENB_INT kicks G2 close to its standing level through a third of its hold capacitance. VLO is within 20 mV of its final level 129 to 147 ns after EN at the three signed-off corners. Wake-up is slowest where VHI is high and the silicon slow and hot, because the sleep path then rests VLO highest (3.62 V at 5.25 V) and the loop has the least gain at its standing point. At ss, 125 C, VDD 1.71 V and VHI 5.25 V it takes about 262 ns, which misses the 200 ns row (see Corner crossings below).
 
 ![Wake-up from sleep at tt](wakeup_tt.png)
 
-EN must fall only between bursts. With EN falling between two rising edges of a burst (`make en-midburst`, tt, extracted stage and sink), the sink stops and the next edge lifts VLO by 291 mV to 3.58 V. The sleep path then takes 54.4 us to bring VLO back below 3.465 V, and VLO rests at 3.450 V.
+EN must fall only between bursts. With EN falling between two rising edges of a burst (`make en-midburst`, tt, extracted stage and sink), the sink stops and the next edge lifts VLO by 288 mV to 3.59 V. The sleep path then takes 57.7 us to bring VLO back below 3.465 V, and VLO rests at 3.451 V.
 
 ![EN falling mid-burst at tt](en_midburst.png)
 
 ## Results
 
-The figures below are from one clean clone at commit f18d0c6 on 2026-12-22: the whole regulator's from `signoff run --release signoff/hoisink.toml`, and the drawn core's from the `signoff run signoff/hoisink_core.toml` of .ci/run (its `--release` run also passed). "Extracted core" means the C-only extraction of the drawn stage and sink with the schematic of the bias block, OTA, divider and decap and estimated wire loads at the top level. doc/results.md holds the full tables.
+The figures below are from one clean clone at commit 59a6dc1 on 2026-12-23: the whole regulator's from `signoff run --release signoff/hoisink.toml`, and the drawn core's from `signoff run --release signoff/hoisink_core.toml`. "Extracted core" means the C-only extraction of the drawn stage and sink with the schematic of the bias block, OTA, divider and decap and estimated wire loads at the top level. doc/results.md holds the full tables.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
-| static VLO, zero load | 3.22 to 3.38 V | 3.300 V | 3.303 V | 3.297 V | extracted core |
-| static VLO, 4 mA sink | 3.22 to 3.38 V | 3.305 V | 3.307 V | 3.302 V | extracted core |
-| settled error through a burst | 80 mV | 8.5 mV | 5.2 mV | 11.6 mV | extracted core |
-| overshoot in a burst | 250 mV | 183 mV | 138 mV | 201 mV | extracted core |
-| undershoot in a burst | 80 mV | 11.1 mV | 9.9 mV | 11.9 mV | extracted core |
-| recovery after each edge | 100 ns | 63.8 ns | 84.7 ns | 50.2 ns | extracted core |
-| current pushed out of VLO, DC | 500 uA | 275 uA | 219 uA | 324 uA | extracted core |
-| wake-up from EN | 200 ns | 129 ns | 134 ns | 108 ns | extracted core |
-| VLO error after a supply ramp | 80 mV | 0.4 mV | 2.2 mV | 2.8 mV | extracted core |
-| phase margin at standing | 45 degrees | 67.6 | 67.8 | 68.0 | extracted core |
-| phase margin at 8 mA | 45 degrees | 51.9 | 53.6 | 55.5 | extracted core |
+| static VLO, zero load | 3.22 to 3.38 V | 3.301 V | 3.304 V | 3.297 V | extracted core |
+| static VLO, 4 mA sink | 3.22 to 3.38 V | 3.304 V | 3.306 V | 3.301 V | extracted core |
+| settled error through a burst | 80 mV | 3.9 mV | 6.8 mV | 6.7 mV | extracted core |
+| overshoot in a burst | 250 mV | 135 mV | 113 mV | 154 mV | extracted core |
+| undershoot in a burst | 80 mV | 6.4 mV | 6.7 mV | 11.2 mV | extracted core |
+| recovery after each edge | 100 ns | 50.0 ns | 80.3 ns | 25.6 ns | extracted core |
+| current pushed out of VLO, DC | 500 uA | 275 uA | 219 uA | 326 uA | extracted core |
+| wake-up from EN | 200 ns | 147 ns | 131 ns | 129 ns | extracted core |
+| VLO error after a supply ramp | 80 mV | 0.8 mV | 3.0 mV | 2.5 mV | extracted core |
+| phase margin at standing | 45 degrees | 68.7 | 69.0 | 69.0 | extracted core |
+| phase margin at 8 mA | 45 degrees | 63.5 | 64.5 | 61.8 | extracted core |
 | active power, load excluded | 4.5 mW | 1.62 mW | | | extracted core |
 | sleep current | 10 uA | 8.74 uA | | | extracted core |
-| sleep rest of VLO | 3.300 to 3.465 V | 3.449 V | 3.277 V | 3.612 V | extracted core |
-| rise of VLO on one edge, core alone | 250 mV | 225 mV | 215 mV | 216 mV | extracted layout |
-| VLO noise, 10 kHz to 10 MHz | none | 318 uVrms | 274 uVrms | 365 uVrms | extracted core |
+| sleep rest of VLO | 3.300 to 3.465 V | 3.449 V | 3.277 V | 3.613 V | extracted core |
+| rise of VLO on one edge, core alone | 250 mV | 153 mV | 156 mV | 137 mV | extracted layout |
+| VLO noise, 10 kHz to 10 MHz | none | 306 uVrms | 264 uVrms | 352 uVrms | extracted core |
 
-Every binding row is met at every corner except the sleep rest, which no passive path can meet (see below). The overshoot stays above the 150 mV stretch goal at tt and ff_hot.
+Every binding row is met at every corner except the sleep rest, which no passive path can meet (see below). The overshoot stays above the 150 mV stretch goal at ff_hot only.
 
 ![Loop gain and phase at tt](loop_gain_tt.png)
 
-The loop bench breaks the loop at FB and again at the M4/M5 gates, and reports the smaller margin of the two. The FB break sets it at both loads.
+The loop bench breaks the loop at FB and again at the M4/M5 gates, and reports the smaller margin of the two. The FB break sets it at standing, and at 8 mA at tt and ss_cold. At ff_hot the inner loop through the M4/M5 gates sets the 8 mA margin.
 
 ![Static VLO against temperature at tt](static_temp_tt.png)
 
@@ -76,43 +76,41 @@ Static VLO moves by less than 5 mV from -40 to 125 C at the tt process and suppl
 
 ## Mismatch
 
-The static rows run 30 mismatch samples at tt with fixed seeds, each sample drawing its own mismatch in every device. VLO stays between 3.282 and 3.312 V at zero load and between 3.287 and 3.316 V at a 4 mA sink, against 3.22 to 3.38 V.
+The static rows run 30 mismatch samples at tt with fixed seeds, each sample drawing its own mismatch in every device. VLO stays between 3.282 and 3.316 V at zero load and between 3.285 and 3.318 V at a 4 mA sink, against 3.22 to 3.38 V.
 
 ## Noise
 
-The VLO noise from 10 kHz to 10 MHz is 274 to 365 uVrms over the corners, from .noise at the operating point. The OTA's input pair and mirrors give about 62 % of the noise power at tt and the R2 units of the divider about 19 %. The bench lists every device's term and would drop any negative one. The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise at high gate drive. The READY pull-down of the standing source's switch is such a device, but its gate sees only VDD, and no negative term appears at any corner. The reference's own noise is not included. doc/noise.md has the breakdown.
+The VLO noise from 10 kHz to 10 MHz is 264 to 352 uVrms over the corners, from .noise at the operating point. The OTA's input pair and mirrors give about 63 % of the noise power at tt and the R2 units of the divider about 19 %. The bench lists every device's term and would drop any negative one. The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise at high gate drive. The READY pull-down of the standing source's switch is such a device, but its gate sees only VDD, and no negative term appears at any corner. The reference's own noise is not included. doc/noise.md has the breakdown.
 
 ## Model
 
-The Python model in model/ predicts the static error, the overshoot and undershoot of one load edge and the VLO noise from block runs at the same corner (the OTA's gain, offset, GBW and noise, the divider, the local path's and M1's currents against the source-gate voltage of M2, the mirror and PNP turn-on, the standing current and the load's edge). It integrates G2 through the edge, because M1 charges the hold capacitance during the plateau. doc/model.md gives its equations. The model bench runs it and the transistor benches at each corner. The figures are from `signoff sim signoff/hoisink.toml model` on 2026-12-22, and the same run at commit f18d0c6 gave the same overshoot errors (transistors: extracted core):
+The Python model in model/ predicts the static error, the overshoot and undershoot of one load edge and the VLO noise from block runs at the same corner (the OTA's gain, offset, GBW and noise, the divider, the local path's and M1's currents against the source-gate voltage of M2, the mirror and PNP turn-on, the standing current and the load's edge). It integrates G2 through the edge, because M1 charges the hold capacitance during the plateau. doc/model.md gives its equations. The model bench runs it and the transistor benches at each corner. The figures are from the model bench of the release run above (transistors: extracted core):
 
 | Figure | tt, model / transistors | ss_cold, model / transistors | ff_hot, model / transistors |
 |---|---|---|---|
-| overshoot | 178.6 / 183.1 mV | 141.9 / 138.3 mV | 195.4 / 201.3 mV |
-| undershoot | 4.6 / 11.1 mV | 11.0 / 9.9 mV | 3.7 / 11.9 mV |
-| static error, zero load | +0.6 / +0.3 mV | +2.2 / +3.0 mV | -1.6 / -3.2 mV |
-| static error, 4 mA | +4.3 / +4.6 mV | +6.1 / +7.3 mV | +2.5 / +1.5 mV |
-| noise, 10 kHz to 10 MHz | 318 / 318 uVrms | 288 / 274 uVrms | 353 / 365 uVrms |
+| overshoot | 124.7 / 135.1 mV | 106.0 / 113.1 mV | 134.9 / 154.1 mV |
+| undershoot | 2.8 / 6.4 mV | 5.9 / 6.7 mV | 2.0 / 11.2 mV |
+| static error, zero load | +0.8 / +0.7 mV | +2.3 / +3.6 mV | -1.3 / -2.8 mV |
+| static error, 4 mA | +3.5 / +3.8 mV | +5.4 / +6.3 mV | +1.5 / +0.6 mV |
+| noise, 10 kHz to 10 MHz | 306 / 306 uVrms | 276 / 264 uVrms | 340 / 352 uVrms |
 
-The model's overshoot lies within 6 mV of the transistors' at every corner, against the 25 mV of the agreement row. It reads the undershoot 6 to 8 mV low at tt and ff_hot. On the core alone with GATE held (`make model-core`, tt, extracted), it gives 232.1 mV with G2 free and 164.6 mV with G2 clamped, against 225.3 and 163.8 mV.
+The model's overshoot lies within 19.2 mV of the transistors' at every corner, against the 25 mV of the agreement row, and reads low at all three. It came within 6 mV before R4 was raised and the PNP array cut (doc/model.md). It reads the undershoot 4 to 9 mV low at tt and ff_hot. On the core alone with GATE held (`make model-core`, tt, extracted), it gives 158.0 mV with G2 free and 117.7 mV with G2 clamped, against 153.4 and 125.6 mV.
 
 The yield bench runs three mismatch samples at tt, each with 12 OTA and 24 divider instances in one deck. The OTA's offset sigma reads 1.5 to 4.0 mV and the divider ratio's 415 to 533 ppm, which the model turns into a VLO sigma of 5.5 to 12.1 mV. Against the window of 3.22 to 3.38 V that is a static yield of 100 %, a stretch figure with only three samples behind it.
 
 ## Corner crossings
 
-Beyond the three signed-off corners, `make crossings` runs the block benches, the core bench, the static and loop benches and the burst at six crossings of process, supply, temperature and passives, on the extracted core (doc/crossings.md). The bias block, the OTA and the divider work at every crossing, and every static, stability and overshoot row is met. Three rows are missed:
+Beyond the three signed-off corners, `make crossings` runs the block benches, the core bench, the static, loop and wake-up benches and the burst at seven crossings of process, supply, temperature and passives, on the extracted core (doc/crossings.md). The bias block, the OTA and the divider work at every crossing, and every static, stability, overshoot, undershoot and recovery row is met. The recovery is longest at ss, 125 C and low supplies (88.7 ns), and the core alone rises most on one edge at ss, -40 C with low passives (186.9 mV). One row is missed:
 
 | Crossing | Row | Figure | Limit |
 |---|---|---|---|
-| ss, 125 C, 1.71 V, 4.75 V | recovery | 127.7 ns | 100 ns |
-| ff, -40 C, 1.89 V, 5.25 V | recovery | 100.6 ns | 100 ns |
-| ss, -40 C, 1.71 V, 4.75 V, res and cap low | core alone on one edge | 261.7 mV | 250 mV |
+| ss, 125 C, 1.71 V, 5.25 V, res and cap high | wake-up from EN | 262.9 ns | 200 ns |
 
-At 125 C with slow devices the weak-inversion stage gives the least gain at the standing point, so VLO returns slowly after an edge. Fast and cold, the overshoot is the largest and the sink rings briefly. The core alone is weakest with slow devices and the smallest decap, although the whole regulator's burst overshoots only 130 mV there. If your application runs slow silicon hot, allow about 130 ns between edges for VLO to settle within 20 mV.
+With VHI high the sleep path rests VLO at 3.62 V, and slow silicon at 125 C gives the loop its least gain at the standing point, so VLO takes longest to settle after EN. If your application wakes hoisink from sleep with slow silicon hot and VHI near 5.25 V, allow about 270 ns before the first burst.
 
 ## Layout
 
-The stage and the sink are drawn by layout/hoisink_core.py (gdstk, `make layout`) and pass Magic's full DRC, the kit's KLayout deck and LVS in `signoff run signoff/hoisink_core.toml`. The sink is 76.0 x 51.1 um and the stage 151.7 x 110.5 um, most of it the 19.5 pF G2 hold. M4 sits at the centre of a 3 x 3 array of the mirror's unit devices with a dummy at each end of every row, so the 1:8 ratio shares one centroid. The 32 PNPs are the kit's own cell, placed at a pitch of 6.44 um so that their collector rings merge. doc/stage_sink.md describes both cells.
+The stage and the sink are drawn by layout/hoisink_core.py (gdstk, `make layout`) and pass Magic's full DRC, the kit's KLayout deck and LVS in `signoff run signoff/hoisink_core.toml`. The sink is 56.7 x 51.1 um and the stage 174.2 x 122.5 um, most of it the 26 pF G2 hold. M4 sits at the centre of a 3 x 3 array of the mirror's unit devices with a dummy at each end of every row, so the 1:8 ratio shares one centroid. The 20 PNPs are the kit's own cell, placed at a pitch of 6.44 um so that their collector rings merge. doc/stage_sink.md describes both cells.
 
 ![hoisink_sink layout](layout_sink.png)
 
@@ -124,11 +122,12 @@ The stage and the sink are drawn by layout/hoisink_core.py (gdstk, `make layout`
 |---|---|
 | Substrate PNP array fired by a 1:8 NMOS mirror | The PNPs sink tens of milliamps from a small base current, with their collector in the substrate, as in the high-voltage current-sinking regulator of the reference paper (Section III). |
 | Standing source of 5.7 kOhm res_high_po switched by READY | Its current follows VHI - VLO over a resistor and moves far less over the corners than a beta multiplier's. It stays off until the bias has started, so VLO does not climb before the loop can sink. |
-| G2 held by 19.5 pF | The local path through M2 then lasts the whole 22 ns pulse of the load. |
+| G2 held by 26 pF | The local path through M2 then lasts the whole 22 ns pulse of the load. A larger hold takes the 8 mA margin of the inner loop at ss and 125 C. |
 | A third of the G2 hold capacitance to ENB_INT | Its fall at wake-up moves G2 by about 0.55 V towards its standing level, which M3 alone would need 250 ns to reach. |
 | M3 in weak inversion with 420 Ohm of degeneration | Weak inversion gives a large current swing for a small OTA swing. The degeneration halves M3's gm at 8 mA and leaves the standing gm nearly unchanged, which keeps the margin at 8 mA. |
-| M1 equal to M2 | M2 follows M3's current at DC. A smaller M1 or a filter between M1 and G2 holds G2 better during an edge, but each cost the 8 mA margin or the recovery (doc/attempts/overshoot_stretch_1.md to _3.md). |
-| R4 of about 580 Ohm | The PNPs turn on once M5 carries 1.2 mA, and the base still empties within a few nanoseconds. |
+| M1 of 120 um against M2 of 100 um | In the scratch runs of the crossings a wider M1 cut the undershoot at the fast corners, where VLO otherwise creeps back for over 100 ns, and raised the 8 mA margin. M2 still carries more than M1 at standing (28.5 against 20.6 uA at tt), because its drain sits about 1.4 V lower. A smaller M1 or a filter between M1 and G2 holds G2 better during an edge, but each cost the 8 mA margin or the recovery (doc/attempts/overshoot_stretch_1.md to _3.md). |
+| R4 of about 1.1 kOhm | The PNPs turn on once M5 carries about 0.6 mA, so the sink has gain at the small excess currents late in a recovery at ss and 125 C. A larger R4 lets the base hold the sink on after an edge at fast corners, and the undershoot then passes 20 mV. |
+| 20 PNPs | Enough for a 10 mA DC sink at ss_cold, with less base charge than 32 devices, which gives back the inner loop's 8 mA margin at ss and 125 C that the larger R4 and hold take. |
 | M4 and M5 at L = 1 um | Drain-induced barrier lowering does not skew the 1:8 ratio across 3 V of drain difference. |
 | Rz of 75 kOhm and Cc of 20 pF at the OTA output | Full DC gain for accuracy, a flat mid-band gain above 100 kHz, and a crossover near 1.5 MHz at standing. |
 | OUT clamp and Cc clamp from replicas of M3 | The OTA stores little error during an edge, Cc cannot wind down during a long low error, and Cc starts near its level at power-up. |
@@ -143,4 +142,4 @@ In sleep the passive path rests VLO at a fixed share k of VHI, because R1, R2 an
 
 ## What is not built
 
-The 150 mV overshoot stretch is missed (201 mV at ff_hot), and three recorded attempts found no change that keeps the 8 mA margin and the recovery. The recovery misses at two corner crossings and the core's edge row at one are open. hoisink has no synthesised logic, because EN is buffered by transistor-level inverters, so no logic bench or logic flow applies. The OTA, bias block, divider and decap are not drawn. A higher-voltage variant on the 10.5 V drain-extended devices is later work. signoff/pending lists every open row.
+The 150 mV overshoot stretch is missed (154 mV at ff_hot). Three recorded attempts, made before the stage and sink were resized, found no change that kept the 8 mA margin and the recovery. The wake-up at one corner crossing (ss, 125 C, VHI 5.25 V) is open. hoisink has no synthesised logic, because EN is buffered by transistor-level inverters, so no logic bench or logic flow applies. The OTA, bias block, divider and decap are not drawn. A higher-voltage variant on the 10.5 V drain-extended devices is later work. signoff/pending lists every open row.

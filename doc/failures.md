@@ -64,11 +64,11 @@ With a full met4 plate over each MIM unit, the extracted stage carried 1042 fF o
 
 ## Recovery missed at two corner crossings
 
-`make crossings` found the recovery after an edge at 127.7 ns at ss_hot (ss, 125 C, low supplies) and 100.6 ns at ff_cold (ff, -40 C, high supplies), against 100 ns. At ss_hot the weak-inversion stage has the least gm per unit of current and the standing current is at its least, so the loop crosses over at 0.81 MHz at standing. At ff_cold the overshoot is the largest and the sink rings with 46.9 degrees of margin at 8 mA. A larger OTA Rz, a larger standing current and a doubled M3 degeneration were each tried on scratch copies, and none met both crossings without losing a locked row. Both misses are listed in signoff/pending and doc/crossings.md until the stage is reworked.
+`make crossings` found the recovery after an edge at 127.7 ns at ss_hot (ss, 125 C, low supplies) and 100.6 ns at ff_cold (ff, -40 C, high supplies), against 100 ns. At ss_hot VLO decayed from its peak with a time constant near 45 ns. The stage works in weak inversion at standing, where the gm per unit of current is least at 125 C, the standing current is at its least, and the PNPs stayed off until M5 carried 1.2 mA, so the small excess that remains late in the recovery was sunk by the mirror alone. At ff_cold the OTA's push during the edge left G2 about 50 mV below its standing level after VLO had returned, and M1 took about 40 ns to lift it, so VLO settled 23 mV low. A larger OTA Rz, a larger standing current and a doubled M3 degeneration were tried first, and none met both crossings without losing another row. R4 was raised to about 1.1 kOhm, so the PNPs fire at about 0.6 mA in M5, and M1 was widened from 80 to 120 um (1.2 times the new M2 of 100 um), which in the scratch runs cut the undershoot at the fast corners and let G2 return sooner. Recovery is now 88.7 ns at ss_hot and 34.4 ns at ff_cold (doc/crossings.md).
 
 ## The core alone missed its edge at ss_rc_low
 
-core_edge read 261.7 mV against 250 mV at ss devices with the low capacitor corner, where the local path is weakest and the decap smallest. The whole regulator overshoots 130 mV there, because the load draws less at slow corners and the OTA helps. The miss is listed, and its lever is the same as that of the 150 mV overshoot stretch.
+core_edge read 261.7 mV against 250 mV at ss devices with the low capacitor corner, where the local path is weakest and the decap smallest. G2 rose 190 mV during the edge and took most of M2's drive with it. The larger R4 fires the PNPs from less drive, M2 is 1.25 times wider, and the G2 hold is 26 pF instead of 19.5 pF. The larger hold and M2 took the 8 mA margin at ss_hot below 45 degrees, and cutting the PNP array from 32 to 20 devices gave it back. core_edge now reads 186.9 mV at ss_rc_low.
 
 ## The noise bench lost most of its device terms
 
@@ -85,3 +85,7 @@ A transient in the same deck as the model's OTA instances stopped with "timestep
 ## The loop record named a variable that does not exist
 
 `wrdata loop_fb_$load.txt` in benches/loop.sp stopped ngspice with "load.txt: no such variable", because ngspice reads `$load.txt` as one name, and the margins were not printed. The name is now written `loop_fb_{$load}.txt`.
+
+## Wake-up missed at slow, hot silicon with VHI high
+
+A review of the resized stage and sink ran the wake-up bench at ss, 125 C, VDD 1.71 V and VHI 5.25 V with high passives, which no crossing held until then. The sleep path rests VLO at 3.62 V there. The sink pulls VLO to about 3.41 V within 100 ns of EN, and the rest decays with a time constant near 95 ns, because at 125 C with slow devices the loop has the least gain at its standing point. VLO came within 20 mV after about 262 ns against 200 ns (218 ns with the stage and sink before the resize). A larger OTA Rz shortened it to 213 ns but took the undershoot past 20 mV at ff_rc_high and ff_hot, and moving half of the hold capacitance to ENB_INT made wake-up at ss_cold take 739 ns. Neither is kept. The corner is now the crossing ss_hot_high of sweeps/crossings.toml, which also runs the wake-up bench at every crossing, and the miss is listed in signoff/pending.

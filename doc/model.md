@@ -21,7 +21,7 @@ Two decks are written into the run folder. Each includes $SIGNOFF_HEADER and $SI
 
 | Deck | Blocks | Analyses | Model inputs |
 |---|---|---|---|
-| ota | 4 OTAs, each with a servo that sets M3 to 16 uA, one OTA overdriven with OUT held, 4 dividers with VLO held | op, ac, noise, ac with Cc removed | offset, DC gain, mid-band gain, zero, GBW, input capacitance, output current limit, input noise, divider ratio, divider noise at FB |
+| ota | 4 OTAs, each with a servo that sets M3 to 21 uA, one OTA overdriven with OUT held, 4 dividers with VLO held | op, ac, noise, ac with Cc removed | offset, DC gain, mid-band gain, zero, GBW, input capacitance, output current limit, input noise, divider ratio, divider noise at FB |
 | core | stage with G2 held by a source and the sink behind it, the sink alone on a current drive, one divider, the decap, the load fixture with VLO held, one MIM unit of each size | op, dc sweeps, tran | M1, M2 and local-path currents against the source-gate voltage of M2, M3 against its gate, standing current against VLO, sink current against drive (mirror ratio), sink lag, load current of one rising edge, MIM capacitance |
 
 C_G2 and the decap are read from the netlist. The model sums every MIM unit and extracted capacitor on the node and takes the capacitance of a unit from the probe in the core deck at that corner. Rz comes from the zero and Cc, Gm from the mid-band gain, Ro from the DC gain and the output capacitance from the GBW. R1 and R2 come from the divider's white noise, which is 4kT (R1 || R2), and its ratio.
@@ -30,7 +30,7 @@ C_G2 and the decap are read from the netlist. The model sums every MIM unit and 
 
 **Static error.** With ratio = R2 / (R1 + R2),
 
-    VLO = (VREF + Vos + (V_OUT(I_M3) - V_OUT(16 uA)) / A0) / ratio
+    VLO = (VREF + Vos + (V_OUT(I_M3) - V_OUT(21 uA)) / A0) / ratio
 
 At a load I_L, the source-gate voltage of M1 and M2 is the one at which I_M1 + I_local = I_stand(VLO) + I_L, M3 carries I_M1, and its gate voltage V_OUT is read from M3's curve. The model prints the error at 0 and 4 mA and the share of it that comes from the finite DC gain.
 
@@ -57,21 +57,21 @@ and the yield is the share of a normal distribution about the mean VLO that lies
 
 ## Inputs per corner
 
-From `signoff sim signoff/hoisink.toml model --corner tt,ss_cold,ff_hot -j 2` on 2026-12-22. The corners load no mismatch, so the four OTA instances of a deck are identical and the offset is the systematic one.
+From the model bench of `signoff run --release signoff/hoisink.toml` on 2026-12-23, in a clean clone at commit 59a6dc1. The corners load no mismatch, so the four OTA instances of a deck are identical and the offset is the systematic one.
 
 | Input | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| OTA DC gain | 170.5 | 163.6 | 143.4 |
-| OTA offset at 16 uA in M3 (mV) | 0.19 | 0.83 | -0.73 |
-| OTA GBW with Cc removed (MHz) | 72.4 | 81.7 | 62.5 |
+| OTA DC gain | 170.7 | 163.0 | 146.9 |
+| OTA offset at 21 uA in M3 (mV) | 0.30 | 0.93 | -0.57 |
+| OTA GBW with Cc removed (MHz) | 72.8 | 82.4 | 62.7 |
 | OTA Gm (uS) | 63.5 | 69.3 | 54.1 |
 | OTA output current limit (uA) | 7.85 | 8.45 | 7.14 |
 | divider ratio | 0.36364 | 0.36364 | 0.36364 |
-| mirror ratio below the PNP turn-on | 8.23 | 8.21 | 8.26 |
-| drive at which the PNPs turn on (uA) | 150 | 160 | 120 |
-| sink lag (ns) | 3.34 | 3.04 | 3.72 |
-| standing current at 3.300 V (uA) | 285.3 | 221.8 | 357.4 |
-| C_G2 (pF) | 19.54 | 21.87 | 17.33 |
+| mirror ratio below the PNP turn-on | 8.21 | 8.18 | 8.30 |
+| drive at which the PNPs turn on (uA) | 80 | 90 | 70 |
+| sink lag (ns) | 2.69 | 2.45 | 3.02 |
+| standing current at 3.300 V (uA) | 285.3 | 221.7 | 357.4 |
+| C_G2 (pF) | 25.79 | 28.85 | 22.89 |
 | decap (pF) | 300.0 | 336.6 | 265.3 |
 | load peak (mA) | 8.52 | 4.78 | 11.46 |
 
@@ -81,44 +81,44 @@ The same run. The transistor figures come from the runs that the model bench mak
 
 | Figure | tt, model | tt, transistors | ss_cold, model | ss_cold, transistors | ff_hot, model | ff_hot, transistors |
 |---|---|---|---|---|---|---|
-| overshoot (mV) | 178.6 | 183.1 | 141.9 | 138.3 | 195.4 | 201.3 |
-| overshoot_error_mv | 4.6 | | 3.6 | | 5.9 | |
-| undershoot (mV) | 4.6 | 11.1 | 11.0 | 9.9 | 3.7 | 11.9 |
-| static error at 0 mA (mV) | +0.64 | +0.27 | +2.19 | +3.01 | -1.56 | -3.24 |
-| static error at 4 mA (mV) | +4.30 | +4.63 | +6.14 | +7.25 | +2.45 | +1.49 |
-| VLO noise, 10 kHz to 10 MHz (uVrms) | 318.0 | 317.9 | 288.0 | 274.3 | 352.8 | 365.5 |
+| overshoot (mV) | 124.7 | 135.1 | 106.0 | 113.1 | 134.9 | 154.1 |
+| overshoot_error_mv | 10.5 | | 7.1 | | 19.2 | |
+| undershoot (mV) | 2.8 | 6.4 | 5.9 | 6.7 | 2.0 | 11.2 |
+| static error at 0 mA (mV) | +0.81 | +0.68 | +2.33 | +3.56 | -1.32 | -2.78 |
+| static error at 4 mA (mV) | +3.55 | +3.77 | +5.41 | +6.28 | +1.47 | +0.56 |
+| VLO noise, 10 kHz to 10 MHz (uVrms) | 306.1 | 305.7 | 276.4 | 263.9 | 339.8 | 351.8 |
 
-The model holds the overshoot within 6 mV at every corner. It underestimates the undershoot at tt and ff_hot by 6 to 8 mV, because a first-order lag does not hold the charge that the PNP bases keep after the pulse. Of the static error at 4 mA, about 4 mV at VLO comes from the OTA's finite DC gain.
+The model holds the overshoot within 19.2 mV at every corner, against the 25 mV of the agreement row, and it reads low at all three. Before R4 was raised to about 1.1 kOhm and the PNP array cut to 20 devices (doc/crossings.md), the same model came within 6 mV. Its sink is a static curve of drive behind one first-order lag taken from a single drive step, and the likeliest cause is that this lag no longer holds the slower base of the larger R4, which was not investigated further. It also underestimates the undershoot at tt and ff_hot by 4 to 9 mV, because a first-order lag does not hold the charge that the PNP bases keep after the pulse. Of the static error at 4 mA, about 3 mV at VLO comes from the OTA's finite DC gain.
 
-In the whole regulator the OTA pulls G2 down through M3 during the edge, so the model's G2 rises by only 18 mV at tt (4 mV at ss_cold, 33 mV at ff_hot).
+In the whole regulator the OTA pulls G2 down through M3 during the edge, so the model's G2 rises by only 13 mV at tt (6 mV at ss_cold, 19 mV at ff_hot).
 
 ## Core alone
 
-`make model-core` on 2026-12-22 (`signoff sim sweeps/extra.toml model_core --corner tt`, extracted stage and sink). The model runs with the OTA output held at the level that sets VLO to 3.300 V and the load edge read from the PWL source of benches/core_edge.sp.
+`make model-core` on 2026-12-23 at commit 59a6dc1 (`signoff sim sweeps/extra.toml model_core --corner tt`, extracted stage and sink). The model runs with the OTA output held at the level that sets VLO to 3.300 V and the load edge read from the PWL source of benches/core_edge.sp.
 
 | Case | Model (mV) | Extracted core (mV) | Distance (mV) |
 |---|---|---|---|
-| rise of VLO, G2 free | 232.1 | 225.3 | 6.8 |
-| rise of VLO, G2 clamped | 164.6 | 163.8 | 0.7 |
-| rise of G2, G2 free | 149.4 | 144.5 | 4.9 |
+| rise of VLO, G2 free | 158.0 | 153.4 | 4.6 |
+| rise of VLO, G2 clamped | 117.7 | 125.6 | 7.9 |
+| rise of G2, G2 free | 89.5 | 82.9 | 6.6 |
 
-A model that holds G2 would predict the clamped figure for the free core and miss it by about 61 mV. Both cases are rows of sweeps/extra.toml with a limit of 25 mV.
+A model that holds G2 would predict the clamped figure for the free core and miss it by about 28 to 36 mV. Both cases are rows of sweeps/extra.toml with a limit of 25 mV.
 
 ## Static yield
 
-From `signoff sim signoff/hoisink.toml yield --corner tt -j 2` on 2026-12-22, schematic OTA and divider.
+From the yield bench of the same release run, schematic OTA and divider.
 
 | Sample | Offset sigma (mV) | Ratio sigma (ppm) | VLO sigma (mV) | Mean VLO at 0 and 4 mA (V) | static_yield_pct |
 |---|---|---|---|---|---|
-| 1 | 4.02 | 533 | 12.1 | 3.2984, 3.3021 | 100.0 |
-| 2 | 3.25 | 444 | 9.8 | 3.2958, 3.2994 | 100.0 |
-| 3 | 1.48 | 415 | 5.5 | 3.3051, 3.3087 | 100.0 |
+| 1 | 4.02 | 533 | 12.1 | 3.2986, 3.3014 | 100.0 |
+| 2 | 3.25 | 444 | 9.8 | 3.2960, 3.2986 | 100.0 |
+| 3 | 1.48 | 415 | 5.5 | 3.3052, 3.3079 | 100.0 |
 
-Twelve offsets give the sigma to about 20 %. Even the widest sample puts the window 6.5 sigma from the mean, so the yield reads 100 % to six decimals. The 30-sample rows of benches/static.sp hold VLO within 3.282 to 3.316 V, which agrees with a sigma near 8 mV.
+Twelve offsets give the sigma to about 20 %. Even the widest sample puts the window 6.5 sigma from the mean, so the yield reads 100 % to six decimals. The 30-sample rows of benches/static.sp hold VLO within 3.282 to 3.318 V, which agrees with a sigma near 8 mV.
 
 ## Limits of the model
 
 * The load current is taken with VLO held at 3.3 V, although the fixture draws less as VLO rises (doc/load.md).
-* The OTA's output clamps are not modelled. In the model OUT rises by 0.29 V in an edge at tt, well below the high clamp, about 1 V above its standing level.
+* The OTA's output clamps are not modelled. In scratch probe runs of the burst at six corners OUT rose by at most about 0.3 V during an edge, where the high clamp, set near 1 mA of M3 current, does not act.
 * C_G2 holds the MIM units and the extracted wiring, not the gate capacitance of M1 and M2.
 * For the core alone the standing current is that of the divider block, which also carries the divider's own current and R3, about 4 uA less than the core bench's bare resistor.

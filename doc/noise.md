@@ -6,11 +6,11 @@ Most of the noise on VLO between 10 kHz and 10 MHz comes from the error amplifie
 
 | Corner | vlo_uvrms | vlo_raw_uvrms | Negative terms | vlo_negative_uvrms |
 |---|---|---|---|---|
-| tt | 317.9 uVrms | 317.9 uVrms | 0 | 0 |
-| ss_cold | 274.3 uVrms | 274.3 uVrms | 0 | 0 |
-| ff_hot | 365.5 uVrms | 365.5 uVrms | 0 | 0 |
+| tt | 305.7 uVrms | 305.7 uVrms | 0 | 0 |
+| ss_cold | 263.9 uVrms | 263.9 uVrms | 0 | 0 |
+| ff_hot | 351.8 uVrms | 351.8 uVrms | 0 | 0 |
 
-Each row is from `signoff sim signoff/hoisink.toml noise --corner CORNER` at that corner, run on 2026-12-22 after `make layout` with benches/noise.sp as described here, on top of commit 0b7e8bb. The stage and the sink are simulated from their C-only extraction and the bias block, OTA, divider and decap from their schematic, with estimated wire loads at the top level. signoff labels the row "measured on the schematic" because some blocks are schematics.
+Each row is from the noise bench of `signoff run signoff/hoisink.toml`, run on 2026-12-23 after `make layout` on the cells and layout of commit 59a6dc1. The stage and the sink are simulated from their C-only extraction and the bias block, OTA, divider and decap from their schematic, with estimated wire loads at the top level. signoff labels the row "measured on the schematic" because some blocks are schematics.
 
 vlo_uvrms is the row's figure. It is the square root of the sum of every positive noise term. vlo_raw_uvrms is the total that ngspice integrates (onoise_total), negative terms included. vlo_negative_uvrms is the square root of the magnitude of the negative terms' sum, and negative_terms is their count. Before this bench was changed, the row printed the raw total with the 1 kOhm fixture resistor still noisy, 318.4 uVrms at tt (274.7 to 366.1 over the corners).
 
@@ -20,15 +20,15 @@ The shares are of the noise power without negative terms, from the same runs. Th
 
 | Device | Block and function | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| XNO | OTA, output mirror nfet | 124.8 uV, 15.4 % | 111.8 uV, 16.6 % | 139.3 uV, 14.5 % |
-| XNC | OTA, mirror diode nfet | 123.8 uV, 15.2 % | 111.0 uV, 16.4 % | 138.6 uV, 14.4 % |
-| XIP | OTA, input pair | 102.5 uV, 10.4 % | 85.6 uV, 9.7 % | 118.8 uV, 10.6 % |
-| XIN | OTA, input pair | 101.1 uV, 10.1 % | 84.8 uV, 9.6 % | 117.1 uV, 10.3 % |
-| XPAO | OTA, output mirror pfet | 75.1 uV, 5.6 % | 64.2 uV, 5.5 % | 92.1 uV, 6.3 % |
-| XPBO | OTA, output mirror pfet | 74.5 uV, 5.5 % | 63.8 uV, 5.4 % | 90.9 uV, 6.2 % |
-| XR2_1 to XR2_4, each | divider, R2 body | 69.8 uV, 4.8 % | 59.4 uV, 4.7 % | 79.2 uV, 4.7 % |
+| XNO | OTA, output mirror nfet | 120.5 uV, 15.5 % | 108.1 uV, 16.8 % | 134.5 uV, 14.6 % |
+| XNC | OTA, mirror diode nfet | 119.5 uV, 15.3 % | 107.3 uV, 16.5 % | 133.8 uV, 14.5 % |
+| XIP | OTA, input pair | 99.2 uV, 10.5 % | 83.0 uV, 9.9 % | 115.0 uV, 10.7 % |
+| XIN | OTA, input pair | 98.1 uV, 10.3 % | 82.3 uV, 9.7 % | 113.6 uV, 10.4 % |
+| XPAO | OTA, output mirror pfet | 71.8 uV, 5.5 % | 61.3 uV, 5.4 % | 88.2 uV, 6.3 % |
+| XPBO | OTA, output mirror pfet | 71.3 uV, 5.4 % | 61.0 uV, 5.3 % | 87.2 uV, 6.1 % |
+| XR2_1 to XR2_4, each | divider, R2 body | 66.8 uV, 4.8 % | 56.8 uV, 4.6 % | 75.9 uV, 4.7 % |
 
-The six OTA devices carry about 62 % of the noise power at tt, and the four R2 units another 19 %. Lower noise would need more gm in the input pair relative to the mirrors, or a lower-resistance divider. The ranking lists ngspice's elements, so the head and the body of a poly resistor are separate entries.
+The six OTA devices carry about 63 % of the noise power at tt, and the four R2 units another 19 %. Lower noise would need more gm in the input pair relative to the mirrors, or a lower-resistance divider. The ranking lists ngspice's elements, so the head and the body of a poly resistor are separate entries.
 
 ## The negative noise of the kit's switch
 
@@ -50,4 +50,4 @@ The run fails in any of these cases:
 
 The generator kinds that the deck knows are those of the MOSFETs, resistors and PNPs in this design. A device of another kind makes the sum check fail until its generator names are added to the deck's list.
 
-The poly resistors make noise in .noise. The 56 resistor elements give 179.0 uVrms of thermal noise at tt (152.5 at ss_cold, 203.1 at ff_hot), and the R2 units are among the largest terms.
+The poly resistors make noise in .noise. The 56 resistor elements give 171.3 uVrms of thermal noise at tt (145.8 at ss_cold, 194.6 at ff_hot), and the R2 units are among the largest terms.

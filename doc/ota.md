@@ -43,7 +43,7 @@ The input stage was sized from quick ngspice gm/ID sweeps at tt before the table
 
 ## Measured figures
 
-The testbench benches/blocks/ota_block.sp models the bias block as 10 uA into a W=4 L=1 diode and loads OUT with M3 and its 420 Ohm degeneration. A slow servo on INP sets the input difference at which M3 carries its 16 uA standing current. GBW is the unity-gain frequency with Cc removed. It is a signoff deck, so signoff supplies the models, the temperature, the cell and the corner's VDD. Run it at tt with `signoff sim sweeps/extra.toml ota_block --corner tt`, and at a crossing of the ranges with `signoff sim sweeps/crossings.toml ota_block --corner ss_hot` (doc/crossings.md lists the crossings and their results). The figures below are from the earlier hand-run form of the bench at tt on 2026-12-22 with the sizes above, on the schematic. The ss_cold and ff_hot columns of the first cut were not repeated for these sizes, so the regulator's own benches carry the corners.
+The testbench benches/blocks/ota_block.sp models the bias block as 10 uA into a W=4 L=1 diode and loads OUT with M3 and its 420 Ohm degeneration. A slow servo on INP sets the input difference at which M3 carries 16 uA, near its standing current (21 uA at tt since the stage was resized). GBW is the unity-gain frequency with Cc removed. It is a signoff deck, so signoff supplies the models, the temperature, the cell and the corner's VDD. Run it at tt with `signoff sim sweeps/extra.toml ota_block --corner tt`, and at a crossing of the ranges with `signoff sim sweeps/crossings.toml ota_block --corner ss_hot` (doc/crossings.md lists the crossings and their results). The figures below are from the earlier hand-run form of the bench at tt on 2026-12-22 with the sizes above, on the schematic. The ss_cold and ff_hot columns of the first cut were not repeated for these sizes, so the regulator's own benches carry the corners.
 
 | Figure | tt |
 |---|---|

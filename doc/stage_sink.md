@@ -4,29 +4,31 @@ These four blocks carry the load current. hoisink_stage level-shifts the OTA's o
 
 ## Operating point
 
-The currents below are from the operating point of cells/hoisink.spice at tt with VLO regulated (a DC op of the wired regulator, schematic, 2026-12-22). The gm/ID readings are from the tables of `make tables` (build/gmid/gmid_*_tt.csv, VDS of 2.5 V for the 5 V devices), at the same current per width.
+The currents below are from the operating point of cells/hoisink.spice at tt with VLO regulated (a DC op of the wired regulator with a DC sink load, schematic, 2026-12-23). The gm/ID readings are from the tables of `make tables` (build/gmid/gmid_*_tt.csv, VDS of 2.5 V for the 5 V devices), at the same current per width.
 
 | Device | Standing (0 mA) | 8 mA sink | Reading from the tables |
 |---|---|---|---|
-| M3, nfet_g5v0d10v5 40/0.5 | 16.5 uA, gate 0.754 V | 193 uA, gate 1.038 V | 0.41 uA/um: VGS 0.74 V, gm/ID 17.4, weak inversion. 4.8 uA/um: gm/ID 11.2 |
-| M1, M2, pfet_g5v0d10v5 80/0.5 | 16.5 and 27.6 uA, VSG 0.95 V | 229 uA in M2 | 0.34 uA/um: VSG 0.94 V, gm/ID 16.2, fT 1.4 GHz |
-| M4, M5 units, nfet_g5v0d10v5 10/1 | 28 to 30 uA each | 237 uA each | 2.9 uA/um at L = 1: gm/ID about 7, gm/gds over 300, so the 1:8 ratio holds across 3 V of drain difference |
-| R4, about 580 Ohm | 150 mV | 830 mV, PNPs on | |
+| M3, nfet_g5v0d10v5 40/0.5 | 20.6 uA, gate 0.766 V | 177 uA, gate 1.018 V | 0.52 uA/um: VGS 0.75 V, gm/ID 17.2, weak inversion. 4.4 uA/um: gm/ID 11.3 |
+| M1, pfet_g5v0d10v5 120/0.5 | 20.6 uA | 177 uA | 0.17 uA/um: VSG 0.90 V, gm/ID 17.4, fT 0.9 GHz |
+| M2, pfet_g5v0d10v5 100/0.5 | 28.5 uA | 184 uA | 0.29 uA/um: VSG 0.93 V, gm/ID 16.5, fT 1.3 GHz |
+| M4, M5 units, nfet_g5v0d10v5 10/1 | 28.5 uA each | 184 uA each | 2.9 uA/um at L = 1: gm/ID about 8.7, so the 1:8 ratio holds across 3 V of drain difference |
+| R4, about 1.1 kOhm | 262 mV | 849 mV, PNPs on | |
 
-M3 works in weak inversion at standing, so a small rise of OUT raises the sink steeply. Its 420 Ohm source resistor (gm x R of 0.12 at standing and 0.9 at 8 mA) halves its gm at 8 mA but hardly changes it at standing, and this keeps the loop crossover between about 1.5 MHz and 11 MHz. M1 and M2 are equal, so M2 follows M3's current at DC. G2 is held by 19.5 pF. The M1 diode's gm of about 0.27 mS at standing gives a time constant near 70 ns, so a load edge raises M2's source-gate voltage directly for the whole 22 ns pulse.
+M3 works in weak inversion at standing, so a small rise of OUT raises the sink steeply. Its 420 Ohm source resistor (gm x R of 0.15 at standing and 0.84 at 8 mA) nearly halves its gm at 8 mA but hardly changes it at standing, which narrows the rise of the loop gain with load. M1 is 1.2 times as wide as M2, and M2 carries a little more than M1 at standing because its drain sits about 1.4 V lower. G2 is held by 26 pF. The M1 diode's gm of about 0.36 mS at standing gives a time constant near 72 ns, so a load edge raises M2's source-gate voltage directly for the whole 22 ns pulse. R4 of about 1.1 kOhm turns the PNPs on once M5 carries about 0.6 mA, and at standing the drop across it is 0.26 V at tt, far below the PNPs' turn-on.
 
 ## Sizes
 
 | Block | Device | Size | Reason |
 |---|---|---|---|
-| stage | M3 | nfet_g5v0d10v5 W=40 L=0.5, nf=4 | weak inversion at standing, 0.2 mA for an 8 mA sink |
+| stage | M3 | nfet_g5v0d10v5 W=40 L=0.5, nf=4 | weak inversion at standing, 0.18 mA for an 8 mA sink |
 | stage | XRS3 | res_high_po 2.85/2.9, about 420 Ohm | degeneration that narrows the loop gain's rise with load |
 | stage | XMEN | nfet_01v8 W=20 L=0.15, nf=4 | sleep switch, under 10 mV at 0.2 mA |
-| stage | M1, M2 | pfet_g5v0d10v5 W=80 L=0.5, nf=8 | weak inversion at standing, so 150 mV on VLO gives about 4 mA of sink at ss_cold with G2 held |
-| stage | XCG2 | 6 x cap_mim_m3_1 40/40, 19.5 pF | four to VSS and two to ENB_INT for the wake-up kick |
+| stage | M1 | pfet_g5v0d10v5 W=120 L=0.5, nf=12 | takes a larger share of the standing current than M2, so G2 returns within the recovery after an edge |
+| stage | M2 | pfet_g5v0d10v5 W=100 L=0.5, nf=10 | weak inversion at standing, so a rise of VLO with G2 held fires the PNPs within the pulse |
+| stage | XCG2 | 6 x cap_mim_m3_1 46/46, 26 pF | four to VSS and two to ENB_INT for the wake-up kick |
 | sink | M4, M5 | 9 x nfet_g5v0d10v5 W=10 L=1, nf=2 | unit devices for the 1:8 ratio and the 3 x 3 common-centroid layout |
-| sink | R4 | res_high_po 2.85/4.2 | PNPs on above 1.2 mA in M5 |
-| sink | Q1 to Q32 | pnp_05v5_W3p40L3p40 | 0.3 mA each at a 10 mA sink, beta about 9 at tt |
+| sink | R4 | res_high_po 2.85/8.5, about 1.1 kOhm | PNPs on above about 0.6 mA in M5 |
+| sink | Q1 to Q20 | pnp_05v5_W3p40L3p40 | about 0.5 mA each at a 10 mA sink; fewer bases to charge keep the 8 mA margin of the inner loop at ss and 125 C |
 | divider | R1, R2 | 7 + 4 units of res_high_po 0.69/79.3 | 1.200/3.300 ratio from one unit |
 | divider | R3 | 5 units of res_high_po 0.69/78.4 | sleep ratio 0.690, R1 + R2 + R3 of 602 kOhm |
 | divider | XCFF | cap_mim_m3_1 7/7, 0.1 pF | zero near 6 MHz |
@@ -42,18 +44,18 @@ The stage and the sink are drawn by layout/hoisink_core.py with gdstk. `make lay
 
 | Cell | Size | Wiring capacitance | Devices matched by LVS |
 |---|---|---|---|
-| hoisink_stage | 151.7 x 110.5 um | 361.5 fF | 11 devices, 6 ports |
-| hoisink_sink | 76.0 x 51.1 um | 224.4 fF | 42 devices, 3 ports |
+| hoisink_stage | 174.2 x 122.5 um | 431.1 fF | 11 devices, 6 ports |
+| hoisink_sink | 56.7 x 51.1 um | 161.5 fF | 30 devices, 3 ports |
 
-The figures are from `signoff run signoff/hoisink_core.toml` on 2026-12-22, which found no violation in Magic's full rules or the kit's KLayout deck. The wiring capacitance is that of the C-only extraction, which every bench of signoff/hoisink.toml now simulates in place of the two schematics.
+The figures are from `signoff run signoff/hoisink_core.toml` on 2026-12-23 at commit 59a6dc1, which found no violation in Magic's full rules or the kit's KLayout deck. The wiring capacitance is that of the C-only extraction, which every bench of signoff/hoisink.toml now simulates in place of the two schematics.
 
 ![hoisink_sink layout](layout_sink.png)
 
-The sink has three rows of five unit devices on one diffusion each, a dummy at each end and three units between them. M4 is the centre unit of the centre row, so M4 and the eight M5 units share one centroid and every unit sees the same neighbours. The dummies tie their gates and both diffusions to VSS, inside one thick-oxide p-tap ring. M5's drains join on met2 buses to a met3 spine for B, and DRIVE leaves on met3. R4 stands between the B spine and the PNPs. The 32 PNPs are a 4 x 8 array of the kit cell at a pitch of 6.44 um, where the collector rings merge. At the cell's own 6.70 um they would stand 0.26 um apart, under the 0.27 um diffusion spacing. Their collector rings are meshed on met1 to VSS, the emitters rise on met2 to VLO, and the bases run on met3 to B. VLO (met2) and VSS (met1) are 12 um trunks, wide enough for a 12 mA sink.
+The sink has three rows of five unit devices on one diffusion each, a dummy at each end and three units between them. M4 is the centre unit of the centre row, so M4 and the eight M5 units share one centroid and every unit sees the same neighbours. The dummies tie their gates and both diffusions to VSS, inside one thick-oxide p-tap ring. M5's drains join on met2 buses to a met3 spine for B, and DRIVE leaves on met3. R4 stands between the B spine and the PNPs. The 20 PNPs are a 4 x 5 array of the kit cell at a pitch of 6.44 um, where the collector rings merge. At the cell's own 6.70 um they would stand 0.26 um apart, under the 0.27 um diffusion spacing. Their collector rings are meshed on met1 to VSS, the emitters rise on met2 to VLO, and the bases run on met3 to B. VLO (met2) and VSS (met1) are 12 um trunks, wide enough for a 12 mA sink.
 
 ![hoisink_stage layout](layout_stage.png)
 
-The six 40 x 40 um MIM units of the G2 hold take most of the stage. The two that return to ENB_INT stand in the far column on a met3 plate of their own. The top plates are joined on met4 through a cross of met4 on each unit rather than a full plate, because Magic counts met4 over the capm plate as coupling to the bottom plate, and full plates added about 0.85 pF of false load on G2. M1 and M2 share one row of 16 fingers in an n-well at VLO, with their drains alternating between the two devices (each drain serves two fingers of one device) and an n-tap ring at VLO. M3 and its degeneration resistor share a thick-oxide p-tap ring. The EN switch is a thin-oxide device, so it has a thin-oxide p-tap ring of its own 1.2 um outside HVI, and no ring crosses the edge of HVI. VLO and VSS run as 12 um met2 straps along the top and bottom edges.
+The six 46 x 46 um MIM units of the G2 hold take most of the stage. The two that return to ENB_INT stand in the far column on a met3 plate of their own. The top plates are joined on met4 through a cross of met4 on each unit rather than a full plate, because Magic counts met4 over the capm plate as coupling to the bottom plate, and full plates added about 0.85 pF of false load on G2. M1 and M2 share one row of 22 fingers in an n-well at VLO, with an n-tap ring at VLO. Each drain serves two fingers of one device, and the five M2 drains are spread evenly and symmetrically among the six M1 drains (M1 M2 M1 M2 M1 M2 M1 M2 M1 M2 M1), so both devices share one centroid. M3 and its degeneration resistor share a thick-oxide p-tap ring. The EN switch is a thin-oxide device, so it has a thin-oxide p-tap ring of its own 1.2 um outside HVI, and no ring crosses the edge of HVI. VLO and VSS run as 12 um met2 straps along the top and bottom edges.
 
 ## Core bench
 
@@ -61,9 +63,9 @@ benches/core_edge.sp holds the two drawn cells alone, with 300 pF of cap_mim_m3_
 
 | Corner | rise_mv, schematic | rise_mv, extracted | G2 rise, schematic |
 |---|---|---|---|
-| tt | 225.4 | 225.3 | 146 mV |
-| ss_cold | 215.3 | 215.4 | 142 mV |
-| ff_hot | 216.5 | 216.1 | 130 mV |
+| tt | 153.6 | 153.4 | 84 mV |
+| ss_cold | 156.1 | 156.0 | 89 mV |
+| ff_hot | 136.8 | 137.1 | 64 mV |
 
-The extracted figures are from the run above. The schematic figures are from `signoff sim` of the same bench on the two cell netlists, on 2026-12-22. The local path alone absorbs an edge with about 25 mV to spare, and the drawn core keeps it. G2 is not held during the plateau. It rises by 130 to 146 mV, because M1 carries about as much current as M2 and charges the hold capacitance.
+The extracted figures are from the run above. The schematic figures are from `signoff sim signoff/hoisink_core.toml core_edge --schematic` on the same commit. The local path alone absorbs an edge with about 94 mV to spare, and the drawn core keeps it. G2 is not held during the plateau. It rises by 64 to 89 mV, because M1 conducts more as VLO rises and charges the hold capacitance.
 

@@ -10,7 +10,8 @@ XM3 G2 GATE S3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd
 XRS3 S3 S3B VSS sky130_fd_pr__res_high_po w=2.85 l=2.9
 * sleep switch, under 10 mV at 0.2 mA
 XMEN S3B EN_INT VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=24.0 ps=36.0
-* diode, wider than M2, so that it takes more of the standing current and brings G2 back within the recovery after an edge
+* diode, 1.2 times M2's width, which cut the undershoot at the fast corners and raised the 8 mA margin
+* M2 still carries more at standing, because its drain sits about 1.4 V lower
 XM1 G2 G2 VLO VLO sky130_fd_pr__pfet_g5v0d10v5 w=120 l=0.5 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
 
 * G2 hold

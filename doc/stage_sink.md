@@ -23,7 +23,7 @@ M3 works in weak inversion at standing, so a small rise of OUT raises the sink s
 | stage | M3 | nfet_g5v0d10v5 W=40 L=0.5, nf=4 | weak inversion at standing, 0.18 mA for an 8 mA sink |
 | stage | XRS3 | res_high_po 2.85/2.9, about 420 Ohm | degeneration that narrows the loop gain's rise with load |
 | stage | XMEN | nfet_01v8 W=20 L=0.15, nf=4 | sleep switch, under 10 mV at 0.2 mA |
-| stage | M1 | pfet_g5v0d10v5 W=120 L=0.5, nf=12 | takes a larger share of the standing current than M2, so G2 returns within the recovery after an edge |
+| stage | M1 | pfet_g5v0d10v5 W=120 L=0.5, nf=12 | 1.2 times M2's width, which cut the undershoot at the fast corners and raised the 8 mA margin in the crossing runs |
 | stage | M2 | pfet_g5v0d10v5 W=100 L=0.5, nf=10 | weak inversion at standing, so a rise of VLO with G2 held fires the PNPs within the pulse |
 | stage | XCG2 | 6 x cap_mim_m3_1 46/46, 26 pF | four to VSS and two to ENB_INT for the wake-up kick |
 | sink | M4, M5 | 9 x nfet_g5v0d10v5 W=10 L=1, nf=2 | unit devices for the 1:8 ratio and the 3 x 3 common-centroid layout |

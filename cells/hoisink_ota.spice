@@ -1,6 +1,6 @@
 * hoisink error amplifier
 
-.subckt hoisink_ota VDD VSS INP INN OUT NBIAS ENB_INT
+.subckt hoisink_ota VDD VSS INP INN OUT NBIAS ENB_INT VHI
 
 * tail, two NBIAS units
 XT1 tail NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -34,7 +34,7 @@ XCC zc VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 * M3 replica at 1/95 size, mirrored against one 10 uA unit, trips where M3 would carry about 0.95 mA
 XMX mx OUT mxs VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 95 times the degeneration of M3
-XMXR mxs VSS VSS sky130_fd_pr__res_high_po w=0.69 l=87
+XMXR mxs VSS VSS sky130_fd_pr__res_high_po w=0.69 l=130.5
 XMXS hx enl mx VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPX hx hx VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XPF fc hx VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -68,14 +68,24 @@ XIVP enl ENB_INT VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 XIVN enl ENB_INT VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * sleep preset
-* three L=8 devices in series feed about 0.45 uA, a single L=20 device has no valid ss model
-XPR1 rf1 enl VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPR2 rf2 enl rf1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPR3 rep enl rf2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* M3 replica at 1/20 size, so OUT rests within 8 mV of M3's standing gate voltage at tt
-XRD1 rep rep reps VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* about 20 kOhm, a drop close to the 7 mV across M3's own degeneration at standing
-XRDR reps VSS VSS sky130_fd_pr__res_high_po w=0.69 l=43
+* fed from VHI through about 4.3 MOhm of res_high_po, about 1 uA, so the preset follows VHI and the
+* resistor corner as M3's standing current does (a feed from VDD missed by up to 30 mV at the corners)
+XRR0 VHI rr1 VSS sky130_fd_pr__res_high_po w=0.35 l=425
+XRR1 rr1 rr2 VSS sky130_fd_pr__res_high_po w=0.35 l=425
+XRR2 rr2 rr3 VSS sky130_fd_pr__res_high_po w=0.35 l=425
+XRR3 rr3 rr4 VSS sky130_fd_pr__res_high_po w=0.35 l=425
+XRR4 rr4 rr5 VSS sky130_fd_pr__res_high_po w=0.35 l=425
+XRR5 rr5 rr6 VSS sky130_fd_pr__res_high_po w=0.35 l=425
+XRR6 rr6 rr7 VSS sky130_fd_pr__res_high_po w=0.35 l=425
+XRR7 rr7 rr8 VSS sky130_fd_pr__res_high_po w=0.35 l=425
+XRR8 rr8 rr9 VSS sky130_fd_pr__res_high_po w=0.35 l=425
+XRR9 rr9 rep VSS sky130_fd_pr__res_high_po w=0.35 l=425
+* M3 replica at 1/27 size, run at about half M3's current density, which offsets M3's higher drain voltage
+* and sets OUT some 8 mV above M3's standing gate voltage at tt and 25 to 35 mV above it when hot, so that
+* VLO comes down from a high rest without waiting for Cc
+XRD1 rep rep reps VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* about 33 kOhm, a drop close to the 29 mV across M3's own degeneration at standing
+XRDR reps VSS VSS sky130_fd_pr__res_high_po w=0.69 l=69.3
 XSN OUT ENB_INT rep VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSP OUT enl rep VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

@@ -70,7 +70,7 @@ The plan of hoisink was reviewed before design by readers who had no part in it,
    * - 12
      - In sleep the OTA holds M3's gate at its standing level, and with no enable in the stage the sink keeps drawing, so VLO collapses towards 1 V.
      - misses sleep_rest and wakeup
-     - hoisink_stage has an EN_INT switch in series with M3, and OUT's preset comes from a 0.45 uA replica. G2 is kicked near its standing level at wake-up through the hold capacitance.
+     - hoisink_stage has an EN_INT switch in series with M3, and OUT's preset comes from a replica fed with about 1 uA from VHI. G2 is kicked near its standing level at wake-up through the hold capacitance.
      - sleep bench (3.449 V and 8.7 uA at tt), wakeup bench
    * - 13
      - A dead or late bias passes the startup and wakeup rows at ss_cold, because the sleep rest is already within 80 mV and 20 mV of target.
@@ -115,8 +115,8 @@ The plan of hoisink was reviewed before design by readers who had no part in it,
    * - 21
      - Wake-up from sleep at ss, 125 C, VDD 1.71 V and VHI 5.25 V with high passives, a corner inside the specification's ranges that neither the locked corners nor the first six crossings held. The sleep path rests VLO at 3.62 V there, and with the least loop gain at standing VLO settles within 20 mV only 262.9 ns after EN (218 ns with the stage and sink before row 20).
      - misses wakeup at a crossing
-     - None yet. A larger OTA Rz (213 ns with Rz raised to 200 um) costs the undershoot and recovery rows at the fast corners, and half of the hold capacitance on ENB_INT makes wake-up slower at ss_cold. The corner is now the crossing ss_hot_high with the wake-up bench, and its miss is listed in signoff/pending.
-     - ``make crossings``, row wakeup at ss_hot_high (doc/crossings.md)
+     - The OTA's sleep preset is fed from VHI through res_high_po, so it follows M3's standing current over VHI and the resistor corner, and it sits 25 to 36 mV above M3's standing gate voltage when hot. The divider's G2 standing feed (about 30 kOhm from VLO into G2, switched with the standing source) doubles M3's standing current and the loop gain at standing. RS3 grew to about 630 Ohm, which keeps the undershoot at the fast corners. A larger OTA Rz alone and a larger ENB_INT kick were tried and dropped (doc/failures.md).
+     - ``make crossings``, row wakeup (188.5 ns at ss_hot_high, doc/crossings.md); wakeup, undershoot and recovery at the locked corners
    * - 22
      - The reason given for the wider M1 said that it takes a larger share of the standing current than M2. M2 still carries 1.3 to 1.5 times M1's current at standing, because its drain sits about 1.4 V lower.
      - documentation fault

@@ -10,7 +10,8 @@ hoisink is a current-sinking linear regulator IP on SKY130. It holds VLO, the fl
         R1/Cff     M1 diode     R4 ── B ── Q1..Q20   load (testbench fixture)
           │FB        │ G2 ─ M2   │        (pnp_05v5, collector = substrate)
           │          │      └─ DRIVE ── M4 : M5 (x8) ── B
-        R2 to VSS   M3 ─ 420 Ohm ─ EN switch ── VSS
+          │          │ G2 standing feed from VLO (READY)
+        R2 to VSS   M3 ─ 630 Ohm ─ EN switch ── VSS
           │          │
  VREF ─ hoisink_ota ─ OUT (Rz, Cc, clamps, sleep preset)
           │
@@ -43,7 +44,7 @@ All figures are from one clean clone at commit 59a6dc1 on 2026-12-23, from `sign
 | VLO noise, 10 kHz to 10 MHz, from .noise | none | 264 to 352 uVrms | extracted core | stretch, printed |
 | Static yield from the model, 3 mismatch samples | none | 100 % | model from extracted core | stretch, printed |
 
-The sleep rest cannot meet its window over the whole VHI range with a passive path, as doc/attempts/sleep_rest_1.md shows, and the row is recorded as out of reach. The seven corner crossings outside the locked corners (doc/crossings.md) meet every gating row except the wake-up at ss, 125 C with VHI at 5.25 V (263 ns against 200 ns), which is listed. signoff/pending lists every row and planted fault that is not met or not built yet.
+The sleep rest cannot meet its window over the whole VHI range with a passive path, as doc/attempts/sleep_rest_1.md shows, and the row is recorded as out of reach. The seven corner crossings outside the locked corners (doc/crossings.md) meet every gating row. The wake-up at ss, 125 C with VHI at 5.25 V has the least margin (188.5 ns against 200 ns). signoff/pending lists every row and planted fault that is not met or not built yet.
 
 doc/datasheet.md is the user guide: pins, operation, sleep and wake-up, the results at every corner with their plots, the crossings, mismatch, noise, layout and the design choices.
 
@@ -65,7 +66,7 @@ Run the tests and `signoff run` on every configuration (this is the command that
 
 `make check` first builds the gm/ID and delay tables of `make tables` into build/gmid and draws the stage and sink into build/gds (`make layout`), which the sign-off of both configurations needs. The whole of .ci/run took 403 s on 8 cores on 2026-12-23, in a clean clone of commit 3d93a62 with an empty HOME.
 
-Longer runs stay outside CI, and their results are recorded: `make crossings` runs the block benches, the core, static, loop and wake-up benches and the burst at seven corner crossings (doc/crossings.md, about 7 minutes), `make en-midburst` runs a burst with EN falling in its middle, `make load-char` characterises the load fixture, and `make layout-png` draws the layout pictures of doc/.
+Longer runs stay outside CI, and their results are recorded: `make crossings` runs the block benches, the core, static, loop and wake-up benches and the burst at seven corner crossings (doc/crossings.md, about 5 minutes), `make en-midburst` runs a burst with EN falling in its middle, `make load-char` characterises the load fixture, and `make layout-png` draws the layout pictures of doc/.
 
 ## Where things are
 

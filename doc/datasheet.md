@@ -37,7 +37,7 @@ When EN rises, the bias starts within about 15 ns, READY closes the standing sou
 
 ![Wake-up from sleep at tt](wakeup_tt.png)
 
-EN must fall only between bursts. With EN falling between two rising edges of a burst (`make en-midburst`, tt, extracted stage and sink), the sink stops and the next edge lifts VLO by 288 mV to 3.59 V. The sleep path then takes 57.7 us to bring VLO back below 3.465 V, and VLO rests at 3.451 V.
+EN must fall only between bursts. With EN falling between two rising edges of a burst (`make en-midburst`, tt, extracted stage and sink), the sink stops and the next edge lifts VLO by 290 mV to 3.59 V. The sleep path then takes 61.9 us to bring VLO back below 3.465 V, and VLO rests at 3.453 V.
 
 ![EN falling mid-burst at tt](en_midburst.png)
 
@@ -124,8 +124,9 @@ The stage and the sink are drawn by layout/hoisink_core.py (gdstk, `make layout`
 | Standing source of 5.7 kOhm res_high_po switched by READY | Its current follows VHI - VLO over a resistor and moves far less over the corners than a beta multiplier's. It stays off until the bias has started, so VLO does not climb before the loop can sink. |
 | G2 held by 26 pF | The local path through M2 then lasts the whole 22 ns pulse of the load. A larger hold takes the 8 mA margin of the inner loop at ss and 125 C. |
 | A third of the G2 hold capacitance to ENB_INT | Its fall at wake-up moves G2 by about 0.55 V towards its standing level, which M3 alone would need 250 ns to reach. |
-| M3 in weak inversion with 420 Ohm of degeneration | Weak inversion gives a large current swing for a small OTA swing. The degeneration halves M3's gm at 8 mA and leaves the standing gm nearly unchanged, which keeps the margin at 8 mA. |
-| M1 of 120 um against M2 of 100 um | In the scratch runs of the crossings a wider M1 cut the undershoot at the fast corners, where VLO otherwise creeps back for over 100 ns, and raised the 8 mA margin. M2 still carries more than M1 at standing (28.5 against 20.6 uA at tt), because its drain sits about 1.4 V lower. A smaller M1 or a filter between M1 and G2 holds G2 better during an edge, but each cost the 8 mA margin or the recovery (doc/attempts/overshoot_stretch_1.md to _3.md). |
+| M3 in weak inversion with 630 Ohm of degeneration | Weak inversion gives a large current swing for a small OTA swing. The degeneration takes a third off M3's gm at standing and more than half at 8 mA, which keeps the margin at 8 mA, and it bounds how far M3 pulls G2 down during an edge, which keeps the undershoot small at the fast corners. |
+| G2 standing feed of about 30 kOhm from VLO into G2 | M3 then carries about 2.5 times M1's standing current, which doubles its gm and the loop gain at the standing point. VLO comes down from a high sleep rest within 200 ns at slow, hot silicon. The feed is switched with the standing source, so in sleep G2 still rests a leakage drop below VLO and the ENB_INT kick lands it near its standing level. |
+| M1 of 120 um against M2 of 100 um | In the scratch runs of the crossings a wider M1 cut the undershoot at the fast corners, where VLO otherwise creeps back for over 100 ns, and raised the 8 mA margin. M2 still carries more than M1 at standing (25.8 against 18.4 uA at tt), because its drain sits about 1.4 V lower. A smaller M1 or a filter between M1 and G2 holds G2 better during an edge, but each cost the 8 mA margin or the recovery (doc/attempts/overshoot_stretch_1.md to _3.md). |
 | R4 of about 1.1 kOhm | The PNPs turn on once M5 carries about 0.6 mA, so the sink has gain at the small excess currents late in a recovery at ss and 125 C. A larger R4 lets the base hold the sink on after an edge at fast corners, and the undershoot then passes 20 mV. |
 | 20 PNPs | Enough for a 10 mA DC sink at ss_cold, with less base charge than 32 devices, which gives back the inner loop's 8 mA margin at ss and 125 C that the larger R4 and hold take. |
 | M4 and M5 at L = 1 um | Drain-induced barrier lowering does not skew the 1:8 ratio across 3 V of drain difference. |
@@ -133,7 +134,7 @@ The stage and the sink are drawn by layout/hoisink_core.py (gdstk, `make layout`
 | OUT clamp and Cc clamp from replicas of M3 | The OTA stores little error during an edge, Cc cannot wind down during a long low error, and Cc starts near its level at power-up. |
 | Feed-forward capacitor of 0.1 pF across R1 | A larger one raised the loop gain at 10 to 20 MHz and cost the margin at 8 mA. |
 | Sleep ratio 0.690 | It rests VLO inside the window at tt and 23 mV below target at ss_cold, which keeps wake-up short. |
-| OUT preset in sleep from a 0.45 uA replica | OUT leaves sleep at M3's standing gate voltage, so the OTA need not slew at wake-up. |
+| OUT preset in sleep from a replica fed by about 1 uA from VHI | OUT leaves sleep near M3's standing gate voltage, so the OTA need not slew at wake-up. The feed follows VHI and the resistor corner as M3's standing current does, and the preset sits 25 to 36 mV high at 125 C, which shortens the wake-up from a high rest. |
 | MIM top plates joined by a cross of met4 | A full met4 plate over each unit is extracted as 0.85 pF of false load on G2. |
 
 ## Out of reach: the sleep rest

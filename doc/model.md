@@ -59,7 +59,7 @@ and the yield is the share of a normal distribution about the mean VLO that lies
 
 ## Inputs per corner
 
-From `signoff sim signoff/hoisink.toml model --corner tt`, then `--corner ss_cold` and `--corner ff_hot`, one corner at a time with `-j 2`, on 2026-12-23 in a working tree on top of commit 88a5af2 that holds the G2 standing feed. The model reads the extracted stage and sink and the schematic of the other blocks. The corners load no mismatch, so the four OTA instances of a deck are identical and the offset is the systematic one.
+From the model bench of `signoff run --release signoff/hoisink.toml` on 2026-12-23, in a clean clone at commit 1fb851a. Separate runs of `signoff sim signoff/hoisink.toml model` at each corner on the same cells gave the same figures. The model reads the extracted stage and sink and the schematic of the other blocks. The corners load no mismatch, so the four OTA instances of a deck are identical and the offset is the systematic one.
 
 | Input | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -98,7 +98,7 @@ In the whole regulator the OTA pulls G2 down through M3 during the edge, so the 
 
 ## Core alone
 
-From `make model-core`, which runs `signoff sim sweeps/extra.toml model_core --corner tt`, on 2026-12-23 in the same working tree. It sets the model against the extracted stage and sink of benches/core_edge.sp and benches/model/core_clamped.sp, each with the G2 feed as a fixture. The model runs with the OTA output held at the level that sets VLO to 3.300 V and the load edge read from the PWL source of benches/core_edge.sp.
+From `make model-core`, which runs `signoff sim sweeps/extra.toml model_core --corner tt`, on 2026-12-23 on the cells and layout of commit 1fb851a. It sets the model against the extracted stage and sink of benches/core_edge.sp and benches/model/core_clamped.sp, each with the G2 feed as a fixture. The model runs with the OTA output held at the level that sets VLO to 3.300 V and the load edge read from the PWL source of benches/core_edge.sp.
 
 | Case | Model (mV) | Extracted core (mV) | Distance (mV) |
 |---|---|---|---|
@@ -110,7 +110,7 @@ A model that holds G2 would predict the clamped figure for the free core and mis
 
 ## Static yield
 
-From `signoff sim signoff/hoisink.toml yield --corner tt -j 2` on 2026-12-23 in the same working tree. The spreads come from the schematic OTA and divider, and the loop gain error from the model on the extracted stage and sink.
+From the yield bench of the same release run at commit 1fb851a. The spreads come from the schematic OTA and divider, and the loop gain error from the model on the extracted stage and sink.
 
 | Sample | Offset sigma (mV) | Ratio sigma (ppm) | VLO sigma (mV) | Mean VLO at 0 and 4 mA (V) | static_yield_pct |
 |---|---|---|---|---|---|
@@ -118,7 +118,7 @@ From `signoff sim signoff/hoisink.toml yield --corner tt -j 2` on 2026-12-23 in 
 | 2 | 3.27 | 410 | 9.7 | 3.3013, 3.3039 | 100.0 |
 | 3 | 3.83 | 486 | 11.4 | 3.3087, 3.3114 | 100.0 |
 
-Twelve offsets give the sigma to about 20 %. Even the widest sample puts the window 6.0 sigma from the mean, so the yield reads 100 % to six decimals. In the release run at commit 59a6dc1, before the G2 feed, the 30-sample rows of benches/static.sp held VLO within 3.282 to 3.318 V, which agrees with a sigma near 8 mV.
+Twelve offsets give the sigma to about 20 %. Even the widest sample puts the window 6.0 sigma from the mean, so the yield reads 100 % to six decimals. In the same release run the 30-sample rows of benches/static.sp held VLO within 3.281 to 3.317 V, which agrees with a sigma near 8 mV.
 
 ## Limits of the model
 

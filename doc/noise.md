@@ -10,7 +10,7 @@ Most of the noise on VLO between 10 kHz and 10 MHz comes from the error amplifie
 | ss_cold | 323.6 uVrms | 323.6 uVrms | 0 | 0 |
 | ff_hot | 408.7 uVrms | 408.7 uVrms | 0 | 0 |
 
-Each row is from the noise bench of `signoff run signoff/hoisink.toml`, run on 2026-12-23 after `make layout` on the cells and layout with the G2 standing feed, the 630 Ohm RS3 and the OTA preset fed from VHI. These raised the noise by about a fifth at every corner (from 305.7 uVrms at tt), because the feed doubles M3's gm and moves the standing crossover from about 1.45 to 2.1 MHz at tt, so the closed-loop gain of 2.75 holds over a wider band. The ranking of the devices did not change. The stage and the sink are simulated from their C-only extraction and the bias block, OTA, divider and decap from their schematic, with estimated wire loads at the top level. signoff labels the row "measured on the schematic" because some blocks are schematics.
+Each row is from the noise bench of `signoff run --release signoff/hoisink.toml`, run on 2026-12-23 in a clean clone at commit 1fb851a, whose cells carry the G2 standing feed, the 630 Ohm RS3 and the OTA preset fed from VHI. These raised the noise by about a fifth at every corner (from 305.7 uVrms at tt), because the feed doubles M3's gm and moves the standing crossover from about 1.45 to 2.1 MHz at tt, so the closed-loop gain of 2.75 holds over a wider band. The ranking of the devices did not change. The stage and the sink are simulated from their C-only extraction and the bias block, OTA, divider and decap from their schematic, with estimated wire loads at the top level. signoff labels the row "measured on the schematic" because some blocks are schematics.
 
 vlo_uvrms is the row's figure. It is the square root of the sum of every positive noise term. vlo_raw_uvrms is the total that ngspice integrates (onoise_total), negative terms included. vlo_negative_uvrms is the square root of the magnitude of the negative terms' sum, and negative_terms is their count. Before this bench was changed, the row printed the raw total with the 1 kOhm fixture resistor still noisy, 318.4 uVrms at tt (274.7 to 366.1 over the corners).
 

@@ -4,9 +4,9 @@
 .subckt hoisink_loop VHI VLO VDD VSS VREF EN FB_DIV FB_OTA DRIVE_STAGE DRIVE_SINK NBIAS READY
 Xbias VDD VSS EN NBIAS en_int enb_int READY hoisink_bias
 Xota VDD VSS FB_OTA VREF out NBIAS enb_int VHI hoisink_ota
-Xstage VLO out DRIVE_STAGE VSS en_int enb_int g2 hoisink_stage
+Xstage VLO out DRIVE_STAGE VSS en_int enb_int hoisink_stage
 Xsink VLO DRIVE_SINK VSS hoisink_sink
-Xdivider VHI VLO FB_DIV VSS READY g2 hoisink_divider
+Xdivider VHI VLO FB_DIV VSS READY hoisink_divider
 Xdecap VLO VSS hoisink_decap
 Cw_out out VSS 30f
 Cw_fb FB_OTA VSS 20f
@@ -15,5 +15,4 @@ Cw_en en_int VSS 40f
 Cw_enb enb_int VSS 40f
 Cw_ready READY VSS 30f
 Cw_drive DRIVE_SINK VSS 100f
-Cw_g2 g2 VSS 20f
 .ends hoisink_loop

@@ -22,16 +22,17 @@ Iedge 0 vlo_b PWL(0 0 300.5n 0 301n 8m 303n 8m 303.5n 4m 323n 4m 323.5n 0)
 .control
 set num_threads=1
 save v(vlo_a) v(vlo_b) v(en_a) v(xb.ready) v(vdd)
-tran 1n 2.2u 0 1n
+tran 1n 8u 0 1n
 
-* VLO 2 us after EN is the reference
+* VLO 7.8 us after EN is the reference
+* Cc settles with a time constant near 1.5 us, so an earlier reference would hide a preset error of the OTA
 let en_share = v(en_a) / v(vdd)
 let ready_share = v(xb.ready) / v(vdd)
 meas tran t_en when en_share=0.5 rise=1
 meas tran vlo_rest find v(vlo_a) at=99n
-meas tran vlo_final find v(vlo_a) at=2.1u
+meas tran vlo_final find v(vlo_a) at=7.9u
 let band = abs(v(vlo_a) - vlo_final) - 0.02
-meas tran worst max band from=100n to=2.1u
+meas tran worst max band from=100n to=7.9u
 if worst < 0
   let settle_ns = 0
 else
@@ -44,7 +45,7 @@ meas tran ready_200 find ready_share at=300n
 meas tran vlo_before find v(vlo_b) at=300n
 meas tran vlo_peak max v(vlo_b) from=300n to=400n
 let edge_mv = (vlo_peak - vlo_before) * 1000
-echo "rest before EN: $&vlo_rest V, reference 2 us after EN: $&vlo_final V"
+echo "rest before EN: $&vlo_rest V, reference 7.8 us after EN: $&vlo_final V"
 echo "READY 200 ns after EN: $&ready_200 of VDD, load edge peak: $&edge_mv mV"
 if ready_200 < 0.9
   echo "error: READY is not high 200 ns after EN"

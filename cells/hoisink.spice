@@ -5,9 +5,9 @@
 * blocks
 Xbias VDD VSS EN nbias en_int enb_int ready hoisink_bias
 Xota VDD VSS fb VREF out nbias enb_int VHI hoisink_ota
-Xstage VLO out drive VSS en_int enb_int g2 hoisink_stage
+Xstage VLO out drive VSS en_int enb_int hoisink_stage
 Xsink VLO drive VSS hoisink_sink
-Xdivider VHI VLO fb VSS ready g2 hoisink_divider
+Xdivider VHI VLO fb VSS ready hoisink_divider
 Xdecap VLO VSS hoisink_decap
 
 * estimated wire loads, removed once a block is drawn
@@ -18,6 +18,5 @@ Cw_en en_int VSS 40f
 Cw_enb enb_int VSS 40f
 Cw_ready ready VSS 30f
 Cw_drive drive VSS 100f
-Cw_g2 g2 VSS 20f
 
 .ends hoisink

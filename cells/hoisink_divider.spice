@@ -1,6 +1,6 @@
 * hoisink divider, sleep path and standing source
 
-.subckt hoisink_divider VHI VLO FB VSS READY G2
+.subckt hoisink_divider VHI VLO FB VSS READY
 
 * feedback divider, 7:4 units of 37.8k for a 1.2/3.3 ratio
 XR1_1 VLO r1__1 VSS sky130_fd_pr__res_high_po w=0.69 l=79.3  ; unit resistor, 0.69 um wide so that R1/R2 mismatch stays near 5 mV at VLO
@@ -34,12 +34,5 @@ XRPU_2 rpu__1 rpu__2 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 XRPU_3 rpu__2 rpu__3 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 XRPU_4 rpu__3 rpu__4 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 XRPU_5 rpu__4 SWG VSS sky130_fd_pr__res_high_po w=0.35 l=100
-
-* G2 standing feed, on with the standing source
-* about 27 uA from VLO into G2 beside the M1 diode at tt, so M3 carries about 2.5 times M1's standing current
-* this doubles M3's gm and the loop gain at standing with little change at G2 (about 30 uS beside M1's 0.32 mS)
-* off in sleep, so that G2 still rests a leakage drop below VLO and the ENB_INT kick lands it near its standing level
-XMG2 VLO SWG NG VLO sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; switch, same gate as the standing source
-XRG2 NG G2 VSS sky130_fd_pr__res_high_po w=0.69 l=63  ; about 34 kOhm with the switch, 0.93 V of M1's source-gate drop at tt gives 27 uA
 
 .ends hoisink_divider

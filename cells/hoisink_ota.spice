@@ -34,7 +34,7 @@ XCC zc VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 * M3 replica at 1/95 size, mirrored against one 10 uA unit, trips where M3 would carry about 0.95 mA
 XMX mx OUT mxs VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 95 times the degeneration of M3
-XMXR mxs VSS VSS sky130_fd_pr__res_high_po w=0.69 l=130.5
+XMXR mxs VSS VSS sky130_fd_pr__res_high_po w=0.69 l=87
 XMXS hx enl mx VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPX hx hx VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XPF fc hx VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -80,12 +80,12 @@ XRR6 rr6 rr7 VSS sky130_fd_pr__res_high_po w=0.35 l=425
 XRR7 rr7 rr8 VSS sky130_fd_pr__res_high_po w=0.35 l=425
 XRR8 rr8 rr9 VSS sky130_fd_pr__res_high_po w=0.35 l=425
 XRR9 rr9 rep VSS sky130_fd_pr__res_high_po w=0.35 l=425
-* M3 replica at 1/27 size, run at about half M3's current density, which offsets M3's higher drain voltage
-* and sets OUT some 8 mV above M3's standing gate voltage at tt and 25 to 35 mV above it when hot, so that
-* VLO comes down from a high rest without waiting for Cc
-XRD1 rep rep reps VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* about 33 kOhm, a drop close to the 29 mV across M3's own degeneration at standing
-XRDR reps VSS VSS sky130_fd_pr__res_high_po w=0.69 l=69.3
+* M3 replica at 1/11 size, run at about half M3's standing current density, which offsets M3's higher drain voltage
+* this sets the preset from 10 mV below to 16 mV above M3's standing gate voltage at the corners that rest VLO high
+* its area keeps the mismatch sigma of the preset near 8 mV, and Cc takes microseconds to remove what is left
+XRD1 rep rep reps VSS sky130_fd_pr__nfet_g5v0d10v5 w=3.6 l=0.5 ad=1.044 as=1.044 pd=7.78 ps=7.78
+* about 8.8 kOhm, a drop close to the 9 mV across M3's own degeneration at standing
+XRDR reps VSS VSS sky130_fd_pr__res_high_po w=0.69 l=19
 XSN OUT ENB_INT rep VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSP OUT enl rep VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

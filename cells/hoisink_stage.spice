@@ -1,15 +1,13 @@
 * hoisink level-shifting output stage
 
-.subckt hoisink_stage VLO GATE DRIVE VSS EN_INT ENB_INT G2
+.subckt hoisink_stage VLO GATE DRIVE VSS EN_INT ENB_INT
 
 * level shifter
-* weak inversion at its standing current of about 46 uA at tt (18 uA through M1 and 27 uA from the
-* divider's G2 standing feed), and 0.21 mA carries an 8 mA sink at tt
+* weak inversion at its 21 uA standing current, and 0.18 mA carries an 8 mA sink at tt
 XM3 G2 GATE S3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-* source degeneration, 630 ohm takes M3's gm down by about a third at standing and by more than half at 8 mA
-* this narrows the rise of the loop gain with load, and it limits how far M3 pulls G2 below its standing level
-* during an edge, which sets the undershoot once the G2 standing feed has doubled M3's standing current
-XRS3 S3 S3B VSS sky130_fd_pr__res_high_po w=2.85 l=4.35
+* source degeneration, 420 ohm takes M3's gm down by a tenth at standing and by half at 8 mA
+* this narrows the rise of the loop gain with load, which sets the margin at 8 mA
+XRS3 S3 S3B VSS sky130_fd_pr__res_high_po w=2.85 l=2.9
 * sleep switch, under 10 mV at 0.2 mA
 XMEN S3B EN_INT VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=24.0 ps=36.0
 * diode, 1.2 times M2's width, which cut the undershoot at the fast corners and raised the 8 mA margin

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of hoisink was reviewed before design by readers who had no part in it, and a second reading of the plan and the specification added three cases. A review of the drawn core and the model added rows 15 to 19. Row 20 is the resizing of the stage and sink after the corner crossings, and a review of that change by a reader who had no part in it added rows 21 and 22. This table keeps each finding, the fix taken, and the bench or run that covers it. Results are from ``signoff run`` of signoff/hoisink.toml and signoff/hoisink_core.toml at tt, ss_cold and ff_hot, with the stage and sink extracted (see doc/results.md for the runs).
+The plan of hoisink was reviewed before design by readers who had no part in it, and a second reading of the plan and the specification added three cases. A review of the drawn core and the model added rows 15 to 19. Row 20 is the resizing of the stage and sink after the corner crossings, and a review of that change by a reader who had no part in it added rows 21 and 22. A second such review, of a change to the wake-up, added row 23. This table keeps each finding, the fix taken, and the bench or run that covers it. Results are from ``signoff run`` of signoff/hoisink.toml and signoff/hoisink_core.toml at tt, ss_cold and ff_hot, with the stage and sink extracted (see doc/results.md for the runs).
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan of hoisink was reviewed before design by readers who had no part in it,
      - At the standing point the OTA's output pole and the 300 pF at VLO form two integrators at crossover, with about 21 degrees of margin at standing and none at 8 mA.
      - blocks the design
      - Series Rz and Cc from OUT to VSS give full DC gain and a flat mid-band gain. Rz is 75 kOhm and Cc 20 pF, so the zero sits near 100 kHz and the loop crosses near 1.5 MHz at standing and 11 MHz at 8 mA. M3's source degeneration narrows the rise of loop gain with load.
-     - loop bench, phase_margin_standing (58.0 degrees or more) and phase_margin_8ma (62.0 degrees or more) at every corner
+     - loop bench, phase_margin_standing (68.7 degrees or more) and phase_margin_8ma (61.8 degrees or more) at every corner
    * - 2
      - The inner loop through G2, M2, M5 and the PNPs at ff_hot with an 8 mA sink is not seen by a loop broken only at FB.
      - misses a row in substance
@@ -26,12 +26,12 @@ The plan of hoisink was reviewed before design by readers who had no part in it,
      - The OTA stores about 2.7 V ns of error on each edge at ss_cold and keeps M3 above its standing current afterwards.
      - misses recovery
      - OUT is clamped near 1 mA of M3 current by a replica with M3's degeneration, and Cc is clamped from below by a second replica.
-     - burst bench, recovery (25.5 to 75.1 ns)
+     - burst bench, recovery (25.6 to 80.3 ns)
    * - 4
      - The PNP array's stored charge, a base emptied through a kilohm and the OTA's return give 71 to 132 mV of undershoot.
      - misses undershoot
      - R4 was first about 580 Ohm, so the PNPs turned on only above 1.2 mA in M5. Since row 20 it is about 1.1 kOhm, and a wider M1 keeps the undershoot low at the fast corners although the base now empties more slowly.
-     - burst bench, undershoot (14.1 mV or less at the corners, 15.5 mV or less at the crossings)
+     - burst bench, undershoot (11.1 mV or less at the corners, 14.4 mV or less at the crossings)
    * - 5
      - At ss_cold the standing source lifts VLO at only 0.55 mV/ns after an undershoot, so recovery needs 30 mV of undershoot or less.
      - misses recovery
@@ -41,7 +41,7 @@ The plan of hoisink was reviewed before design by readers who had no part in it,
      - From sleep at ss_cold, with OUT starting at VSS, VLO came within 20 mV only after about 250 ns.
      - misses wakeup
      - In sleep OUT is held at a replica of M3's standing gate voltage and the sleep ratio is 0.690. A third of the G2 hold capacitance returns to ENB_INT, so G2 is kicked near its standing level at wake-up.
-     - wakeup bench, wakeup (79.1 to 128.6 ns at the corners, 188.5 ns or less at the crossings)
+     - wakeup bench, wakeup (112.3 to 135.0 ns at the corners, reference 7.8 us after EN)
    * - 7
      - At ff_hot a standing source switched by EN lifts VLO for 100 ns before the loop can sink.
      - weakens margin
@@ -101,7 +101,7 @@ The plan of hoisink was reviewed before design by readers who had no part in it,
      - A circuit fault planted in a drawn cell (R4 or an M5 unit) no longer matches the layout, so LVS fails first and no figure of the model moves.
      - misses the model fault
      - The circuit fault that moves a model figure is the standing resistor XRST at half its length in the divider, which stays schematic. It doubles the standing current that the model reads.
-     - [[fault]] tests/faults/standing_resistor_halved.patch, caught by sink_only (672 uA at ff_hot)
+     - [[fault]] tests/faults/standing_resistor_halved.patch, caught by sink_only (634 uA at ff_hot)
    * - 19
      - The corners load the models without mismatch, so OTA instances in one deck are identical, the offset spread reads zero and a yield computed from it reads 100 % whatever the design.
      - bench fault
@@ -111,16 +111,21 @@ The plan of hoisink was reviewed before design by readers who had no part in it,
      - At the corner crossings the recovery after an edge took 127.7 ns at ss_hot and 100.6 ns at ff_cold, and the core alone rose 261.7 mV on one edge at ss with low passives. At 125 C the weak-inversion stage has the least gm per unit of current and the PNPs stayed off until M5 carried 1.2 mA. At ff_cold the OTA's push left G2 50 mV low after VLO had returned.
      - misses recovery and core_edge at the crossings
      - R4 is about 1.1 kOhm, so the PNPs fire at about 0.6 mA in M5, against the plan's few hundred ohms. M1 is 120 um and M2 100 um, the G2 hold is 26 pF with a third still on ENB_INT, and the sink has 20 PNPs instead of 32. The wider M1 offsets the slower release of the base, and the smaller array gives back the 8 mA margin of the inner loop at ss_hot.
-     - ``make crossings`` (doc/crossings.md): recovery 72.4 ns or less, core_edge 196.0 mV or less, 8 mA margin 50.9 degrees or more, undershoot 15.5 mV or less; the burst, loop and core_edge rows at the locked corners
+     - ``make crossings`` (doc/crossings.md): recovery 89.8 ns or less, core_edge 186.9 mV or less, 8 mA margin 50.8 degrees or more, undershoot 14.4 mV or less; the burst, loop and core_edge rows at the locked corners
    * - 21
      - Wake-up from sleep at ss, 125 C, VDD 1.71 V and VHI 5.25 V with high passives, a corner inside the specification's ranges that neither the locked corners nor the first six crossings held. The sleep path rests VLO at 3.62 V there, and with the least loop gain at standing VLO settles within 20 mV only 262.9 ns after EN (218 ns with the stage and sink before row 20).
      - misses wakeup at a crossing
-     - The OTA's sleep preset is fed from VHI through res_high_po, so it follows M3's standing current over VHI and the resistor corner, and it sits 25 to 36 mV above M3's standing gate voltage when hot. The divider's G2 standing feed (about 30 kOhm from VLO into G2, switched with the standing source) doubles M3's standing current and the loop gain at standing. RS3 grew to about 630 Ohm, which keeps the undershoot at the fast corners. A larger OTA Rz alone and a larger ENB_INT kick were tried and dropped (doc/failures.md).
-     - ``make crossings``, row wakeup (188.5 ns at ss_hot_high, doc/crossings.md); wakeup, undershoot and recovery at the locked corners
+     - Open. The OTA's sleep preset is fed from VHI through res_high_po, so it follows M3's standing current over VHI and the resistor corner, which took the wake-up there to 214.4 ns and at ff_rc_high to 184.4 ns. A larger OTA Rz, more of the hold on ENB_INT, a G2 standing feed and a smaller Cc each cost another row or did not reach 200 ns (doc/attempts/wakeup_ss_hot_high_1.md to _3.md). The miss is listed in signoff/pending.
+     - ``make crossings``, row wakeup at ss_hot_high (doc/crossings.md); ten mismatch samples in scratch runs
    * - 22
      - The reason given for the wider M1 said that it takes a larger share of the standing current than M2. M2 still carries 1.3 to 1.5 times M1's current at standing, because its drain sits about 1.4 V lower.
      - documentation fault
      - The documents give the measured currents and state the wider M1 as what the scratch runs showed (less undershoot at the fast corners, more 8 mA margin).
      - doc/stage_sink.md, operating point table (DC op at tt)
+   * - 23
+     - The wake-up bench took VLO 2.1 us after EN as its final level, but Cc settles with a time constant near 1.5 us. An OTA preset a few millivolts off therefore moved the reference, and a change that set the preset high when hot read 188.5 ns at ss_hot_high although VLO was still 20 mV below its settled level (476 ns against it). The earlier design read 190 ns at ff_rc_high against 545 ns settled.
+     - bench fault
+     - The bench runs to 8 us and takes its reference 7.8 us after EN. The change was withdrawn, and the preset follows VHI instead. Its sigma under mismatch (about 7 mV at tt) was checked with ten samples at five corners.
+     - wakeup bench, every corner and crossing; doc/attempts/wakeup_ss_hot_high_2.md
 
 Two smaller points were folded in. R1 and R2 are 0.69 um wide units, and the static mismatch rows hold with 30 samples at every corner. The sleep path draws about 9 uA in active mode, which the power figure includes.

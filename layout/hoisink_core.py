@@ -26,7 +26,7 @@ M3_W = 40.0
 M3_L = 0.5
 M3_NF = 4
 RS3_W = 2.85
-RS3_L = 4.35
+RS3_L = 2.9
 MEN_W = 20.0
 MEN_L = 0.15
 MEN_NF = 4
@@ -532,9 +532,7 @@ def draw_stage(library):
     cuts(cell, "via1", riser[0] + 0.085, bar[1] + 0.085, riser[2] - 0.085, bar[3] - 0.085)
 
     # lift the M3 drains to the bus
-    # above the S3 bar on the upper head of RS3, within the drain strips
-    m3_g2_y0 = max(m3["diff"][1] + 7.6, s3_head[1] + 2.1)
-    m3_g2_y = (m3_g2_y0, min(m3_g2_y0 + 1.6, m3["diff"][3] - 0.1))
+    m3_g2_y = (m3["diff"][1] + 7.6, m3["diff"][1] + 9.2)
     m3_drains = m3["sd"][1::2]
     rect(cell, "met2", m3_drains[0] - 0.4, m3_g2_y[0], m3_drains[-1] + 0.4, g2_bus_y[1])
     for centre in m3_drains:

@@ -5,9 +5,7 @@ import pathlib
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 # OTA standing point, M3's current at zero load
-# An .op of cells/hoisink.spice at tt with the extracted stage and sink gives 45.8 uA in M3
-# at 0.929 V across M1, where the core deck reads 18.4 uA in M1 and 27.4 uA in the G2 feed.
-M3_STANDING_A = 46e-6
+M3_STANDING_A = 21e-6
 
 # VLO held in the core deck
 CORE_VLO_V = 3.3
@@ -50,18 +48,18 @@ def ota_instances(count):
             f"Xota{k} vdd 0 inp{k} vref out{k} nbias 0 vhi hoisink_ota",
             f"XM3_{k} hv{k} out{k} m3s{k} 0 sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 "
             "ad=5.8 as=8.7 pd=41.16 ps=61.74",
-            f"XRS3_{k} m3s{k} 0 0 sky130_fd_pr__res_high_po w=2.85 l=4.35",
+            f"XRS3_{k} m3s{k} 0 0 sky130_fd_pr__res_high_po w=2.85 l=2.9",
             ""]
     return "\n".join(lines) + "\n"
 
 
 def divider_instances(count):
     """Divider instances with VLO held at 3.300 V and the standing source on."""
-    lines = ["* G2 of each divider tied to its VLO, so that the feed carries nothing"]
+    lines = []
     for k in range(1, count + 1):
         lines += [f"* divider {k}",
                   f"Vlod{k} vlod{k} 0 DC 3.3 AC 1",
-                  f"Xdiv{k} vhi vlod{k} fbd{k} 0 vdd vlod{k} hoisink_divider", ""]
+                  f"Xdiv{k} vhi vlod{k} fbd{k} 0 vdd hoisink_divider", ""]
     return "\n".join(lines) + "\n"
 
 
@@ -70,8 +68,8 @@ CORE = """\
 Vlos vlos 0 3.3
 Vgate gates 0 0
 Ven ens 0 {vdd}
-Xst vlos gates drives vssst ens 0 g2s hoisink_stage
-Vg2s g2s 0 2.4
+Xst vlos gates drives vssst ens 0 hoisink_stage
+Vg2s xst.g2 0 2.4
 Vdrv drives driveks 0
 Xsk vlos driveks vsssk hoisink_sink
 Vssst vssst 0 0
@@ -83,16 +81,9 @@ Idrv vlok drivek PWL(0 {low} 5n {low} 5.2n {high} 40n {high} 40.2n {low})
 Xsk2 vlok drivek vssk hoisink_sink
 Vssk vssk 0 0
 
-* divider with its G2 feed into a copy of the stage's G2, behind a current probe
-Vlog vlog 0 3.3
-Xdivg vhi vlog fbg 0 vdd g2g hoisink_divider
-Eg2g g2e 0 g2s 0 1
-Vfeed g2g g2e 0
-
 * divider with the standing source on, VLO swept
-* Tie G2 to VLO so that the feed carries nothing and the sweep reads the standing current alone.
 Vlosd vlosd 0 3.3
-Xdivs vhi vlosd fbs 0 vdd vlosd hoisink_divider
+Xdivs vhi vlosd fbs 0 vdd hoisink_divider
 """
 
 FIXTURE = """\
@@ -165,9 +156,9 @@ def core_deck(header, netlist, units, transient=True):
     for k in range(1, len(units) + 1):
         control += f"let cap_{k} = @c.xcap{k}.c1[capacitance]\necho \"mim_f_{k} = $&cap_{k}\"\n"
     control += """
-* sweep the local path, M1 and the G2 feed against M2's source-gate voltage, G2 held, M3 off
+* sweep the local path and M1 against M2's source-gate voltage, G2 held, M3 off
 dc Vg2s 2.9 1.6 -5m
-wrdata local.txt i(Vdrv) i(Vg2s) i(Vsssk) i(Vfeed)
+wrdata local.txt i(Vdrv) i(Vg2s) i(Vsssk)
 
 * sweep M3 against its gate, G2 held at a standing level
 alter Vg2s dc=2.4

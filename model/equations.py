@@ -60,14 +60,9 @@ def regulated_vlo_v(vref_v, offset_v, gain_error_v, ratio):
     return (vref_v + offset_v + gain_error_v) / ratio
 
 
-def sink_vsg_v(total_a, m1, feed, local):
-    """Source-gate voltage of M1 and M2 at which M1, the feed and the local path carry total_a."""
-    return Curve("M1, feed and local path", m1.x, m1.y + feed(m1.x) + local(m1.x)).inverse(total_a)
-
-
-def m3_current_a(m1_a, feed_a):
-    """At rest M3 carries M1's current and the G2 feed."""
-    return m1_a + feed_a
+def sink_vsg_v(total_a, m1, local):
+    """Source-gate voltage of M1 and M2 at which M1 and the local path carry total_a."""
+    return Curve("M1 plus local path", m1.x, m1.y + local(m1.x)).inverse(total_a)
 
 
 def static_point(inputs, load_a):
@@ -75,8 +70,8 @@ def static_point(inputs, load_a):
     vlo_v = target_vlo_v(inputs["vref_v"], inputs["ratio"])
     for _ in range(4):
         total_a = inputs["standing"](vlo_v) + load_a
-        vsg_v = sink_vsg_v(total_a, inputs["m1"], inputs["feed"], inputs["local"])
-        m3_a = m3_current_a(float(inputs["m1"](vsg_v)), float(inputs["feed"](vsg_v)))
+        vsg_v = sink_vsg_v(total_a, inputs["m1"], inputs["local"])
+        m3_a = float(inputs["m1"](vsg_v))
         vout_v = inputs["m3"].inverse(m3_a)
         vout_standing_v = inputs["m3"].inverse(inputs["m3_standing_a"])
         gain_v = gain_error_input_v(vout_v, vout_standing_v, inputs["dc_gain"])
@@ -88,8 +83,8 @@ def static_point(inputs, load_a):
 def held_gate_point(inputs, vlo_v, load_a=0.0):
     """DC point with the OTA output held at the level that puts VLO at vlo_v."""
     total_a = inputs["standing"](vlo_v) + load_a
-    vsg_v = sink_vsg_v(total_a, inputs["m1"], inputs["feed"], inputs["local"])
-    m3_a = m3_current_a(float(inputs["m1"](vsg_v)), float(inputs["feed"](vsg_v)))
+    vsg_v = sink_vsg_v(total_a, inputs["m1"], inputs["local"])
+    m3_a = float(inputs["m1"](vsg_v))
     return {"vlo_v": vlo_v, "vsg_v": vsg_v, "vout_v": inputs["m3"].inverse(m3_a),
             "m3_a": m3_a, "gain_error_v": 0.0, "vg2_v": vlo_v - vsg_v}
 
@@ -128,9 +123,9 @@ def charge_balance_a_per_f(load_a, standing_a, sink_a, capacitance_f):
     return (load_a + standing_a - sink_a) / capacitance_f
 
 
-def g2_slope_v_per_s(m1_a, m3_a, c_g2_f, feed_a=0.0):
-    """C_G2 dV_G2/dt = I_M1(VLO - V_G2) + I_feed(VLO - V_G2) - I_M3."""
-    return (m1_a + feed_a - m3_a) / c_g2_f
+def g2_slope_v_per_s(m1_a, m3_a, c_g2_f):
+    """C_G2 dV_G2/dt = I_M1(VLO - V_G2) - I_M3."""
+    return (m1_a - m3_a) / c_g2_f
 
 
 def lag_slope_a_per_s(target_a, present_a, lag_s):
@@ -143,17 +138,16 @@ def edge_derivatives(t_s, state, inputs, ota, point, g2_free=True, ota_active=Tr
     # read the block curves at this state
     vsg = vlo - vg2
     m1_a = float(inputs["m1"](vsg))
-    feed_a = float(inputs["feed"](vsg))
     m2_a = float(inputs["m2"](vsg))
     mirror_target_a = float(inputs["local"](vsg)) - m2_a
     m3_a = float(inputs["m3"](vout))
     load_a = float(inputs["load"](t_s))
 
     # balance the charge on VLO and G2
-    sink_a = m1_a + feed_a + m2_a + mirror
+    sink_a = m1_a + m2_a + mirror
     dvlo = charge_balance_a_per_f(load_a, float(inputs["standing"](vlo)), sink_a,
                                   inputs["c_vlo_f"])
-    dvg2 = g2_slope_v_per_s(m1_a, m3_a, inputs["c_g2_f"], feed_a) if g2_free else 0.0
+    dvg2 = g2_slope_v_per_s(m1_a, m3_a, inputs["c_g2_f"]) if g2_free else 0.0
     dmirror = lag_slope_a_per_s(mirror_target_a, mirror, inputs["sink_lag_s"])
 
     # charge FB through R1 and Cff from VLO, against R2 and the OTA input
@@ -212,7 +206,6 @@ def loop_response(frequency_hz, inputs, ota, point):
     """VLO per volt at the OTA input, from the small-signal loop at the standing point."""
     vsg = point["vsg_v"]
     g_m1 = float(inputs["m1"].slope(vsg, 2e-3))
-    g_feed = float(inputs["feed"].slope(vsg, 2e-3))
     g_m2 = float(inputs["m2"].slope(vsg, 2e-3))
     g_mirror = float(inputs["local"].slope(vsg, 2e-3)) - g_m2
     g_m3 = float(inputs["m3"].slope(point["vout_v"], 2e-3))
@@ -224,9 +217,8 @@ def loop_response(frequency_hz, inputs, ota, point):
         # unknowns: VLO, G2, FB, OUT, Cc, mirror current
         a = np.zeros((6, 6), complex)
         b = np.zeros(6, complex)
-        a[0] = [s * inputs["c_vlo_f"] + g_stand + g_m1 + g_feed + g_m2, -(g_m1 + g_feed + g_m2),
-                0, 0, 0, 1]
-        a[1] = [-(g_m1 + g_feed), s * inputs["c_g2_f"] + g_m1 + g_feed, 0, g_m3, 0, 0]
+        a[0] = [s * inputs["c_vlo_f"] + g_stand + g_m1 + g_m2, -(g_m1 + g_m2), 0, 0, 0, 1]
+        a[1] = [-g_m1, s * inputs["c_g2_f"] + g_m1, 0, g_m3, 0, 0]
         a[2] = [-(s * inputs["cff_f"] + 1 / r1), 0,
                 s * (inputs["cff_f"] + inputs["cin_f"]) + 1 / r1 + 1 / r2, 0, 0, 0]
         a[3] = [0, 0, -ota["gm_s"],

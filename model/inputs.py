@@ -163,7 +163,7 @@ def model_inputs(corner, ota_count, divider_count, transient=True):
     ratios = read_dividers(ota_figures, divider_count)
     small = ota_small_signal(ota_folder)
 
-    local = blocks.read_columns(core_folder / "local.txt", 5)
+    local = blocks.read_columns(core_folder / "local.txt", 4)
     vsg = decks.CORE_VLO_V - local[0]
     m3 = blocks.read_columns(core_folder / "m3.txt", 2)
     standing = blocks.read_columns(core_folder / "standing.txt", 2)
@@ -179,7 +179,6 @@ def model_inputs(corner, ota_count, divider_count, transient=True):
         "m2": Curve("M2", vsg, local[1]),
         "m1": Curve("M1", vsg, local[2]),
         "local": Curve("local path", vsg, local[3]),
-        "feed": Curve("G2 feed", vsg, local[4]),
         "m3": Curve("M3", m3[0], m3[1]),
         "m3_standing_a": decks.M3_STANDING_A,
         "standing": Curve("standing current", standing[0], standing[1]),

@@ -54,7 +54,6 @@ def predict(block_inputs, ota):
 
 
 def print_inputs(block_inputs, ota):
-    standing_vsg_v = equations.static_point(block_inputs, 0.0)["vsg_v"]
     figures = {
         "ota_dc_gain": block_inputs["dc_gain"],
         "ota_offset_mv": block_inputs["offset_v"] * 1e3,
@@ -66,8 +65,6 @@ def print_inputs(block_inputs, ota):
         "pnp_turn_on_ua": block_inputs["pnp_turn_on_a"] * 1e6,
         "sink_lag_ns": block_inputs["sink_lag_s"] * 1e9,
         "standing_ua": block_inputs["standing"](TARGET_V) * 1e6,
-        "m1_standing_ua": block_inputs["m1"](standing_vsg_v) * 1e6,
-        "g2_feed_ua": block_inputs["feed"](standing_vsg_v) * 1e6,
         "c_g2_pf": block_inputs["c_g2_f"] * 1e12,
         "c_decap_pf": block_inputs["c_decap_f"] * 1e12,
         "load_peak_ma": block_inputs["load"].y.max() * 1e3,

@@ -31,8 +31,7 @@ def constant_sink_inputs(load):
     """A core whose sink, M1 and M3 carry fixed currents, so only the load moves VLO."""
     sink_a, g2_a, standing_a = 2 * MA, 20e-6, 2.02 * MA
     return {
-        "m1": flat("M1", g2_a), "feed": flat("feed", 0.0), "m2": flat("M2", 0.0),
-        "local": flat("local", sink_a),
+        "m1": flat("M1", g2_a), "m2": flat("M2", 0.0), "local": flat("local", sink_a),
         "m3": Curve("M3", [0.0, 2.0], [0.0, 2 * g2_a]),
         "standing": flat("standing", standing_a), "load": load,
         "c_vlo_f": 300e-12, "c_g2_f": 20e-12, "sink_lag_s": 3 * NS,
@@ -73,56 +72,6 @@ def test_g2_integrates_m1_against_m3():
     assert equations.g2_slope_v_per_s(20e-6, 100e-6, 20e-12) == pytest.approx(-4e6)
 
 
-def linear_blocks(feed_a):
-    """Linear M1, local path and M3 curves with a flat standing current and feed."""
-    return {
-        "vref_v": 1.2, "offset_v": 0.0, "ratio": 4 / 11, "dc_gain": 100.0,
-        "standing": flat("standing", 0.3 * MA, 2.0, 4.0),
-        "m1": Curve("M1", [0.5, 1.5], [0.0, 1 * MA]),
-        "feed": flat("feed", feed_a),
-        "local": Curve("local", [0.5, 1.5], [0.0, 9 * MA]),
-        "m3": Curve("M3", [0.0, 2.0], [0.0, 2 * MA]),
-        "m3_standing_a": 30e-6,
-    }
-
-
-def test_g2_integrates_m1_and_the_feed_against_m3():
-    print("M1 at 20 uA and the feed at 30 uA against M3 at 46 uA charge 20 pF at 0.2 mV/ns")
-    slope = equations.g2_slope_v_per_s(20e-6, 46e-6, 20e-12, feed_a=30e-6)
-    print(f"slope {slope:.4g} V/s")
-    assert slope == pytest.approx(2e5, rel=1e-9)
-
-
-def test_static_point_with_a_feed():
-    print("a 30 uA feed leaves 4.27 mA of 4.3 mA to M1 and the local path, and M3 adds it to M1")
-    model = linear_blocks(30e-6)
-    model.update({
-        "m2": Curve("M2", [0.5, 1.5], [0.0, 0.8 * MA]),
-        "load": flat("load", 4 * MA, -1.0, 1.0),
-        "c_vlo_f": 300e-12, "c_g2_f": 20e-12, "sink_lag_s": 3 * NS,
-        "r1_ohm": 7e5, "r2_ohm": 4e5, "cff_f": 0.1e-12, "cin_f": 0.05e-12,
-    })
-    point = equations.static_point(model, 4 * MA)
-    # M1 carries a tenth of 4.27 mA and M3 the feed on top, at 0.457 V against 0.03 V standing
-    print(f"VSG {point['vsg_v']:.5f} V, M3 {point['m3_a'] * 1e6:.2f} uA, "
-          f"OUT {point['vout_v']:.5f} V")
-    assert point["vsg_v"] == pytest.approx(0.5 + 0.427, rel=1e-9)
-    assert point["m3_a"] == pytest.approx(0.457 * MA, rel=1e-9)
-    assert point["vout_v"] == pytest.approx(0.457, rel=1e-9)
-    assert point["vlo_v"] == pytest.approx((1.2 + 0.427 / 100) * 11 / 4, rel=1e-9)
-
-    print("the same point is a rest of the edge equations")
-    point["fb_v"] = point["vlo_v"] * model["ratio"]
-    vsg = point["vsg_v"]
-    mirror = float(model["local"](vsg) - model["m2"](vsg))
-    state = np.array([point["vlo_v"], point["vg2_v"], point["fb_v"], point["vout_v"],
-                      point["vout_v"], mirror])
-    slopes = equations.edge_derivatives(0.0, state, model, None, point, ota_active=False)
-    print(f"VLO {slopes[0]:.3g} V/s, G2 {slopes[1]:.3g} V/s")
-    assert slopes[0] == pytest.approx(0.0, abs=1.0)
-    assert slopes[1] == pytest.approx(0.0, abs=1.0)
-
-
 def test_lag_of_a_single_rc_step():
     print("a first-order lag reaches 63.2 % of a step after one time constant")
     lag_s, step_s = 3 * NS, 1e-12
@@ -153,7 +102,14 @@ def test_static_vlo_of_a_known_gain():
 
 def test_static_point_with_linear_blocks():
     print("a 4 mA load on linear blocks moves the OTA output and VLO by the known amounts")
-    model = linear_blocks(0.0)
+    model = {
+        "vref_v": 1.2, "offset_v": 0.0, "ratio": 4 / 11, "dc_gain": 100.0,
+        "standing": flat("standing", 0.3 * MA, 2.0, 4.0),
+        "m1": Curve("M1", [0.5, 1.5], [0.0, 1 * MA]),
+        "local": Curve("local", [0.5, 1.5], [0.0, 9 * MA]),
+        "m3": Curve("M3", [0.0, 2.0], [0.0, 2 * MA]),
+        "m3_standing_a": 30e-6,
+    }
     point = equations.static_point(model, 4 * MA)
     # M1 carries a tenth of 4.3 mA, so M3 does too, at 0.43 V against 0.03 V standing
     print(f"OUT {point['vout_v']:.4f} V, VLO {point['vlo_v']:.5f} V")

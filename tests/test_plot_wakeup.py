@@ -14,7 +14,7 @@ from wrdata import RecordError
 NS = 1e-9
 
 
-def write_wakeup(folder, end=2.2e-6, en_rises=True):
+def write_wakeup(folder, end=8.0e-6, en_rises=True):
     """Write a wake-up record: EN rises at 100 ns and VLO falls from 3.45 V to 3.30 V."""
     write_cells(folder)
     time = np.arange(0, end, 1 * NS)
@@ -26,10 +26,10 @@ def write_wakeup(folder, end=2.2e-6, en_rises=True):
 
 
 def test_reads_the_record(tmp_path):
-    print("reading a wake-up record, VLO 3.45 V in sleep and 3.30 V 2 us after EN")
+    print("reading a wake-up record, VLO 3.45 V in sleep and 3.30 V 7.8 us after EN")
     time, vlo, en = plot_wakeup.read_record(write_wakeup(tmp_path))
     assert vlo[0] == pytest.approx(3.45)
-    assert np.interp(2.1e-6, time, vlo) == pytest.approx(3.30, abs=1e-6)
+    assert np.interp(7.9e-6, time, vlo) == pytest.approx(3.30, abs=1e-6)
     assert en.max() == pytest.approx(1.8)
 
 
@@ -42,7 +42,7 @@ def test_writes_a_small_png(tmp_path):
 
 
 @pytest.mark.parametrize("end, en_rises, message", [
-    (2.2e-6, False, "EN does not rise"),
+    (8.0e-6, False, "EN does not rise"),
     (1.0e-6, True, "record ends at 999 ns"),
 ])
 def test_wrong_run_fails(tmp_path, end, en_rises, message):

@@ -13,7 +13,7 @@ from plot_common import PlotError
 from wrdata import RecordError
 
 BAND_V = 0.020
-FINAL_S = 2.1e-6
+FINAL_S = 7.9e-6
 SHOWN_S = 600e-9
 
 
@@ -38,7 +38,7 @@ def plot(path, time, vlo, en, run):
                                           gridspec_kw={"height_ratios": [3, 1]})
     shown = time <= SHOWN_S
 
-    # draw VLO with the 20 mV band around its value 2 us after EN
+    # draw VLO with the 20 mV band around its value 7.8 us after EN
     final = np.interp(FINAL_S, time, vlo)
     upper.axhspan(final - BAND_V, final + BAND_V, color="tab:green", alpha=0.15,
                   label=f"±{BAND_V * 1e3:.0f} mV around VLO at {FINAL_S * 1e6:.1f} us")

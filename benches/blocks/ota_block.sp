@@ -19,8 +19,8 @@ XBD nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8
 XBC nbias enb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input servo
-* sets the DC input difference at which M3 carries its 46 uA standing current at tt, then holds it through ac and tran
-BSERVO servo 0 I=1m*(-i(VHV)-46u)
+* sets the DC input difference at which M3 carries its 21 uA standing current at tt, then holds it through ac and tran
+BSERVO servo 0 I=1m*(-i(VHV)-21u)
 CSERVO servo 0 1
 VCM inn 0 1.2
 VSIG inp servo DC 0 AC 1 PWL(0 0 2u 0 2.001u 0.1 6u 0.1 6.001u -0.1 10u -0.1 10.001u 0.1 10.2u 0.1 10.201u 0)
@@ -32,7 +32,7 @@ XOTA vdd 0 inp inn out nbias enb vhi hoisink_ota
 
 * load, the next stage M3 with its degeneration
 XM3 hv out m3s 0 sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-XRS3 m3s 0 0 sky130_fd_pr__res_high_po w=2.85 l=4.35
+XRS3 m3s 0 0 sky130_fd_pr__res_high_po w=2.85 l=2.9
 
 .control
 set num_threads=1

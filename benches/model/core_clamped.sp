@@ -6,19 +6,16 @@ Ven en_int 0 {vdd}
 Venb enb_int 0 0
 
 * drawn core
-Xstage vlo gate drive 0 en_int enb_int g2 hoisink_stage
+Xstage vlo gate drive 0 en_int enb_int hoisink_stage
 Xsink vlo drive 0 hoisink_sink
 
 * decap and standing source of the regulator
 XCdec vlo 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=165
 XRst vhi vlo 0 sky130_fd_pr__res_high_po w=2.85 l=49
-* G2 standing feed of the divider, its switch on
-XMg2 vlo 0 ng2 vlo sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRg2 ng2 g2 0 sky130_fd_pr__res_high_po w=0.69 l=63
 
 * clamp G2 at its operating point
-* 10 uF against the 26 pF hold keeps G2 within a fraction of a millivolt through the edge
-Cclamp g2 0 10u
+* 10 uF against the 19.5 pF hold keeps G2 within a fraction of a millivolt through the edge
+Cclamp xstage.g2 0 10u
 
 * servo GATE to the level that holds VLO at 3.300 V
 * The operating point settles the servo, and the 1000 s time constant freezes GATE through the transient.
@@ -35,14 +32,14 @@ Cwire vwire 0 200f
 
 .control
 set num_threads=1
-save v(vlo) v(gate) v(g2)
+save v(vlo) v(gate) v(xstage.g2)
 tran 10p 150n
 
 meas tran vlo_pre find v(vlo) at=19n
 meas tran vlo_peak max v(vlo) from=20n to=150n
 meas tran gate_v find v(gate) at=19n
-meas tran g2_pre find v(g2) at=19n
-meas tran g2_peak max v(g2) from=20n to=150n
+meas tran g2_pre find v(xstage.g2) at=19n
+meas tran g2_peak max v(xstage.g2) from=20n to=150n
 let rise_mv = (vlo_peak - vlo_pre) * 1000
 let g2_rise_mv = (g2_peak - g2_pre) * 1000
 echo "vlo_pre_v = $&vlo_pre"

@@ -10,8 +10,7 @@ hoisink is a current-sinking linear regulator IP on SKY130. It holds VLO, the fl
         R1/Cff     M1 diode     R4 ── B ── Q1..Q20   load (testbench fixture)
           │FB        │ G2 ─ M2   │        (pnp_05v5, collector = substrate)
           │          │      └─ DRIVE ── M4 : M5 (x8) ── B
-          │          │ G2 standing feed from VLO (READY)
-        R2 to VSS   M3 ─ 630 Ohm ─ EN switch ── VSS
+        R2 to VSS   M3 ─ 420 Ohm ─ EN switch ── VSS
           │          │
  VREF ─ hoisink_ota ─ OUT (Rz, Cc, clamps, sleep preset)
           │
@@ -20,31 +19,31 @@ hoisink is a current-sinking linear regulator IP on SKY130. It holds VLO, the fl
 
 ## Results
 
-All figures are from one clean clone at commit 1fb851a on 2026-12-23, from `signoff run --release` of signoff/hoisink.toml and of signoff/hoisink_core.toml, at the corners tt, ss_cold and ff_hot. The whole regulator is simulated with the C-only extraction of the drawn stage and sink and the schematic of the bias block, OTA, divider and decap, with estimated wire loads at the top level. doc/results.md has the full tables of those runs.
+All figures are from one clean clone at commit 59a6dc1 on 2026-12-23, from `signoff run --release` of signoff/hoisink.toml and of signoff/hoisink_core.toml, at the corners tt, ss_cold and ff_hot. The whole regulator is simulated with the C-only extraction of the drawn stage and sink and the schematic of the bias block, OTA, divider and decap, with estimated wire loads at the top level. doc/results.md has the full tables of those runs.
 
 | Row | Limit | Worst over the corners | Netlist | Status |
 |---|---|---|---|---|
-| Static VLO, zero load and 4 mA | 3.22 to 3.38 V | 3.298 to 3.308 V | extracted core | met |
-| Static VLO, 30 mismatch samples at tt | 3.22 to 3.38 V | 3.281 to 3.317 V | extracted core | met |
-| Regulation through a burst (settled error) | 80 mV | 5.6 mV (ss_cold) | extracted core | met |
-| Peak overshoot during a burst | 250 mV | 158.5 mV (ff_hot) | extracted core | met |
-| Peak undershoot during a burst | 80 mV | 14.1 mV (ff_hot) | extracted core | met |
-| Recovery to within 20 mV after each edge | 100 ns | 75.1 ns (ss_cold) | extracted core | met |
-| Current pushed out of VLO across the static window | 500 uA | 362 uA (ff_hot) | extracted core | met |
-| Active power at tt, load excluded | 4.5 mW | 1.64 mW | extracted core | met |
-| Wake-up from EN to VLO within 20 mV | 200 ns | 129 ns (tt) | extracted core | met |
-| VLO error after a supply ramp | 80 mV | 5.2 mV (ss_cold) | extracted core | met |
-| Sleep current at tt | 10 uA | 9.26 uA | extracted core | met |
+| Static VLO, zero load and 4 mA | 3.22 to 3.38 V | 3.297 to 3.306 V | extracted core | met |
+| Static VLO, 30 mismatch samples at tt | 3.22 to 3.38 V | 3.282 to 3.318 V | extracted core | met |
+| Regulation through a burst (settled error) | 80 mV | 6.8 mV (ss_cold) | extracted core | met |
+| Peak overshoot during a burst | 250 mV | 154 mV (ff_hot) | extracted core | met |
+| Peak undershoot during a burst | 80 mV | 11.2 mV (ff_hot) | extracted core | met |
+| Recovery to within 20 mV after each edge | 100 ns | 80.3 ns (ss_cold) | extracted core | met |
+| Current pushed out of VLO across the static window | 500 uA | 326 uA (ff_hot) | extracted core | met |
+| Active power at tt, load excluded | 4.5 mW | 1.62 mW | extracted core | met |
+| Wake-up from EN to VLO within 20 mV | 200 ns | 147 ns (tt) | extracted core | met |
+| VLO error after a supply ramp | 80 mV | 3.0 mV (ss_cold) | extracted core | met |
+| Sleep current at tt | 10 uA | 8.74 uA | extracted core | met |
 | Sleep rest of VLO | 3.300 to 3.465 V | 3.277 V (ss_cold), 3.613 V (ff_hot) | extracted core | missed, out of reach |
-| Phase margin at standing and at 8 mA | 45 degrees | 58.0 degrees (ss_cold) and 62.0 degrees (ff_hot) | extracted core | met |
-| Rise of VLO on one edge, core alone with GATE held | 250 mV | 164 mV (ss_cold) | extracted core | met |
+| Phase margin at standing and at 8 mA | 45 degrees | 68.7 degrees (tt) and 61.8 degrees (ff_hot) | extracted core | met |
+| Rise of VLO on one edge, core alone with GATE held | 250 mV | 156 mV (ss_cold) | extracted core | met |
 | DRC (Magic and KLayout) and LVS of the stage and sink | clean | no violation, both match | drawn layout | met |
 | Model against transistors on overshoot | 25 mV | 19.2 mV (ff_hot) | model against extracted core | met |
-| Overshoot, stretch | 150 mV | 158.5 mV (ff_hot) | extracted core | missed, stretch |
-| VLO noise, 10 kHz to 10 MHz, from .noise | none | 324 to 409 uVrms | extracted core | stretch, printed |
+| Overshoot, stretch | 150 mV | 154 mV (ff_hot) | extracted core | missed, stretch |
+| VLO noise, 10 kHz to 10 MHz, from .noise | none | 264 to 352 uVrms | extracted core | stretch, printed |
 | Static yield from the model, 3 mismatch samples | none | 100 % | model from extracted core | stretch, printed |
 
-The sleep rest cannot meet its window over the whole VHI range with a passive path, as doc/attempts/sleep_rest_1.md shows, and the row is recorded as out of reach. The seven corner crossings outside the locked corners (doc/crossings.md) meet every gating row. The wake-up at ss, 125 C with VHI at 5.25 V has the least margin (188.5 ns against 200 ns). signoff/pending lists every row and planted fault that is not met or not built yet.
+The sleep rest cannot meet its window over the whole VHI range with a passive path, as doc/attempts/sleep_rest_1.md shows, and the row is recorded as out of reach. The seven corner crossings outside the locked corners (doc/crossings.md) meet every gating row except the wake-up at ss, 125 C with VHI at 5.25 V (263 ns against 200 ns), which is listed. signoff/pending lists every row and planted fault that is not met or not built yet.
 
 doc/datasheet.md is the user guide: pins, operation, sleep and wake-up, the results at every corner with their plots, the crossings, mismatch, noise, layout and the design choices.
 
@@ -66,7 +65,7 @@ Run the tests and `signoff run` on every configuration (this is the command that
 
 `make check` first builds the gm/ID and delay tables of `make tables` into build/gmid and draws the stage and sink into build/gds (`make layout`), which the sign-off of both configurations needs. The whole of .ci/run took 403 s on 8 cores on 2026-12-23, in a clean clone of commit 3d93a62 with an empty HOME.
 
-Longer runs stay outside CI, and their results are recorded: `make crossings` runs the block benches, the core, static, loop and wake-up benches and the burst at seven corner crossings (doc/crossings.md, about 5 minutes), `make en-midburst` runs a burst with EN falling in its middle, `make load-char` characterises the load fixture, and `make layout-png` draws the layout pictures of doc/.
+Longer runs stay outside CI, and their results are recorded: `make crossings` runs the block benches, the core, static, loop and wake-up benches and the burst at seven corner crossings (doc/crossings.md, about 7 minutes), `make en-midburst` runs a burst with EN falling in its middle, `make load-char` characterises the load fixture, and `make layout-png` draws the layout pictures of doc/.
 
 ## Where things are
 

@@ -34,7 +34,7 @@ The block rows are the budgets of the architecture's block table. The regulator 
 
 ## Results
 
-`make crossings` ran on 2026-12-23 on the cells and layout that carry the G2 standing feed, the 630 Ohm RS3 and the preset fed from VHI, and took 4.6 minutes of wall time on four cores. The bias block, OTA, divider and decap are simulated from the schematic netlists of cells/ with the top level's estimated wire loads, and the stage and sink from their C-only extraction. The verdict was SIGNOFF PASS, with every gating row met at every crossing.
+`make crossings` ran on 2026-12-23 on the cells and layout with the OTA preset fed from VHI and the wake-up bench taking its reference 7.8 us after EN, and took 4.7 minutes of wall time on four cores. The bias block, OTA, divider and decap are simulated from the schematic netlists of cells/ with the top level's estimated wire loads, and the stage and sink from their C-only extraction. The verdict was SIGNOFF FAIL, with 19 of 20 gating rows met at every crossing. Wake-up misses at ss_hot_high.
 
 | Row | Unit | ss_cold_high | ff_hot_low | ss_hot | ff_cold | ss_rc_low | ff_rc_high | ss_hot_high |
 |---|---|---|---|---|---|---|---|---|
@@ -46,25 +46,25 @@ The block rows are the budgets of the architecture's block table. The regulator 
 | bias_supply | uA | 18.86 | 32.47 | 22.72 | 25.98 | 23.84 | 24.76 | 22.72 |
 | bias_off | nA | 1.9e-14 | 1.7e-07 | 1.1e-07 | 4.9e-14 | 1.7e-14 | 1.5e-07 | 1.1e-07 |
 | bias_sleep_supply (printed) | uA | 3.6e-05 | 0.7118 | 0.02263 | 0.00026 | 2.8e-05 | 0.9985 | 0.02263 |
-| ota_supply | uA | 49.12 | 48.41 | 48.81 | 48.35 | 46.29 | 50.46 | 48.81 |
-| ota_gain | dB | 45.06 | 43.4 | 43.67 | 45.08 | 44.13 | 43.9 | 43.67 |
-| ota_gbw | MHz | 89.09 | 63.82 | 62.65 | 90.15 | 85.49 | 65.42 | 62.65 |
-| ota_offset (printed) | mV | 1.208 | -0.008878 | 0.5769 | 0.7347 | 1.27 | 0.05945 | 0.5769 |
-| ota_preset (printed) | mV | 10.55 | 6.606 | -15.37 | 19.65 | -33.5 | -12.54 | -1.607 |
-| core_edge | mV | 147.4 | 171.1 | 168.4 | 179.3 | 196 | 141.1 | 142.2 |
-| static_zero_load | V | 3.303 | 3.298 | 3.299 | 3.302 | 3.304 | 3.297 | 3.299 |
-| static_4ma | V | 3.307 | 3.302 | 3.304 | 3.305 | 3.307 | 3.303 | 3.304 |
-| phase_margin_standing | deg | 61.74 | 60.19 | 61.09 | 57.66 | 56.79 | 63.52 | 64.66 |
-| phase_margin_8ma | deg | 68.97 | 62.08 | 50.95 | 64.44 | 66.3 | 66.58 | 51.11 |
-| wakeup | ns | 149.9 | 15.02 | 13.01 | 88.17 | 34.84 | 171.7 | 188.5 |
-| function (settled error) | mV | 3.315 | 11.28 | 7.911 | 1 | 3.873 | 13.83 | 8.671 |
-| overshoot | mV | 133.6 | 139.5 | 124.1 | 158.3 | 124.4 | 144.7 | 137 |
-| undershoot | mV | 7.088 | 9.682 | 7.305 | 14.79 | 10.72 | 15.46 | 12.31 |
-| recovery | ns | 50.2 | 55.19 | 72.35 | 36.67 | 58 | 38.35 | 36.31 |
-| overshoot_stretch (150 mV) | mV | 133.6 | 139.5 | 124.1 | 158.3 | 124.4 | 144.7 | 137 |
-| power (printed) | mW | 1.776 | 1.498 | 1.136 | 2.336 | 1.608 | 1.642 | 1.637 |
+| ota_supply | uA | 42.61 | 43.46 | 43.18 | 43 | 41.81 | 44.12 | 43.18 |
+| ota_gain | dB | 45.13 | 42.96 | 43.54 | 45.09 | 44.25 | 43.37 | 43.54 |
+| ota_gbw | MHz | 84.27 | 61.99 | 60.35 | 85.94 | 81.53 | 62.86 | 60.35 |
+| ota_offset (printed) | mV | 0.8448 | -0.595 | -0.03639 | 0.4138 | 0.9086 | -0.5449 | -0.03639 |
+| ota_preset (printed) | mV | 0.9534 | 9.191 | -13.69 | 13.4 | 2.744 | -5.38 | -4.085 |
+| core_edge | mV | 140.7 | 162 | 159.8 | 172.8 | 186.9 | 135.5 | 135.8 |
+| static_zero_load | V | 3.303 | 3.296 | 3.298 | 3.301 | 3.303 | 3.296 | 3.299 |
+| static_4ma | V | 3.306 | 3.301 | 3.303 | 3.304 | 3.306 | 3.302 | 3.303 |
+| phase_margin_standing | deg | 68.99 | 69.01 | 69.82 | 65.87 | 67.49 | 70.02 | 70.74 |
+| phase_margin_8ma | deg | 62.56 | 61.86 | 50.84 | 58.28 | 61.45 | 66.52 | 51.01 |
+| wakeup | ns | 160 | 16 | 21.11 | 89.4 | 16.14 | 184.4 | **214.4** |
+| function (settled error) | mV | 3.616 | 8.412 | 3.314 | 1.748 | 3.334 | 13.41 | 6.587 |
+| overshoot | mV | 129.4 | 136.2 | 121.4 | 154.5 | 122.9 | 140.4 | 131.9 |
+| undershoot | mV | 7.699 | 6.467 | 0.723 | 14.44 | 8.129 | 13.12 | 9.988 |
+| recovery | ns | 45.69 | 67.13 | 89.82 | 34.37 | 62.16 | 38.49 | 36.33 |
+| overshoot_stretch (150 mV) | mV | 129.4 | 136.2 | 121.4 | 154.5 | 122.9 | 140.4 | 131.9 |
+| power (printed) | mW | 1.761 | 1.49 | 1.128 | 2.323 | 1.596 | 1.634 | 1.628 |
 
-Negative ramp times mean that the bias and READY were up before VDD reached 1.6 V. The bias block, the OTA and the divider work at every crossing. Wake-up takes 188.5 ns at ss_hot_high against 200 ns, which is the least margin of any row. The OTA's GBW (62.6 MHz at ss_hot against 60 MHz) and the 8 mA phase margin at ss_hot (51.0 degrees against 45) come next. The 150 mV overshoot stretch is missed at ff_cold only (158.3 mV). ota_preset is measured against the bench's own M3 current of 46 uA, not against each crossing's standing current, so it does not show the preset error that the wake-up sees (doc/ota.md gives that one).
+Negative ramp times mean that the bias and READY were up before VDD reached 1.6 V. The bias block, the OTA and the divider work at every crossing. Wake-up takes 214.4 ns at ss_hot_high against 200 ns, and 184.4 ns at ff_rc_high. Of the other rows, the recovery at ss_hot (89.8 ns against 100 ns), the OTA's GBW at ss_hot (60.4 MHz against 60 MHz) and the 8 mA phase margin at ss_hot (50.8 degrees against 45) have the least margin. The 150 mV overshoot stretch is missed at ff_cold only (154.5 mV). ota_preset is measured against the block bench's own M3 current of 21 uA, not against each crossing's standing current.
 
 ## Misses found and mended
 
@@ -80,17 +80,11 @@ The first run of the crossings, with the stage and sink of commit 1d55f71, misse
 
 The sizes were chosen from about forty scratch variants of the cells, each run through the burst, loop and core_edge benches at six corners with `signoff sim` on the schematic. A larger R4 alone shortens the ss_hot recovery (R4 of 8 um: 77 ns) but lets the PNP base hold the sink on after the edge, so the undershoot at ff_hot and ff_rc_high passes 20 mV and VLO then creeps back over more than 100 ns. A wider M1 undoes that but lengthens core_edge. A larger hold or M2 shortens core_edge but takes the 8 mA margin at ss_hot below 45 degrees, and fewer PNPs give it back. A faster OTA output branch and a larger feed-forward capacitor were also tried and made the undershoot at the fast corners worse. The table of the final run above is on the extracted core.
 
-## Wake-up at ss_hot_high
+## Open miss: wake-up at ss_hot_high
 
-At ss, 125 C, VDD 1.71 V and VHI 5.25 V with high passives the sleep path rests VLO at 3.62 V, the highest rest of any crossing, while the loop has its least gain at the standing point. The stage and sink of commit 88a5af2 woke in 262.9 ns there against 200 ns (218 ns before the resize above). Three changes mend it, and doc/failures.md gives the reasons:
+At ss, 125 C, VDD 1.71 V and VHI 5.25 V with high passives the sleep path rests VLO at 3.62 V, the highest rest of any crossing, while the loop has its least gain at the standing point. The sink pulls VLO to about 3.42 V within 100 ns of EN, and the last 100 mV settle with a time constant near 90 ns. The OTA's sleep preset now follows VHI and the resistor corner, which took the wake-up there from 273 to 214 ns and at ff_rc_high from 545 to 184 ns (doc/attempts/wakeup_ss_hot_high_3.md). The row still misses by about 15 ns, and with ten mismatch samples 9 of 10 miss on the schematic.
 
-| Change | Before | Now | Effect at ss_hot_high |
-|---|---|---|---|
-| OTA sleep preset feed | about 0.45 uA from VDD through three pfet_01v8 | about 1 uA from VHI through 4.3 MOhm of res_high_po, replica W=1.5 | preset 25 mV above M3's standing gate voltage instead of 30 mV below it |
-| G2 standing feed in the divider | none | about 30 kOhm from VLO into G2, switched with the standing source | M3's standing current and gm doubled, loop crossover at standing up by about a third |
-| RS3 | about 420 Ohm (2.85/2.9) | about 630 Ohm (2.85/4.35) | keeps the undershoot at ff_rc_high at 15 mV, where the feed alone took it to 23 mV |
-
-Wake-up now takes 188.5 ns at ss_hot_high and 171.7 ns at ff_rc_high on the extracted core. The cost is 6 to 9 mV of core_edge at every crossing (196.0 mV at ss_rc_low against 250 mV) and 6 to 11 degrees of standing margin (56.8 degrees at least). The recovery at ss_hot improved from 88.7 to 72.4 ns.
+Until the wake-up bench ran to 8 us, it took VLO 2.1 us after EN as the final level. Cc settles with a time constant near 1.5 us, so that reference hid the error that a preset leaves. A G2 standing feed with a preset set high when hot read 188.5 ns there, but took 476 ns against the settled level and broke ff_hot, and was withdrawn (doc/attempts/wakeup_ss_hot_high_2.md, doc/failures.md). A larger OTA Rz and more of the hold on ENB_INT each cost another row (doc/attempts/wakeup_ss_hot_high_1.md). The row stays listed in signoff/pending.
 
 ## What was not run
 

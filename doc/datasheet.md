@@ -19,7 +19,7 @@ The temperature range is -40 to 125 C. VLO carries up to 12 mA, so connect it an
 
 With EN high, FB, a 4:11 tap of VLO, goes to the OTA's non-inverting input against VREF. The OTA drives M3, whose current flows out of VLO through the diode M1 and sets the gate G2 of M2. M2 feeds the diode M4, and eight M5 units mirror it into the PNP base B. Above about 0.6 mA in M5 the drop across R4 turns on the PNPs, whose collectors are the substrate. Every path of the regulator takes current out of VLO, and only the standing source and the sleep path lift it.
 
-Two paths act on a load edge. G2 is held by 26 pF, so a fast rise of VLO raises the source-gate voltage of M2 directly and fires the mirror within a few nanoseconds. The OTA then sets the DC level. Its output carries a series Rz and Cc to VSS for full DC gain and a flat mid-band gain, and with M3's source degeneration the loop crossover moves only from about 2.1 MHz at standing to about 6.9 MHz at an 8 mA sink (tt).
+Two paths act on a load edge. G2 is held by 26 pF, so a fast rise of VLO raises the source-gate voltage of M2 directly and fires the mirror within a few nanoseconds. The OTA then sets the DC level. Its output carries a series Rz and Cc to VSS for full DC gain and a flat mid-band gain, and with M3's source degeneration the loop crossover moves only from about 1.4 MHz at standing to about 8 MHz at an 8 mA sink (tt).
 
 The load is not part of the IP. The testbench fixture is four pulse-triggered level shifters in g5v0d10v5 devices, fed through a wire RC, which together draw about 8.5 mA for 2 ns and then 4.1 mA for 21 ns into VLO on each rising edge at tt (doc/load.md). They switch at 5 MHz in 400 ns bursts.
 
@@ -27,42 +27,42 @@ The load is not part of the IP. The testbench fixture is four pulse-triggered le
 
 ![VLO through a burst at the three corners](burst_corners.png)
 
-Each rising edge lifts VLO by 115 to 159 mV, and VLO is back within 20 mV of its level before the burst within 26 to 75 ns. The peak comes within the 20 ns plateau, 10 to 25 ns after the edge, once the local path through M2 and the PNPs has caught up with the load.
+Each rising edge lifts VLO by 113 to 154 mV, and VLO is back within 20 mV of its level before the burst within 26 to 80 ns. The peak comes within the 20 ns plateau, 10 to 25 ns after the edge, once the local path through M2 and the PNPs has caught up with the load.
 
 ## Sleep, wake-up and EN timing
 
-With EN low, the bias block stops, M3's switch opens, the standing source and the G2 standing feed open, and the OTA's output is held at a replica of M3's standing gate voltage. The divider and R3 then rest VLO at 0.690 of VHI, which is 3.449 V at 5.0 V. The sleep current from both supplies is 9.26 uA at tt.
+With EN low, the bias block stops, M3's switch opens, the standing source opens, and the OTA's output is held at a replica of M3's standing gate voltage. The divider and R3 then rest VLO at 0.690 of VHI, which is 3.449 V at 5.0 V. The sleep current from both supplies is 8.74 uA at tt.
 
-When EN rises, the bias starts within about 15 ns, READY closes the standing source, and the fall of ENB_INT kicks G2 close to its standing level through a third of its hold capacitance. VLO is within 20 mV of its final level 79 to 129 ns after EN at the three signed-off corners. Wake-up is slowest where VHI is high and the silicon slow and hot, because the sleep path then rests VLO highest (3.62 V at 5.25 V) and the loop has the least gain at its standing point. At ss, 125 C, VDD 1.71 V and VHI 5.25 V it takes 188.5 ns (see Corner crossings below). When hot, OUT leaves sleep 25 to 36 mV above M3's standing gate voltage, so VLO first settles up to about 10 mV below its final level and Cc takes it the rest of the way within a few microseconds, as the plot shows at tt.
+When EN rises, the bias starts within about 15 ns, READY closes the standing source, and the fall of ENB_INT kicks G2 close to its standing level through a third of its hold capacitance. VLO is within 20 mV of its final level 129 to 147 ns after EN at the three signed-off corners. Wake-up is slowest where VHI is high and the silicon slow and hot, because the sleep path then rests VLO highest (3.62 V at 5.25 V) and the loop has the least gain at its standing point. At ss, 125 C, VDD 1.71 V and VHI 5.25 V it takes about 262 ns, which misses the 200 ns row (see Corner crossings below).
 
 ![Wake-up from sleep at tt](wakeup_tt.png)
 
-EN must fall only between bursts. With EN falling between two rising edges of a burst (`make en-midburst`, tt, extracted stage and sink), the sink stops and the next edge lifts VLO by 290 mV to 3.59 V. The sleep path then takes 61.9 us to bring VLO back below 3.465 V, and VLO rests at 3.453 V.
+EN must fall only between bursts. With EN falling between two rising edges of a burst (`make en-midburst`, tt, extracted stage and sink), the sink stops and the next edge lifts VLO by 288 mV to 3.59 V. The sleep path then takes 57.7 us to bring VLO back below 3.465 V, and VLO rests at 3.451 V.
 
 ![EN falling mid-burst at tt](en_midburst.png)
 
 ## Results
 
-The figures below are from one clean clone at commit 1fb851a on 2026-12-23: the whole regulator's from `signoff run --release signoff/hoisink.toml`, and the drawn core's from `signoff run --release signoff/hoisink_core.toml`. "Extracted core" means the C-only extraction of the drawn stage and sink with the schematic of the bias block, OTA, divider and decap and estimated wire loads at the top level. doc/results.md holds the full tables.
+The figures below are from one clean clone at commit 59a6dc1 on 2026-12-23: the whole regulator's from `signoff run --release signoff/hoisink.toml`, and the drawn core's from `signoff run --release signoff/hoisink_core.toml`. "Extracted core" means the C-only extraction of the drawn stage and sink with the schematic of the bias block, OTA, divider and decap and estimated wire loads at the top level. doc/results.md holds the full tables.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
-| static VLO, zero load | 3.22 to 3.38 V | 3.302 V | 3.304 V | 3.298 V | extracted core |
-| static VLO, 4 mA sink | 3.22 to 3.38 V | 3.305 V | 3.308 V | 3.302 V | extracted core |
-| settled error through a burst | 80 mV | 4.8 mV | 5.6 mV | 5.5 mV | extracted core |
-| overshoot in a burst | 250 mV | 139 mV | 115 mV | 159 mV | extracted core |
-| undershoot in a burst | 80 mV | 8.7 mV | 9.6 mV | 14.1 mV | extracted core |
-| recovery after each edge | 100 ns | 47.3 ns | 75.1 ns | 25.5 ns | extracted core |
-| current pushed out of VLO, DC | 500 uA | 291 uA | 226 uA | 362 uA | extracted core |
-| wake-up from EN | 200 ns | 129 ns | 79 ns | 105 ns | extracted core |
-| VLO error after a supply ramp | 80 mV | 2.6 mV | 5.2 mV | 0.8 mV | extracted core |
-| phase margin at standing | 45 degrees | 59.8 | 58.0 | 62.6 | extracted core |
-| phase margin at 8 mA | 45 degrees | 68.4 | 70.3 | 62.0 | extracted core |
-| active power, load excluded | 4.5 mW | 1.64 mW | | | extracted core |
-| sleep current | 10 uA | 9.26 uA | | | extracted core |
+| static VLO, zero load | 3.22 to 3.38 V | 3.301 V | 3.304 V | 3.297 V | extracted core |
+| static VLO, 4 mA sink | 3.22 to 3.38 V | 3.304 V | 3.306 V | 3.301 V | extracted core |
+| settled error through a burst | 80 mV | 3.9 mV | 6.8 mV | 6.7 mV | extracted core |
+| overshoot in a burst | 250 mV | 135 mV | 113 mV | 154 mV | extracted core |
+| undershoot in a burst | 80 mV | 6.4 mV | 6.7 mV | 11.2 mV | extracted core |
+| recovery after each edge | 100 ns | 50.0 ns | 80.3 ns | 25.6 ns | extracted core |
+| current pushed out of VLO, DC | 500 uA | 275 uA | 219 uA | 326 uA | extracted core |
+| wake-up from EN | 200 ns | 147 ns | 131 ns | 129 ns | extracted core |
+| VLO error after a supply ramp | 80 mV | 0.8 mV | 3.0 mV | 2.5 mV | extracted core |
+| phase margin at standing | 45 degrees | 68.7 | 69.0 | 69.0 | extracted core |
+| phase margin at 8 mA | 45 degrees | 63.5 | 64.5 | 61.8 | extracted core |
+| active power, load excluded | 4.5 mW | 1.62 mW | | | extracted core |
+| sleep current | 10 uA | 8.74 uA | | | extracted core |
 | sleep rest of VLO | 3.300 to 3.465 V | 3.449 V | 3.277 V | 3.613 V | extracted core |
-| rise of VLO on one edge, core alone | 250 mV | 161 mV | 164 mV | 144 mV | extracted layout |
-| VLO noise, 10 kHz to 10 MHz | none | 366 uVrms | 324 uVrms | 409 uVrms | extracted core |
+| rise of VLO on one edge, core alone | 250 mV | 153 mV | 156 mV | 137 mV | extracted layout |
+| VLO noise, 10 kHz to 10 MHz | none | 306 uVrms | 264 uVrms | 352 uVrms | extracted core |
 
 Every binding row is met at every corner except the sleep rest, which no passive path can meet (see below). The overshoot stays above the 150 mV stretch goal at ff_hot only.
 
@@ -76,31 +76,37 @@ Static VLO moves by less than 5 mV from -40 to 125 C at the tt process and suppl
 
 ## Mismatch
 
-The static rows run 30 mismatch samples at tt with fixed seeds, each sample drawing its own mismatch in every device. VLO stays between 3.281 and 3.314 V at zero load and between 3.284 and 3.317 V at a 4 mA sink, against 3.22 to 3.38 V.
+The static rows run 30 mismatch samples at tt with fixed seeds, each sample drawing its own mismatch in every device. VLO stays between 3.282 and 3.316 V at zero load and between 3.285 and 3.318 V at a 4 mA sink, against 3.22 to 3.38 V.
 
 ## Noise
 
-The VLO noise from 10 kHz to 10 MHz is 324 to 409 uVrms over the corners, from .noise at the operating point. The OTA's input pair and mirrors give about 61 % of the noise power at tt and the R2 units of the divider about 20 %. The G2 standing feed raised it by about a fifth, because it widens the band over which the loop passes the OTA's noise to VLO. The bench lists every device's term and would drop any negative one. The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise at high gate drive. The READY pull-down of the standing source's switch is such a device, but its gate sees only VDD, and no negative term appears at any corner. The reference's own noise is not included. doc/noise.md has the breakdown.
+The VLO noise from 10 kHz to 10 MHz is 264 to 352 uVrms over the corners, from .noise at the operating point. The OTA's input pair and mirrors give about 63 % of the noise power at tt and the R2 units of the divider about 19 %. The bench lists every device's term and would drop any negative one. The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise at high gate drive. The READY pull-down of the standing source's switch is such a device, but its gate sees only VDD, and no negative term appears at any corner. The reference's own noise is not included. doc/noise.md has the breakdown.
 
 ## Model
 
-The Python model in model/ predicts the static error, the overshoot and undershoot of one load edge and the VLO noise from block runs at the same corner (the OTA's gain, offset, GBW and noise, the divider, the local path's and M1's currents against the source-gate voltage of M2, the mirror and PNP turn-on, the standing current, the G2 standing feed and the load's edge). It integrates G2 through the edge, because M1 charges the hold capacitance during the plateau. doc/model.md gives its equations. The model bench runs it and the transistor benches at each corner. The figures are from the model bench of the release run above (transistors: extracted core):
+The Python model in model/ predicts the static error, the overshoot and undershoot of one load edge and the VLO noise from block runs at the same corner (the OTA's gain, offset, GBW and noise, the divider, the local path's and M1's currents against the source-gate voltage of M2, the mirror and PNP turn-on, the standing current and the load's edge). It integrates G2 through the edge, because M1 charges the hold capacitance during the plateau. doc/model.md gives its equations. The model bench runs it and the transistor benches at each corner. The figures are from the model bench of the release run above (transistors: extracted core):
 
 | Figure | tt, model / transistors | ss_cold, model / transistors | ff_hot, model / transistors |
 |---|---|---|---|
-| overshoot | 128.9 / 138.8 mV | 109.0 / 115.3 mV | 139.3 / 158.5 mV |
-| undershoot | 4.7 / 8.7 mV | 7.4 / 9.6 mV | 2.6 / 14.1 mV |
-| static error, zero load | +2.0 / +1.5 mV | +3.6 / +4.2 mV | -0.1 / -1.7 mV |
-| static error, 4 mA | +4.6 / +4.9 mV | +6.7 / +7.6 mV | +2.4 / +1.7 mV |
-| noise, 10 kHz to 10 MHz | 363 / 366 uVrms | 335 / 324 uVrms | 392 / 409 uVrms |
+| overshoot | 124.7 / 135.1 mV | 106.0 / 113.1 mV | 134.9 / 154.1 mV |
+| undershoot | 2.8 / 6.4 mV | 5.9 / 6.7 mV | 2.0 / 11.2 mV |
+| static error, zero load | +0.8 / +0.7 mV | +2.3 / +3.6 mV | -1.3 / -2.8 mV |
+| static error, 4 mA | +3.5 / +3.8 mV | +5.4 / +6.3 mV | +1.5 / +0.6 mV |
+| noise, 10 kHz to 10 MHz | 306 / 306 uVrms | 276 / 264 uVrms | 340 / 352 uVrms |
 
-The model's overshoot lies within 19.2 mV of the transistors' at every corner, against the 25 mV of the agreement row, and reads low at all three. It came within 6 mV before R4 was raised and the PNP array cut (doc/model.md). It reads the undershoot 2 to 12 mV low, most at ff_hot. On the core alone with GATE held (`make model-core`, tt, extracted), it gives 165.7 mV with G2 free and 123.7 mV with G2 clamped, against 161.3 and 131.2 mV.
+The model's overshoot lies within 19.2 mV of the transistors' at every corner, against the 25 mV of the agreement row, and reads low at all three. It came within 6 mV before R4 was raised and the PNP array cut (doc/model.md). It reads the undershoot 4 to 9 mV low at tt and ff_hot. On the core alone with GATE held (`make model-core`, tt, extracted), it gives 158.0 mV with G2 free and 117.7 mV with G2 clamped, against 153.4 and 125.6 mV.
 
-The yield bench runs three mismatch samples at tt, each with 12 OTA and 24 divider instances in one deck. The OTA's offset sigma reads 3.3 to 3.8 mV and the divider ratio's 309 to 486 ppm, which the model turns into a VLO sigma of 9.6 to 11.4 mV. Against the window of 3.22 to 3.38 V that is a static yield of 100 %, a stretch figure with only three samples behind it.
+The yield bench runs three mismatch samples at tt, each with 12 OTA and 24 divider instances in one deck. The OTA's offset sigma reads 1.5 to 4.0 mV and the divider ratio's 415 to 533 ppm, which the model turns into a VLO sigma of 5.5 to 12.1 mV. Against the window of 3.22 to 3.38 V that is a static yield of 100 %, a stretch figure with only three samples behind it.
 
 ## Corner crossings
 
-Beyond the three signed-off corners, `make crossings` runs the block benches, the core bench, the static, loop and wake-up benches and the burst at seven crossings of process, supply, temperature and passives, on the extracted core (doc/crossings.md). Every gating row is met at every crossing. The bias block, the OTA and the divider work at every crossing. The wake-up is longest at ss, 125 C, VDD 1.71 V and VHI 5.25 V with high passives (188.5 ns against 200 ns), where the sleep path rests VLO highest and slow, hot silicon gives the loop its least gain at the standing point. The core alone rises most on one edge at ss, -40 C with low passives (196.0 mV), and the recovery is longest at ss, 125 C with low supplies (72.4 ns). If your application wakes hoisink with slow silicon hot and VHI near 5.25 V, the first burst may start 200 ns after EN.
+Beyond the three signed-off corners, `make crossings` runs the block benches, the core bench, the static, loop and wake-up benches and the burst at seven crossings of process, supply, temperature and passives, on the extracted core (doc/crossings.md). The bias block, the OTA and the divider work at every crossing, and every static, stability, overshoot, undershoot and recovery row is met. The recovery is longest at ss, 125 C and low supplies (88.7 ns), and the core alone rises most on one edge at ss, -40 C with low passives (186.9 mV). One row is missed:
+
+| Crossing | Row | Figure | Limit |
+|---|---|---|---|
+| ss, 125 C, 1.71 V, 5.25 V, res and cap high | wake-up from EN | 262.9 ns | 200 ns |
+
+With VHI high the sleep path rests VLO at 3.62 V, and slow silicon at 125 C gives the loop its least gain at the standing point, so VLO takes longest to settle after EN. If your application wakes hoisink from sleep with slow silicon hot and VHI near 5.25 V, allow about 270 ns before the first burst.
 
 ## Layout
 
@@ -118,9 +124,8 @@ The stage and the sink are drawn by layout/hoisink_core.py (gdstk, `make layout`
 | Standing source of 5.7 kOhm res_high_po switched by READY | Its current follows VHI - VLO over a resistor and moves far less over the corners than a beta multiplier's. It stays off until the bias has started, so VLO does not climb before the loop can sink. |
 | G2 held by 26 pF | The local path through M2 then lasts the whole 22 ns pulse of the load. A larger hold takes the 8 mA margin of the inner loop at ss and 125 C. |
 | A third of the G2 hold capacitance to ENB_INT | Its fall at wake-up moves G2 by about 0.55 V towards its standing level, which M3 alone would need 250 ns to reach. |
-| M3 in weak inversion with 630 Ohm of degeneration | Weak inversion gives a large current swing for a small OTA swing. The degeneration takes a third off M3's gm at standing and more than half at 8 mA, which keeps the margin at 8 mA, and it bounds how far M3 pulls G2 down during an edge, which keeps the undershoot small at the fast corners. |
-| G2 standing feed of about 30 kOhm from VLO into G2 | M3 then carries about 2.5 times M1's standing current, which doubles its gm and the loop gain at the standing point. VLO comes down from a high sleep rest within 200 ns at slow, hot silicon. The feed is switched with the standing source, so in sleep G2 still rests a leakage drop below VLO and the ENB_INT kick lands it near its standing level. |
-| M1 of 120 um against M2 of 100 um | In the scratch runs of the crossings a wider M1 cut the undershoot at the fast corners, where VLO otherwise creeps back for over 100 ns, and raised the 8 mA margin. M2 still carries more than M1 at standing (25.8 against 18.4 uA at tt), because its drain sits about 1.4 V lower. A smaller M1 or a filter between M1 and G2 holds G2 better during an edge, but each cost the 8 mA margin or the recovery (doc/attempts/overshoot_stretch_1.md to _3.md). |
+| M3 in weak inversion with 420 Ohm of degeneration | Weak inversion gives a large current swing for a small OTA swing. The degeneration halves M3's gm at 8 mA and leaves the standing gm nearly unchanged, which keeps the margin at 8 mA. |
+| M1 of 120 um against M2 of 100 um | In the scratch runs of the crossings a wider M1 cut the undershoot at the fast corners, where VLO otherwise creeps back for over 100 ns, and raised the 8 mA margin. M2 still carries more than M1 at standing (28.5 against 20.6 uA at tt), because its drain sits about 1.4 V lower. A smaller M1 or a filter between M1 and G2 holds G2 better during an edge, but each cost the 8 mA margin or the recovery (doc/attempts/overshoot_stretch_1.md to _3.md). |
 | R4 of about 1.1 kOhm | The PNPs turn on once M5 carries about 0.6 mA, so the sink has gain at the small excess currents late in a recovery at ss and 125 C. A larger R4 lets the base hold the sink on after an edge at fast corners, and the undershoot then passes 20 mV. |
 | 20 PNPs | Enough for a 10 mA DC sink at ss_cold, with less base charge than 32 devices, which gives back the inner loop's 8 mA margin at ss and 125 C that the larger R4 and hold take. |
 | M4 and M5 at L = 1 um | Drain-induced barrier lowering does not skew the 1:8 ratio across 3 V of drain difference. |
@@ -128,7 +133,7 @@ The stage and the sink are drawn by layout/hoisink_core.py (gdstk, `make layout`
 | OUT clamp and Cc clamp from replicas of M3 | The OTA stores little error during an edge, Cc cannot wind down during a long low error, and Cc starts near its level at power-up. |
 | Feed-forward capacitor of 0.1 pF across R1 | A larger one raised the loop gain at 10 to 20 MHz and cost the margin at 8 mA. |
 | Sleep ratio 0.690 | It rests VLO inside the window at tt and 23 mV below target at ss_cold, which keeps wake-up short. |
-| OUT preset in sleep from a replica fed by about 1 uA from VHI | OUT leaves sleep near M3's standing gate voltage, so the OTA need not slew at wake-up. The feed follows VHI and the resistor corner as M3's standing current does, and the preset sits 25 to 36 mV high at 125 C, which shortens the wake-up from a high rest. |
+| OUT preset in sleep from a 0.45 uA replica | OUT leaves sleep at M3's standing gate voltage, so the OTA need not slew at wake-up. |
 | MIM top plates joined by a cross of met4 | A full met4 plate over each unit is extracted as 0.85 pF of false load on G2. |
 
 ## Out of reach: the sleep rest
@@ -137,4 +142,4 @@ In sleep the passive path rests VLO at a fixed share k of VHI, because R1, R2 an
 
 ## What is not built
 
-The 150 mV overshoot stretch is missed (158.5 mV at ff_hot, 154.1 mV before the G2 standing feed). Three recorded attempts, made before the stage and sink were resized, found no change that kept the 8 mA margin and the recovery. hoisink has no synthesised logic, because EN is buffered by transistor-level inverters, so no logic bench or logic flow applies. The OTA, bias block, divider and decap are not drawn. A higher-voltage variant on the 10.5 V drain-extended devices is later work. signoff/pending lists every open row.
+The 150 mV overshoot stretch is missed (154 mV at ff_hot). Three recorded attempts, made before the stage and sink were resized, found no change that kept the 8 mA margin and the recovery. The wake-up at one corner crossing (ss, 125 C, VHI 5.25 V) is open. hoisink has no synthesised logic, because EN is buffered by transistor-level inverters, so no logic bench or logic flow applies. The OTA, bias block, divider and decap are not drawn. A higher-voltage variant on the 10.5 V drain-extended devices is later work. signoff/pending lists every open row.

@@ -90,4 +90,7 @@ A transient in the same deck as the model's OTA instances stopped with "timestep
 
 A review of the resized stage and sink ran the wake-up bench at ss, 125 C, VDD 1.71 V and VHI 5.25 V with high passives, which no crossing held until then. The sleep path rests VLO at 3.62 V there. The sink pulls VLO to about 3.41 V within 100 ns of EN, and the rest decays with a time constant near 95 ns, because at 125 C with slow devices the loop has the least gain at its standing point. VLO came within 20 mV after about 262 ns against 200 ns (218 ns with the stage and sink before the resize). A larger OTA Rz shortened it to 213 ns but took the undershoot past 20 mV at ff_rc_high and ff_hot, and moving half of the hold capacitance to ENB_INT made wake-up at ss_cold take 739 ns. Neither is kept. The corner is now the crossing ss_hot_high of sweeps/crossings.toml, which also runs the wake-up bench at every crossing, and the miss is listed in signoff/pending.
 
-The miss is mended by three changes, chosen from about sixty scratch variants run through the wake-up and burst benches at all ten corners on the schematic. Probing the wake-up at ss_hot_high showed where the time went. The OTA's sleep preset sat 30 mV below M3's standing gate voltage there, because its feed came from VDD while M3's standing current follows VHI and the resistor corner, so VLO first settled towards a level above its final one. The last 100 mV then decayed at the loop's standing gain, where, by the charge balance at G2, about half of M3's extra current goes into moving the 26 pF hold along with VLO. The preset is now fed from VHI through about 4.3 MOhm of res_high_po, and its replica runs at half M3's current density, so the preset sits 25 to 36 mV above M3's standing gate voltage at 125 C. The divider gained a G2 standing feed of about 30 kOhm from VLO into G2, switched with the standing source, which doubles M3's standing current and its gm. RS3 grew from about 420 to 630 Ohm, because the feed alone raised the undershoot at ff_rc_high to about 23 mV and the recovery there to 101 ns. The extracted core now wakes in 188.5 ns at ss_hot_high, and every row of `make crossings` is met (doc/crossings.md). Two other levers were tried and dropped: a larger ENB_INT kick and a stronger ENB_INT driver each saved under 4 ns at ss_hot_high, and the kick cost up to 130 ns at the corners that rest low. A capacitor that gave INP back the charge that the input pair draws at wake made the wake-up several times slower at every corner, because the OTA then drove G2 far below its standing level before VLO moved.
+
+## The wake-up bench judged VLO against a level that had not settled
+
+benches/wakeup.sp took VLO 2.1 us after EN as the final level. Cc settles with a time constant near 1.5 us, so an OTA preset that is off by some millivolts leaves VLO a few millivolts off at 2.1 us, and the bench then measures against the wrong level. A change that set the preset 25 to 36 mV high at 125 C, together with a G2 standing feed that doubled M3's standing current and a larger RS3, read 188.5 ns at ss_hot_high on the extracted core. VLO had in fact dipped about 20 mV below its settled level and came back through Cc, so against VLO 7.8 us after EN the same design took 476 ns at ss_hot_high and 324 ns at the locked corner ff_hot (schematic). A review that had no part in the change found it by running the bench to 8 us and with ten mismatch samples, and the change was withdrawn. The bench now runs to 8 us and takes VLO at 7.9 us as its reference. The earlier design also read short at ff_rc_high on the old reference (190 ns against 545 ns settled), because its preset was 32 mV high there. doc/attempts/wakeup_ss_hot_high_1.md to _3.md record what was tried.

@@ -1,16 +1,16 @@
 # VLO noise
 
-Most of the noise on VLO between 10 kHz and 10 MHz comes from the error amplifier and the feedback divider. The loop passes both to VLO with the closed-loop gain VLO/VREF of 2.75, up to the loop crossover near 2 MHz. The noise of the reference itself is not included. The testbench drives VREF from an ideal source and makes its 1 kOhm series resistor noiseless (noisy=0), so the figure is that of the regulator alone. Multiply your reference's noise by 2.75 and add it in root-sum-square.
+Most of the noise on VLO between 10 kHz and 10 MHz comes from the error amplifier and the feedback divider. The loop passes both to VLO with the closed-loop gain VLO/VREF of 2.75, up to the loop crossover near 1.5 MHz. The noise of the reference itself is not included. The testbench drives VREF from an ideal source and makes its 1 kOhm series resistor noiseless (noisy=0), so the figure is that of the regulator alone. Multiply your reference's noise by 2.75 and add it in root-sum-square.
 
 ## Figures
 
 | Corner | vlo_uvrms | vlo_raw_uvrms | Negative terms | vlo_negative_uvrms |
 |---|---|---|---|---|
-| tt | 366.3 uVrms | 366.3 uVrms | 0 | 0 |
-| ss_cold | 323.6 uVrms | 323.6 uVrms | 0 | 0 |
-| ff_hot | 408.7 uVrms | 408.7 uVrms | 0 | 0 |
+| tt | 305.7 uVrms | 305.7 uVrms | 0 | 0 |
+| ss_cold | 263.9 uVrms | 263.9 uVrms | 0 | 0 |
+| ff_hot | 351.8 uVrms | 351.8 uVrms | 0 | 0 |
 
-Each row is from the noise bench of `signoff run --release signoff/hoisink.toml`, run on 2026-12-23 in a clean clone at commit 1fb851a, whose cells carry the G2 standing feed, the 630 Ohm RS3 and the OTA preset fed from VHI. These raised the noise by about a fifth at every corner (from 305.7 uVrms at tt), because the feed doubles M3's gm and moves the standing crossover from about 1.45 to 2.1 MHz at tt, so the closed-loop gain of 2.75 holds over a wider band. The ranking of the devices did not change. The stage and the sink are simulated from their C-only extraction and the bias block, OTA, divider and decap from their schematic, with estimated wire loads at the top level. signoff labels the row "measured on the schematic" because some blocks are schematics.
+Each row is from the noise bench of `signoff run signoff/hoisink.toml`, run on 2026-12-23 after `make layout` on the cells and layout of commit 59a6dc1. The stage and the sink are simulated from their C-only extraction and the bias block, OTA, divider and decap from their schematic, with estimated wire loads at the top level. signoff labels the row "measured on the schematic" because some blocks are schematics.
 
 vlo_uvrms is the row's figure. It is the square root of the sum of every positive noise term. vlo_raw_uvrms is the total that ngspice integrates (onoise_total), negative terms included. vlo_negative_uvrms is the square root of the magnitude of the negative terms' sum, and negative_terms is their count. Before this bench was changed, the row printed the raw total with the 1 kOhm fixture resistor still noisy, 318.4 uVrms at tt (274.7 to 366.1 over the corners).
 
@@ -20,15 +20,15 @@ The shares are of the noise power without negative terms, from the same runs. Th
 
 | Device | Block and function | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| XNO | OTA, output mirror nfet | 142.6 uV, 15.2 % | 130.2 uV, 16.2 % | 155.3 uV, 14.4 % |
-| XNC | OTA, mirror diode nfet | 141.4 uV, 14.9 % | 129.3 uV, 16.0 % | 154.1 uV, 14.2 % |
-| XIP | OTA, input pair | 115.8 uV, 10.0 % | 98.5 uV, 9.3 % | 130.7 uV, 10.2 % |
-| XIN | OTA, input pair | 113.7 uV, 9.6 % | 97.1 uV, 9.0 % | 128.5 uV, 9.9 % |
-| XPAO | OTA, output mirror pfet | 87.9 uV, 5.8 % | 77.5 uV, 5.7 % | 103.9 uV, 6.5 % |
-| XPBO | OTA, output mirror pfet | 87.4 uV, 5.7 % | 77.1 uV, 5.7 % | 102.9 uV, 6.3 % |
-| XR2_1 to XR2_4, each | divider, R2 body | 81.6 uV, 5.0 % | 71.4 uV, 4.9 % | 89.5 uV, 4.8 % |
+| XNO | OTA, output mirror nfet | 120.5 uV, 15.5 % | 108.1 uV, 16.8 % | 134.5 uV, 14.6 % |
+| XNC | OTA, mirror diode nfet | 119.5 uV, 15.3 % | 107.3 uV, 16.5 % | 133.8 uV, 14.5 % |
+| XIP | OTA, input pair | 99.2 uV, 10.5 % | 83.0 uV, 9.9 % | 115.0 uV, 10.7 % |
+| XIN | OTA, input pair | 98.1 uV, 10.3 % | 82.3 uV, 9.7 % | 113.6 uV, 10.4 % |
+| XPAO | OTA, output mirror pfet | 71.8 uV, 5.5 % | 61.3 uV, 5.4 % | 88.2 uV, 6.3 % |
+| XPBO | OTA, output mirror pfet | 71.3 uV, 5.4 % | 61.0 uV, 5.3 % | 87.2 uV, 6.1 % |
+| XR2_1 to XR2_4, each | divider, R2 body | 66.8 uV, 4.8 % | 56.8 uV, 4.6 % | 75.9 uV, 4.7 % |
 
-The six OTA devices carry about 61 % of the noise power at tt, and the four R2 units another 20 %. Lower noise would need more gm in the input pair relative to the mirrors, or a lower-resistance divider. The ranking lists ngspice's elements, so the head and the body of a poly resistor are separate entries.
+The six OTA devices carry about 63 % of the noise power at tt, and the four R2 units another 19 %. Lower noise would need more gm in the input pair relative to the mirrors, or a lower-resistance divider. The ranking lists ngspice's elements, so the head and the body of a poly resistor are separate entries.
 
 ## The negative noise of the kit's switch
 
@@ -50,4 +50,4 @@ The run fails in any of these cases:
 
 The generator kinds that the deck knows are those of the MOSFETs, resistors and PNPs in this design. A device of another kind makes the sum check fail until its generator names are added to the deck's list.
 
-The poly resistors make noise in .noise. The 78 resistor elements give 209.4 uVrms of thermal noise at tt (183.5 at ss_cold, 229.6 at ff_hot), and the R2 units are among the largest terms.
+The poly resistors make noise in .noise. The 56 resistor elements give 171.3 uVrms of thermal noise at tt (145.8 at ss_cold, 194.6 at ff_hot), and the R2 units are among the largest terms.

@@ -4,25 +4,24 @@ These four blocks carry the load current. hoisink_stage level-shifts the OTA's o
 
 ## Operating point
 
-The currents below are from the operating point of cells/hoisink.spice at tt with VLO regulated (a DC op of the wired regulator with a DC sink load of 0 and 8 mA, schematic, 2026-12-23). The gm/ID readings are from the tables of `make tables` (build/gmid/gmid_*_tt.csv, VDS of 2.5 V for the 5 V devices), at the same current per width.
+The currents below are from the operating point of cells/hoisink.spice at tt with VLO regulated (a DC op of the wired regulator with a DC sink load, schematic, 2026-12-23). The gm/ID readings are from the tables of `make tables` (build/gmid/gmid_*_tt.csv, VDS of 2.5 V for the 5 V devices), at the same current per width.
 
 | Device | Standing (0 mA) | 8 mA sink | Reading from the tables |
 |---|---|---|---|
-| M3, nfet_g5v0d10v5 40/0.5 | 45.8 uA, gate 0.841 V | 208 uA, gate 1.096 V | 1.15 uA/um: VGS 0.80 V, gm/ID 15.8, weak inversion. 5.2 uA/um: gm/ID 10.2 |
-| M1, pfet_g5v0d10v5 120/0.5 | 18.4 uA | 177 uA | 0.15 uA/um: VSG 0.90 V, gm/ID 17.5, fT 0.85 GHz |
-| M2, pfet_g5v0d10v5 100/0.5 | 25.8 uA | 183 uA | 0.26 uA/um: VSG 0.92 V, gm/ID 16.9, fT 1.1 GHz |
-| M4, M5 units, nfet_g5v0d10v5 10/1 | 25.8 uA each | 183 uA each | 2.6 uA/um at L = 1: gm/ID about 8.8, so the 1:8 ratio holds across 3 V of drain difference |
-| G2 standing feed, about 30 kOhm | 27.4 uA | 32 uA | |
-| R4, about 1.1 kOhm | 237 mV | 849 mV, PNPs on | |
+| M3, nfet_g5v0d10v5 40/0.5 | 20.6 uA, gate 0.766 V | 177 uA, gate 1.018 V | 0.52 uA/um: VGS 0.75 V, gm/ID 17.2, weak inversion. 4.4 uA/um: gm/ID 11.3 |
+| M1, pfet_g5v0d10v5 120/0.5 | 20.6 uA | 177 uA | 0.17 uA/um: VSG 0.90 V, gm/ID 17.4, fT 0.9 GHz |
+| M2, pfet_g5v0d10v5 100/0.5 | 28.5 uA | 184 uA | 0.29 uA/um: VSG 0.93 V, gm/ID 16.5, fT 1.3 GHz |
+| M4, M5 units, nfet_g5v0d10v5 10/1 | 28.5 uA each | 184 uA each | 2.9 uA/um at L = 1: gm/ID about 8.7, so the 1:8 ratio holds across 3 V of drain difference |
+| R4, about 1.1 kOhm | 262 mV | 849 mV, PNPs on | |
 
-M3 works in weak inversion at standing, so a small rise of OUT raises the sink steeply. It carries M1's current and the divider's G2 standing feed, about 30 kOhm from VLO into G2 that is switched on with the standing source. The feed doubles M3's standing current, and with it M3's gm and the loop gain at the standing point, while M1's gm at G2 moves by only a tenth. This shortens the wake-up from a high rest, where the last 100 mV of VLO settle at the loop's standing gain. Its 630 Ohm source resistor (gm x R of 0.46 at standing and 1.34 at 8 mA) takes a third off M3's gm at standing and more than half at 8 mA, which narrows the rise of the loop gain with load. It also limits how far M3 pulls G2 below its standing level during an edge, which would otherwise leave VLO low after the edge. M1 is 1.2 times as wide as M2, and M2 carries a little more than M1 at standing because its drain sits about 1.4 V lower. G2 is held by 26 pF. M1's gm of about 0.32 mS at standing and the feed's 33 uS give a time constant near 73 ns, so a load edge raises M2's source-gate voltage directly for the whole 22 ns pulse. R4 of about 1.1 kOhm turns the PNPs on once M5 carries about 0.6 mA, and at standing the drop across it is 0.24 V at tt, far below the PNPs' turn-on.
+M3 works in weak inversion at standing, so a small rise of OUT raises the sink steeply. Its 420 Ohm source resistor (gm x R of 0.15 at standing and 0.84 at 8 mA) nearly halves its gm at 8 mA but hardly changes it at standing, which narrows the rise of the loop gain with load. M1 is 1.2 times as wide as M2, and M2 carries a little more than M1 at standing because its drain sits about 1.4 V lower. G2 is held by 26 pF. The M1 diode's gm of about 0.36 mS at standing gives a time constant near 72 ns, so a load edge raises M2's source-gate voltage directly for the whole 22 ns pulse. R4 of about 1.1 kOhm turns the PNPs on once M5 carries about 0.6 mA, and at standing the drop across it is 0.26 V at tt, far below the PNPs' turn-on.
 
 ## Sizes
 
 | Block | Device | Size | Reason |
 |---|---|---|---|
-| stage | M3 | nfet_g5v0d10v5 W=40 L=0.5, nf=4 | weak inversion at standing, 0.21 mA for an 8 mA sink |
-| stage | XRS3 | res_high_po 2.85/4.35, about 630 Ohm | degeneration that narrows the loop gain's rise with load and bounds M3's pull on G2 during an edge |
+| stage | M3 | nfet_g5v0d10v5 W=40 L=0.5, nf=4 | weak inversion at standing, 0.18 mA for an 8 mA sink |
+| stage | XRS3 | res_high_po 2.85/2.9, about 420 Ohm | degeneration that narrows the loop gain's rise with load |
 | stage | XMEN | nfet_01v8 W=20 L=0.15, nf=4 | sleep switch, under 10 mV at 0.2 mA |
 | stage | M1 | pfet_g5v0d10v5 W=120 L=0.5, nf=12 | 1.2 times M2's width, which cut the undershoot at the fast corners and raised the 8 mA margin in the crossing runs |
 | stage | M2 | pfet_g5v0d10v5 W=100 L=0.5, nf=10 | weak inversion at standing, so a rise of VLO with G2 held fires the PNPs within the pulse |
@@ -34,7 +33,6 @@ M3 works in weak inversion at standing, so a small rise of OUT raises the sink s
 | divider | R3 | 5 units of res_high_po 0.69/78.4 | sleep ratio 0.690, R1 + R2 + R3 of 602 kOhm |
 | divider | XCFF | cap_mim_m3_1 7/7, 0.1 pF | zero near 6 MHz |
 | divider | XRST, XMSW | res_high_po 2.85/49, pfet_g5v0d10v5 W=20 | 5.7 kOhm standing source behind a switch |
-| divider | XMG2, XRG2 | pfet_g5v0d10v5 W=2, res_high_po 0.69/63 | G2 standing feed, about 30 kOhm from VLO into G2, on with the standing source |
 | divider | XMPD, XRPU | nfet_g5v0d10v5 W=2, 5 x res_high_po 0.35/100 | switch gate pulled down by READY, up to VHI by 500 kOhm |
 | decap | XC1 | 165 x cap_mim_m3_1 30/30 | 300 pF at tt |
 
@@ -46,10 +44,10 @@ The stage and the sink are drawn by layout/hoisink_core.py with gdstk. `make lay
 
 | Cell | Size | Wiring capacitance | Devices matched by LVS |
 |---|---|---|---|
-| hoisink_stage | 174.2 x 122.5 um | 430.9 fF | 11 devices, 7 ports |
+| hoisink_stage | 174.2 x 122.5 um | 431.1 fF | 11 devices, 6 ports |
 | hoisink_sink | 56.7 x 51.1 um | 161.5 fF | 30 devices, 3 ports |
 
-The figures are from `signoff run signoff/hoisink_core.toml` on 2026-12-23 with RS3 at 630 Ohm and G2 as a port, which found no violation in Magic's full rules or the kit's KLayout deck. The wiring capacitance is that of the C-only extraction, which every bench of signoff/hoisink.toml now simulates in place of the two schematics.
+The figures are from `signoff run signoff/hoisink_core.toml` on 2026-12-23 at commit 59a6dc1, which found no violation in Magic's full rules or the kit's KLayout deck. The wiring capacitance is that of the C-only extraction, which every bench of signoff/hoisink.toml now simulates in place of the two schematics.
 
 ![hoisink_sink layout](layout_sink.png)
 
@@ -61,12 +59,13 @@ The six 46 x 46 um MIM units of the G2 hold take most of the stage. The two that
 
 ## Core bench
 
-benches/core_edge.sp holds the two drawn cells alone, with 300 pF of cap_mim_m3_1, the standing source's res_high_po from VHI on VLO and the divider's G2 standing feed (its switch and resistor) from VLO into G2. A servo sets GATE in the operating point so that VLO sits at 3.300 V, and a 1000 s RC freezes GATE through the transient. EN_INT is at VDD and ENB_INT at VSS. One load edge (8 mA for 2 ns, then 4 mA for 20 ns, 0.5 ns ramps) enters VLO through the fixture's four wires in parallel. The bench prints rise_mv, the rise of VLO above its level before the edge, which the row core_edge holds to the specification's overshoot limit of 250 mV.
+benches/core_edge.sp holds the two drawn cells alone, with 300 pF of cap_mim_m3_1 and the standing source's res_high_po from VHI on VLO. A servo sets GATE in the operating point so that VLO sits at 3.300 V, and a 1000 s RC freezes GATE through the transient. EN_INT is at VDD and ENB_INT at VSS. One load edge (8 mA for 2 ns, then 4 mA for 20 ns, 0.5 ns ramps) enters VLO through the fixture's four wires in parallel. The bench prints rise_mv, the rise of VLO above its level before the edge, which the row core_edge holds to the specification's overshoot limit of 250 mV.
 
 | Corner | rise_mv, schematic | rise_mv, extracted | G2 rise, schematic |
 |---|---|---|---|
-| tt | 161.5 | 161.3 | 89 mV |
-| ss_cold | 164.3 | 164.2 | 94 mV |
-| ff_hot | 144.2 | 143.8 | 69 mV |
+| tt | 153.6 | 153.4 | 84 mV |
+| ss_cold | 156.1 | 156.0 | 89 mV |
+| ff_hot | 136.8 | 137.1 | 64 mV |
 
-The extracted figures are from the run above. The schematic figures are from `signoff sim signoff/hoisink_core.toml core_edge --schematic` on the same day. The local path alone absorbs an edge with about 86 mV to spare, and the drawn core keeps it. The G2 standing feed costs about 8 mV here, because its current grows as VLO rises and lifts G2 further during the edge (89 mV at tt, against 84 mV with the feed taken out of the bench in a scratch run). G2 is not held during the plateau. It rises by 69 to 94 mV, because M1 conducts more as VLO rises and charges the hold capacitance.
+The extracted figures are from the run above. The schematic figures are from `signoff sim signoff/hoisink_core.toml core_edge --schematic` on the same commit. The local path alone absorbs an edge with about 94 mV to spare, and the drawn core keeps it. G2 is not held during the plateau. It rises by 64 to 89 mV, because M1 conducts more as VLO rises and charges the hold capacitance.
+

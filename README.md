@@ -19,31 +19,31 @@ hoisink is a current-sinking linear regulator IP on SKY130. It holds VLO, the fl
 
 ## Results
 
-All figures are from one clean clone at commit 59a6dc1 on 2026-12-23, from `signoff run --release` of signoff/hoisink.toml and of signoff/hoisink_core.toml, at the corners tt, ss_cold and ff_hot. The whole regulator is simulated with the C-only extraction of the drawn stage and sink and the schematic of the bias block, OTA, divider and decap, with estimated wire loads at the top level. doc/results.md has the full tables of those runs.
+All figures are from one clean clone at commit afb2c92 on 2026-12-23, from `signoff run --release` of signoff/hoisink.toml and of signoff/hoisink_core.toml, at the corners tt, ss_cold and ff_hot. The whole regulator is simulated with the C-only extraction of the drawn stage and sink and the schematic of the bias block, OTA, divider and decap, with estimated wire loads at the top level. doc/results.md has the full tables of those runs.
 
 | Row | Limit | Worst over the corners | Netlist | Status |
 |---|---|---|---|---|
 | Static VLO, zero load and 4 mA | 3.22 to 3.38 V | 3.297 to 3.306 V | extracted core | met |
-| Static VLO, 30 mismatch samples at tt | 3.22 to 3.38 V | 3.282 to 3.318 V | extracted core | met |
-| Regulation through a burst (settled error) | 80 mV | 6.8 mV (ss_cold) | extracted core | met |
+| Static VLO, 30 mismatch samples at tt | 3.22 to 3.38 V | 3.280 to 3.316 V | extracted core | met |
+| Regulation through a burst (settled error) | 80 mV | 7.1 mV (ff_hot) | extracted core | met |
 | Peak overshoot during a burst | 250 mV | 154 mV (ff_hot) | extracted core | met |
-| Peak undershoot during a burst | 80 mV | 11.2 mV (ff_hot) | extracted core | met |
+| Peak undershoot during a burst | 80 mV | 11.1 mV (ff_hot) | extracted core | met |
 | Recovery to within 20 mV after each edge | 100 ns | 80.3 ns (ss_cold) | extracted core | met |
 | Current pushed out of VLO across the static window | 500 uA | 326 uA (ff_hot) | extracted core | met |
-| Active power at tt, load excluded | 4.5 mW | 1.62 mW | extracted core | met |
-| Wake-up from EN to VLO within 20 mV | 200 ns | 147 ns (tt) | extracted core | met |
+| Active power at tt, load excluded | 4.5 mW | 1.63 mW | extracted core | met |
+| Wake-up from EN to VLO within 20 mV of its settled level | 200 ns | 135 ns (tt) | extracted core | met |
 | VLO error after a supply ramp | 80 mV | 3.0 mV (ss_cold) | extracted core | met |
-| Sleep current at tt | 10 uA | 8.74 uA | extracted core | met |
+| Sleep current at tt | 10 uA | 9.28 uA | extracted core | met |
 | Sleep rest of VLO | 3.300 to 3.465 V | 3.277 V (ss_cold), 3.613 V (ff_hot) | extracted core | missed, out of reach |
 | Phase margin at standing and at 8 mA | 45 degrees | 68.7 degrees (tt) and 61.8 degrees (ff_hot) | extracted core | met |
 | Rise of VLO on one edge, core alone with GATE held | 250 mV | 156 mV (ss_cold) | extracted core | met |
 | DRC (Magic and KLayout) and LVS of the stage and sink | clean | no violation, both match | drawn layout | met |
-| Model against transistors on overshoot | 25 mV | 19.2 mV (ff_hot) | model against extracted core | met |
+| Model against transistors on overshoot | 25 mV | 19.3 mV (ff_hot) | model against extracted core | met |
 | Overshoot, stretch | 150 mV | 154 mV (ff_hot) | extracted core | missed, stretch |
 | VLO noise, 10 kHz to 10 MHz, from .noise | none | 264 to 352 uVrms | extracted core | stretch, printed |
 | Static yield from the model, 3 mismatch samples | none | 100 % | model from extracted core | stretch, printed |
 
-The sleep rest cannot meet its window over the whole VHI range with a passive path, as doc/attempts/sleep_rest_1.md shows, and the row is recorded as out of reach. The seven corner crossings outside the locked corners (doc/crossings.md) meet every gating row except the wake-up at ss, 125 C with VHI at 5.25 V (263 ns against 200 ns), which is listed. signoff/pending lists every row and planted fault that is not met or not built yet.
+The sleep rest cannot meet its window over the whole VHI range with a passive path, as doc/attempts/sleep_rest_1.md shows, and the row is recorded as out of reach. The seven corner crossings outside the locked corners (doc/crossings.md) meet every gating row except the wake-up at ss, 125 C with VHI at 5.25 V (214 ns against 200 ns), which is listed with three recorded attempts. signoff/pending lists every row and planted fault that is not met or not built yet.
 
 doc/datasheet.md is the user guide: pins, operation, sleep and wake-up, the results at every corner with their plots, the crossings, mismatch, noise, layout and the design choices.
 

@@ -31,35 +31,35 @@ Each rising edge lifts VLO by 113 to 154 mV, and VLO is back within 20 mV of its
 
 ## Sleep, wake-up and EN timing
 
-With EN low, the bias block stops, M3's switch opens, the standing source opens, and the OTA's output is held at a replica of M3's standing gate voltage. The divider and R3 then rest VLO at 0.690 of VHI, which is 3.449 V at 5.0 V. The sleep current from both supplies is 8.74 uA at tt.
+With EN low, the bias block stops, M3's switch opens, the standing source opens, and the OTA's output is held at a replica of M3's standing gate voltage. The divider and R3 then rest VLO at 0.690 of VHI, which is 3.449 V at 5.0 V. The sleep current from both supplies is 9.28 uA at tt, where the specification states its 10 uA limit. It is 8.07 uA at ss_cold and 11.9 uA at ff_hot, where VHI at 5.25 V and low-resistance passives raise the current of the sleep path and of the preset's feed (`signoff sim signoff/hoisink.toml sleep`, extracted core). The preset's feed adds about 0.55 uA of this against the earlier feed from VDD.
 
-When EN rises, the bias starts within about 15 ns, READY closes the standing source, and the fall of ENB_INT kicks G2 close to its standing level through a third of its hold capacitance. VLO is within 20 mV of its final level 129 to 147 ns after EN at the three signed-off corners. Wake-up is slowest where VHI is high and the silicon slow and hot, because the sleep path then rests VLO highest (3.62 V at 5.25 V) and the loop has the least gain at its standing point. At ss, 125 C, VDD 1.71 V and VHI 5.25 V it takes about 262 ns, which misses the 200 ns row (see Corner crossings below).
+When EN rises, the bias starts within about 15 ns, READY closes the standing source, and the fall of ENB_INT kicks G2 close to its standing level through a third of its hold capacitance. VLO is within 20 mV of its settled level 112 to 135 ns after EN at the three signed-off corners, judged against VLO 7.8 us after EN. In sleep the OTA's output is held at a replica of M3's standing gate voltage, fed from VHI so that it follows M3's standing current. Whatever error is left in that preset settles through Cc over a few microseconds, so with mismatch the wake-up varies by about 20 ns at tt (126 to 143 ns in ten samples, schematic). Wake-up is slowest where VHI is high and the silicon slow and hot, because the sleep path then rests VLO highest (3.62 V at 5.25 V) and the loop has the least gain at its standing point. At ss, 125 C, VDD 1.71 V and VHI 5.25 V it takes about 214 ns, which misses the 200 ns row (see Corner crossings below).
 
 ![Wake-up from sleep at tt](wakeup_tt.png)
 
-EN must fall only between bursts. With EN falling between two rising edges of a burst (`make en-midburst`, tt, extracted stage and sink), the sink stops and the next edge lifts VLO by 288 mV to 3.59 V. The sleep path then takes 57.7 us to bring VLO back below 3.465 V, and VLO rests at 3.451 V.
+EN must fall only between bursts. With EN falling between two rising edges of a burst (`make en-midburst`, tt, extracted stage and sink), the sink stops and the next edge lifts VLO by 288 mV to 3.59 V. The sleep path then takes 57.3 us to bring VLO back below 3.465 V, and VLO rests at 3.451 V.
 
 ![EN falling mid-burst at tt](en_midburst.png)
 
 ## Results
 
-The figures below are from one clean clone at commit 59a6dc1 on 2026-12-23: the whole regulator's from `signoff run --release signoff/hoisink.toml`, and the drawn core's from `signoff run --release signoff/hoisink_core.toml`. "Extracted core" means the C-only extraction of the drawn stage and sink with the schematic of the bias block, OTA, divider and decap and estimated wire loads at the top level. doc/results.md holds the full tables.
+The figures below are from one clean clone at commit afb2c92 on 2026-12-23: the whole regulator's from `signoff run --release signoff/hoisink.toml`, and the drawn core's from `signoff run --release signoff/hoisink_core.toml`. "Extracted core" means the C-only extraction of the drawn stage and sink with the schematic of the bias block, OTA, divider and decap and estimated wire loads at the top level. doc/results.md holds the full tables.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
-| static VLO, zero load | 3.22 to 3.38 V | 3.301 V | 3.304 V | 3.297 V | extracted core |
+| static VLO, zero load | 3.22 to 3.38 V | 3.300 V | 3.303 V | 3.297 V | extracted core |
 | static VLO, 4 mA sink | 3.22 to 3.38 V | 3.304 V | 3.306 V | 3.301 V | extracted core |
-| settled error through a burst | 80 mV | 3.9 mV | 6.8 mV | 6.7 mV | extracted core |
+| settled error through a burst | 80 mV | 4.7 mV | 5.0 mV | 7.1 mV | extracted core |
 | overshoot in a burst | 250 mV | 135 mV | 113 mV | 154 mV | extracted core |
-| undershoot in a burst | 80 mV | 6.4 mV | 6.7 mV | 11.2 mV | extracted core |
-| recovery after each edge | 100 ns | 50.0 ns | 80.3 ns | 25.6 ns | extracted core |
-| current pushed out of VLO, DC | 500 uA | 275 uA | 219 uA | 326 uA | extracted core |
-| wake-up from EN | 200 ns | 147 ns | 131 ns | 129 ns | extracted core |
+| undershoot in a burst | 80 mV | 6.1 mV | 6.2 mV | 11.1 mV | extracted core |
+| recovery after each edge | 100 ns | 50.1 ns | 80.3 ns | 25.6 ns | extracted core |
+| current pushed out of VLO, DC | 500 uA | 275 uA | 218 uA | 326 uA | extracted core |
+| wake-up from EN | 200 ns | 135 ns | 112 ns | 118 ns | extracted core |
 | VLO error after a supply ramp | 80 mV | 0.8 mV | 3.0 mV | 2.5 mV | extracted core |
 | phase margin at standing | 45 degrees | 68.7 | 69.0 | 69.0 | extracted core |
 | phase margin at 8 mA | 45 degrees | 63.5 | 64.5 | 61.8 | extracted core |
-| active power, load excluded | 4.5 mW | 1.62 mW | | | extracted core |
-| sleep current | 10 uA | 8.74 uA | | | extracted core |
+| active power, load excluded | 4.5 mW | 1.63 mW | | | extracted core |
+| sleep current | 10 uA | 9.28 uA | | | extracted core |
 | sleep rest of VLO | 3.300 to 3.465 V | 3.449 V | 3.277 V | 3.613 V | extracted core |
 | rise of VLO on one edge, core alone | 250 mV | 153 mV | 156 mV | 137 mV | extracted layout |
 | VLO noise, 10 kHz to 10 MHz | none | 306 uVrms | 264 uVrms | 352 uVrms | extracted core |
@@ -76,7 +76,7 @@ Static VLO moves by less than 5 mV from -40 to 125 C at the tt process and suppl
 
 ## Mismatch
 
-The static rows run 30 mismatch samples at tt with fixed seeds, each sample drawing its own mismatch in every device. VLO stays between 3.282 and 3.316 V at zero load and between 3.285 and 3.318 V at a 4 mA sink, against 3.22 to 3.38 V.
+The static rows run 30 mismatch samples at tt with fixed seeds, each sample drawing its own mismatch in every device. VLO stays between 3.280 and 3.313 V at zero load and between 3.283 and 3.316 V at a 4 mA sink, against 3.22 to 3.38 V.
 
 ## Noise
 
@@ -88,25 +88,25 @@ The Python model in model/ predicts the static error, the overshoot and undersho
 
 | Figure | tt, model / transistors | ss_cold, model / transistors | ff_hot, model / transistors |
 |---|---|---|---|
-| overshoot | 124.7 / 135.1 mV | 106.0 / 113.1 mV | 134.9 / 154.1 mV |
-| undershoot | 2.8 / 6.4 mV | 5.9 / 6.7 mV | 2.0 / 11.2 mV |
-| static error, zero load | +0.8 / +0.7 mV | +2.3 / +3.6 mV | -1.3 / -2.8 mV |
+| overshoot | 124.7 / 135.3 mV | 106.0 / 113.4 mV | 134.9 / 154.2 mV |
+| undershoot | 2.8 / 6.1 mV | 5.9 / 6.2 mV | 2.0 / 11.1 mV |
+| static error, zero load | +0.8 / +0.4 mV | +2.3 / +2.9 mV | -1.3 / -2.9 mV |
 | static error, 4 mA | +3.5 / +3.8 mV | +5.4 / +6.3 mV | +1.5 / +0.6 mV |
 | noise, 10 kHz to 10 MHz | 306 / 306 uVrms | 276 / 264 uVrms | 340 / 352 uVrms |
 
-The model's overshoot lies within 19.2 mV of the transistors' at every corner, against the 25 mV of the agreement row, and reads low at all three. It came within 6 mV before R4 was raised and the PNP array cut (doc/model.md). It reads the undershoot 4 to 9 mV low at tt and ff_hot. On the core alone with GATE held (`make model-core`, tt, extracted), it gives 158.0 mV with G2 free and 117.7 mV with G2 clamped, against 153.4 and 125.6 mV.
+The model's overshoot lies within 19.3 mV of the transistors' at every corner, against the 25 mV of the agreement row, and reads low at all three. It came within 6 mV before R4 was raised and the PNP array cut (doc/model.md). It reads the undershoot 3 to 9 mV low at tt and ff_hot. On the core alone with GATE held (`make model-core`, tt, extracted), it gives 158.0 mV with G2 free and 117.7 mV with G2 clamped, against 153.4 and 125.6 mV.
 
-The yield bench runs three mismatch samples at tt, each with 12 OTA and 24 divider instances in one deck. The OTA's offset sigma reads 1.5 to 4.0 mV and the divider ratio's 415 to 533 ppm, which the model turns into a VLO sigma of 5.5 to 12.1 mV. Against the window of 3.22 to 3.38 V that is a static yield of 100 %, a stretch figure with only three samples behind it.
+The yield bench runs three mismatch samples at tt, each with 12 OTA and 24 divider instances in one deck. The OTA's offset sigma reads 3.3 to 3.8 mV and the divider ratio's 386 to 476 ppm, which the model turns into a VLO sigma of 9.7 to 11.4 mV. Against the window of 3.22 to 3.38 V that is a static yield of 100 %, a stretch figure with only three samples behind it.
 
 ## Corner crossings
 
-Beyond the three signed-off corners, `make crossings` runs the block benches, the core bench, the static, loop and wake-up benches and the burst at seven crossings of process, supply, temperature and passives, on the extracted core (doc/crossings.md). The bias block, the OTA and the divider work at every crossing, and every static, stability, overshoot, undershoot and recovery row is met. The recovery is longest at ss, 125 C and low supplies (88.7 ns), and the core alone rises most on one edge at ss, -40 C with low passives (186.9 mV). One row is missed:
+Beyond the three signed-off corners, `make crossings` runs the block benches, the core bench, the static, loop and wake-up benches and the burst at seven crossings of process, supply, temperature and passives, on the extracted core (doc/crossings.md). The bias block, the OTA and the divider work at every crossing, and every static, stability, overshoot, undershoot and recovery row is met. The recovery is longest at ss, 125 C and low supplies (89.8 ns), and the core alone rises most on one edge at ss, -40 C with low passives (186.9 mV). One row is missed:
 
 | Crossing | Row | Figure | Limit |
 |---|---|---|---|
-| ss, 125 C, 1.71 V, 5.25 V, res and cap high | wake-up from EN | 262.9 ns | 200 ns |
+| ss, 125 C, 1.71 V, 5.25 V, res and cap high | wake-up from EN | 214.4 ns | 200 ns |
 
-With VHI high the sleep path rests VLO at 3.62 V, and slow silicon at 125 C gives the loop its least gain at the standing point, so VLO takes longest to settle after EN. If your application wakes hoisink from sleep with slow silicon hot and VHI near 5.25 V, allow about 270 ns before the first burst.
+With VHI high the sleep path rests VLO at 3.62 V, and slow silicon at 125 C gives the loop its least gain at the standing point, so VLO takes longest to settle after EN. With mismatch it took 196 to 222 ns in ten samples on the schematic. If your application wakes hoisink from sleep with slow silicon hot and VHI near 5.25 V, allow about 230 ns before the first burst.
 
 ## Layout
 
@@ -133,7 +133,7 @@ The stage and the sink are drawn by layout/hoisink_core.py (gdstk, `make layout`
 | OUT clamp and Cc clamp from replicas of M3 | The OTA stores little error during an edge, Cc cannot wind down during a long low error, and Cc starts near its level at power-up. |
 | Feed-forward capacitor of 0.1 pF across R1 | A larger one raised the loop gain at 10 to 20 MHz and cost the margin at 8 mA. |
 | Sleep ratio 0.690 | It rests VLO inside the window at tt and 23 mV below target at ss_cold, which keeps wake-up short. |
-| OUT preset in sleep from a 0.45 uA replica | OUT leaves sleep at M3's standing gate voltage, so the OTA need not slew at wake-up. |
+| OUT preset in sleep from a replica fed by about 1 uA from VHI | OUT leaves sleep near M3's standing gate voltage, so the OTA need not slew at wake-up. The feed follows VHI and the resistor corner as M3's standing current does, and the replica's area keeps the mismatch sigma of the preset near 7 mV, because Cc takes microseconds to remove a preset error. |
 | MIM top plates joined by a cross of met4 | A full met4 plate over each unit is extracted as 0.85 pF of false load on G2. |
 
 ## Out of reach: the sleep rest
@@ -142,4 +142,4 @@ In sleep the passive path rests VLO at a fixed share k of VHI, because R1, R2 an
 
 ## What is not built
 
-The 150 mV overshoot stretch is missed (154 mV at ff_hot). Three recorded attempts, made before the stage and sink were resized, found no change that kept the 8 mA margin and the recovery. The wake-up at one corner crossing (ss, 125 C, VHI 5.25 V) is open. hoisink has no synthesised logic, because EN is buffered by transistor-level inverters, so no logic bench or logic flow applies. The OTA, bias block, divider and decap are not drawn. A higher-voltage variant on the 10.5 V drain-extended devices is later work. signoff/pending lists every open row.
+The 150 mV overshoot stretch is missed (154 mV at ff_hot). Three recorded attempts, made before the stage and sink were resized, found no change that kept the 8 mA margin and the recovery. The wake-up at one corner crossing (ss, 125 C, VHI 5.25 V) misses by about 15 ns, after three recorded attempts (doc/attempts/wakeup_ss_hot_high_1.md to _3.md). hoisink has no synthesised logic, because EN is buffered by transistor-level inverters, so no logic bench or logic flow applies. The OTA, bias block, divider and decap are not drawn. A higher-voltage variant on the 10.5 V drain-extended devices is later work. signoff/pending lists every open row.

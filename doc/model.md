@@ -57,7 +57,7 @@ and the yield is the share of a normal distribution about the mean VLO that lies
 
 ## Inputs per corner
 
-From the model bench of `signoff run --release signoff/hoisink.toml` on 2026-12-23, in a clean clone at commit 59a6dc1. The corners load no mismatch, so the four OTA instances of a deck are identical and the offset is the systematic one.
+From the model bench of `signoff run --release signoff/hoisink.toml` on 2026-12-23, in a clean clone at commit afb2c92. The corners load no mismatch, so the four OTA instances of a deck are identical and the offset is the systematic one.
 
 | Input | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -81,20 +81,20 @@ The same run. The transistor figures come from the runs that the model bench mak
 
 | Figure | tt, model | tt, transistors | ss_cold, model | ss_cold, transistors | ff_hot, model | ff_hot, transistors |
 |---|---|---|---|---|---|---|
-| overshoot (mV) | 124.7 | 135.1 | 106.0 | 113.1 | 134.9 | 154.1 |
-| overshoot_error_mv | 10.5 | | 7.1 | | 19.2 | |
-| undershoot (mV) | 2.8 | 6.4 | 5.9 | 6.7 | 2.0 | 11.2 |
-| static error at 0 mA (mV) | +0.81 | +0.68 | +2.33 | +3.56 | -1.32 | -2.78 |
+| overshoot (mV) | 124.7 | 135.3 | 106.0 | 113.4 | 134.9 | 154.2 |
+| overshoot_error_mv | 10.6 | | 7.4 | | 19.3 | |
+| undershoot (mV) | 2.8 | 6.1 | 5.9 | 6.2 | 2.0 | 11.1 |
+| static error at 0 mA (mV) | +0.81 | +0.38 | +2.33 | +2.86 | -1.32 | -2.90 |
 | static error at 4 mA (mV) | +3.55 | +3.77 | +5.41 | +6.28 | +1.47 | +0.56 |
 | VLO noise, 10 kHz to 10 MHz (uVrms) | 306.1 | 305.7 | 276.4 | 263.9 | 339.8 | 351.8 |
 
-The model holds the overshoot within 19.2 mV at every corner, against the 25 mV of the agreement row, and it reads low at all three. Before R4 was raised to about 1.1 kOhm and the PNP array cut to 20 devices (doc/crossings.md), the same model came within 6 mV. Its sink is a static curve of drive behind one first-order lag taken from a single drive step, and the likeliest cause is that this lag no longer holds the slower base of the larger R4, which was not investigated further. It also underestimates the undershoot at tt and ff_hot by 4 to 9 mV, because a first-order lag does not hold the charge that the PNP bases keep after the pulse. Of the static error at 4 mA, about 3 mV at VLO comes from the OTA's finite DC gain.
+The model holds the overshoot within 19.3 mV at every corner, against the 25 mV of the agreement row, and it reads low at all three. Before R4 was raised to about 1.1 kOhm and the PNP array cut to 20 devices (doc/crossings.md), the same model came within 6 mV. Its sink is a static curve of drive behind one first-order lag taken from a single drive step, and the likeliest cause is that this lag no longer holds the slower base of the larger R4, which was not investigated further. It also underestimates the undershoot at tt and ff_hot by 3 to 9 mV, because a first-order lag does not hold the charge that the PNP bases keep after the pulse. Of the static error at 4 mA, about 3 mV at VLO comes from the OTA's finite DC gain.
 
 In the whole regulator the OTA pulls G2 down through M3 during the edge, so the model's G2 rises by only 13 mV at tt (6 mV at ss_cold, 19 mV at ff_hot).
 
 ## Core alone
 
-`make model-core` on 2026-12-23 at commit 59a6dc1 (`signoff sim sweeps/extra.toml model_core --corner tt`, extracted stage and sink). The model runs with the OTA output held at the level that sets VLO to 3.300 V and the load edge read from the PWL source of benches/core_edge.sp.
+`make model-core` on 2026-12-23 in the clean clone at commit afb2c92 (`signoff sim sweeps/extra.toml model_core --corner tt`, extracted stage and sink). The model runs with the OTA output held at the level that sets VLO to 3.300 V and the load edge read from the PWL source of benches/core_edge.sp.
 
 | Case | Model (mV) | Extracted core (mV) | Distance (mV) |
 |---|---|---|---|
@@ -110,11 +110,11 @@ From the yield bench of the same release run, schematic OTA and divider.
 
 | Sample | Offset sigma (mV) | Ratio sigma (ppm) | VLO sigma (mV) | Mean VLO at 0 and 4 mA (V) | static_yield_pct |
 |---|---|---|---|---|---|
-| 1 | 4.02 | 533 | 12.1 | 3.2986, 3.3014 | 100.0 |
-| 2 | 3.25 | 444 | 9.8 | 3.2960, 3.2986 | 100.0 |
-| 3 | 1.48 | 415 | 5.5 | 3.3052, 3.3079 | 100.0 |
+| 1 | 3.34 | 443 | 10.0 | 3.3031, 3.3059 | 100.0 |
+| 2 | 3.27 | 386 | 9.7 | 3.3008, 3.3034 | 100.0 |
+| 3 | 3.82 | 476 | 11.4 | 3.3076, 3.3104 | 100.0 |
 
-Twelve offsets give the sigma to about 20 %. Even the widest sample puts the window 6.5 sigma from the mean, so the yield reads 100 % to six decimals. The 30-sample rows of benches/static.sp hold VLO within 3.282 to 3.318 V, which agrees with a sigma near 8 mV.
+Twelve offsets give the sigma to about 20 %. Even the widest sample puts the window 6.1 sigma from the mean, so the yield reads 100 % to six decimals. The 30-sample rows of benches/static.sp hold VLO within 3.280 to 3.316 V, which agrees with a sigma near 8 mV.
 
 ## Limits of the model
 

@@ -10,7 +10,7 @@ Most of the noise on VLO between 10 kHz and 10 MHz comes from the error amplifie
 | ss_cold | 263.9 uVrms | 263.9 uVrms | 0 | 0 |
 | ff_hot | 351.8 uVrms | 351.8 uVrms | 0 | 0 |
 
-Each row is from the noise bench of `signoff run signoff/hoisink.toml`, run on 2026-12-23 after `make layout` on the cells and layout of commit 59a6dc1. The stage and the sink are simulated from their C-only extraction and the bias block, OTA, divider and decap from their schematic, with estimated wire loads at the top level. signoff labels the row "measured on the schematic" because some blocks are schematics.
+Each row is from the noise bench of `signoff run --release signoff/hoisink.toml`, run on 2026-12-23 in a clean clone at commit afb2c92. The stage and the sink are simulated from their C-only extraction and the bias block, OTA, divider and decap from their schematic, with estimated wire loads at the top level. signoff labels the row "measured on the schematic" because some blocks are schematics.
 
 vlo_uvrms is the row's figure. It is the square root of the sum of every positive noise term. vlo_raw_uvrms is the total that ngspice integrates (onoise_total), negative terms included. vlo_negative_uvrms is the square root of the magnitude of the negative terms' sum, and negative_terms is their count. Before this bench was changed, the row printed the raw total with the 1 kOhm fixture resistor still noisy, 318.4 uVrms at tt (274.7 to 366.1 over the corners).
 
@@ -50,4 +50,4 @@ The run fails in any of these cases:
 
 The generator kinds that the deck knows are those of the MOSFETs, resistors and PNPs in this design. A device of another kind makes the sum check fail until its generator names are added to the deck's list.
 
-The poly resistors make noise in .noise. The 56 resistor elements give 171.3 uVrms of thermal noise at tt (145.8 at ss_cold, 194.6 at ff_hot), and the R2 units are among the largest terms.
+The poly resistors make noise in .noise. The 76 resistor elements give 171.3 uVrms of thermal noise at tt (145.8 at ss_cold, 194.6 at ff_hot), and the R2 units are among the largest terms.

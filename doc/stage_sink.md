@@ -47,7 +47,7 @@ The stage and the sink are drawn by layout/hoisink_core.py with gdstk. `make lay
 | hoisink_stage | 174.2 x 122.5 um | 431.1 fF | 11 devices, 6 ports |
 | hoisink_sink | 56.7 x 51.1 um | 161.5 fF | 30 devices, 3 ports |
 
-The figures are from `signoff run signoff/hoisink_core.toml` on 2026-12-23 at commit 59a6dc1, which found no violation in Magic's full rules or the kit's KLayout deck. The wiring capacitance is that of the C-only extraction, which every bench of signoff/hoisink.toml now simulates in place of the two schematics.
+The figures are from `signoff run --release signoff/hoisink_core.toml` on 2026-12-23 in a clean clone at commit afb2c92, which found no violation in Magic's full rules or the kit's KLayout deck. The wiring capacitance is that of the C-only extraction, which every bench of signoff/hoisink.toml now simulates in place of the two schematics.
 
 ![hoisink_sink layout](layout_sink.png)
 

@@ -57,9 +57,12 @@ end
 
 * report, a return that never happened reads 1e6 us
 let rise_mv = (vlo_peak - vlo_before) * 1000
+* a crossing before EN fell, or a rest above the window, is no return
 let return_us = 1e6
-if t_back > 0
-  let return_us = (t_back - 3.25u) * 1e6
+if t_back > 3.25u
+  if vlo_end < 3.465
+    let return_us = (t_back - 3.25u) * 1e6
+  end
 end
 echo "vlo_before_v = $&vlo_before"
 echo "vlo_peak_v = $&vlo_peak"

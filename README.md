@@ -65,7 +65,7 @@ Run the tests and `signoff run` on every configuration (this is the command that
 
 `make check` first builds the gm/ID and delay tables of `make tables` into build/gmid and draws the stage and sink into build/gds (`make layout`), which the sign-off of both configurations needs. The whole of .ci/run took 403 s on 8 cores on 2026-12-23, in a clean clone of commit 3d93a62 with an empty HOME.
 
-Longer runs stay outside CI, and their results are recorded: `make crossings` runs the block benches, the core, static, loop and wake-up benches and the burst at seven corner crossings (doc/crossings.md, about 7 minutes), `make en-midburst` runs a burst with EN falling in its middle, `make load-char` characterises the load fixture, and `make layout-png` draws the layout pictures of doc/.
+Longer runs stay outside CI, and their results are recorded: `make crossings` runs the block benches, the core, static, loop and wake-up benches and the burst at seven corner crossings (doc/crossings.md, about 5 minutes), `make en-midburst` runs a burst with EN falling in its middle, `make load-char` characterises the load fixture, and `make layout-png` draws the layout pictures of doc/.
 
 ## Where things are
 

@@ -94,3 +94,7 @@ A review of the resized stage and sink ran the wake-up bench at ss, 125 C, VDD 1
 ## The wake-up bench judged VLO against a level that had not settled
 
 benches/wakeup.sp took VLO 2.1 us after EN as the final level. Cc settles with a time constant near 1.5 us, so an OTA preset that is off by some millivolts leaves VLO a few millivolts off at 2.1 us, and the bench then measures against the wrong level. A change that set the preset 25 to 36 mV high at 125 C, together with a G2 standing feed that doubled M3's standing current and a larger RS3, read 188.5 ns at ss_hot_high on the extracted core. VLO had in fact dipped about 20 mV below its settled level and came back through Cc, so against VLO 7.8 us after EN the same design took 476 ns at ss_hot_high and 324 ns at the locked corner ff_hot (schematic). A review that had no part in the change found it by running the bench to 8 us and with ten mismatch samples, and the change was withdrawn. The bench now runs to 8 us and takes VLO at 7.9 us as its reference. The earlier design also read short at ff_rc_high on the old reference (190 ns against 545 ns settled), because its preset was 32 mV high there. doc/attempts/wakeup_ss_hot_high_1.md to _3.md record what was tried.
+
+## The EN mid-burst bench printed a negative return time
+
+At ff_hot, where the sleep path rests VLO at 3.61 V, VLO never comes back below 3.465 V after EN falls in a burst. The bench took the last fall through 3.465 V of the whole run, which lay before EN fell, and printed return_us = -3.1 us. It now reads a return only after EN has fallen and with VLO inside the window at the end of the run, and prints 1e6 us otherwise. The row is printed only, in sweeps/extra.toml.

@@ -88,4 +88,4 @@ Until the wake-up bench ran to 8 us, it took VLO 2.1 us after EN as the final le
 
 ## What was not run
 
-The crossings load no mismatch, so the offset budget and the static rows under mismatch are judged only at the locked corners. The power-up, sleep, sink-only and noise benches are not part of `make crossings`.
+The crossings load no mismatch, so the offset budget and the static rows under mismatch are judged only at the locked corners. The wake-up was run with ten mismatch samples at tt, ss_cold, ff_hot, ff_rc_high and ss_hot_high in scratch runs on the schematic only (doc/attempts/wakeup_ss_hot_high_3.md), and no row holds it. The power-up, sleep, sink-only and noise benches are not part of `make crossings`.

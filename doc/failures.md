@@ -98,3 +98,7 @@ benches/wakeup.sp took VLO 2.1 us after EN as the final level. Cc settles with a
 ## The EN mid-burst bench printed a negative return time
 
 At ff_hot, where the sleep path rests VLO at 3.61 V, VLO never comes back below 3.465 V after EN falls in a burst. The bench took the last fall through 3.465 V of the whole run, which lay before EN fell, and printed return_us = -3.1 us. It now reads a return only after EN has fallen and with VLO inside the window at the end of the run, and prints 1e6 us otherwise. The row is printed only, in sweeps/extra.toml.
+
+## The OTA block bench lost its servo at ss and 125 C
+
+After the sleep preset was fed from VHI, benches/blocks/ota_block.sp at the crossings ss_hot and ss_hot_high settled its operating point with the input servo at about 287 V, so the offset read 287 V and the GBW measure found nothing, although M3 carried its set current. The operating point had found a second, spurious solution of the high-gain servo. A .nodeset of the servo node at 1.2 V now starts it near the real one, and in `make crossings` the bench reads an offset of -0.04 mV and a GBW of 60.4 MHz there.

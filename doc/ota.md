@@ -20,7 +20,7 @@ Two clamps bound the error that the OTA stores. Each compares a node with a scal
 * The high clamp acts on OUT. A 1/95 replica with 95 times M3's degeneration is mirrored against one NBIAS unit, and when it carries more than 10 uA (M3 near 1 mA) XMC sinks OUT through a two-unit sink. The level is high, about 1 V above standing at tt, because M3 needs about 1 mA for the full DC sink at ss_cold.
 * The low clamp acts on Cc. A quarter-size replica senses Cc's voltage and is mirrored 32:1 against one NBIAS unit. Below about 2 uA of M3 current, XMU charges Cc. Cc therefore cannot wind down during a long low error, and it reaches its level within a few microseconds of power-up. XCGL (4 pF) is the dominant pole of the clamp loop, which rang without it.
 
-In sleep the tail and both clamps are off, and a T-gate holds OUT at a replica of M3's standing gate voltage. The replica is one nfet_g5v0d10v5 W=3.6 L=0.5 over about 8.8 kOhm, fed from VHI through about 4.3 MOhm of res_high_po (about 1 uA). M3's standing current follows the standing source, (VHI - VLO)/5.7 kOhm, so a feed from VHI through the same resistor type makes the preset follow VHI and the resistor corner as M3 does. The earlier feed of three pfet_01v8 from VDD left the preset 30 mV below M3's standing gate voltage at ss_hot_high and 32 mV above it at ff_rc_high. The replica runs at about half M3's current density, which offsets M3's higher drain voltage. In the wake-up runs of the regulator (schematic, no mismatch) the preset now lies from 10 mV below to 16 mV above M3's standing gate voltage at the corners and crossings that rest VLO high, and up to 33 mV above it where VLO rests below its target. On wake, hx starts at VDD and hl starts low, so neither clamp fires while NBIAS comes up.
+In sleep the tail and both clamps are off, and a T-gate holds OUT at a replica of M3's standing gate voltage. The replica is one nfet_g5v0d10v5 W=3.6 L=0.5 over about 8.8 kOhm, fed from VHI through about 4.3 MOhm of res_high_po (about 1 uA). M3's standing current follows the standing source, (VHI - VLO)/5.7 kOhm, so a feed from VHI through the same resistor type makes the preset follow VHI and the resistor corner as M3 does. The earlier feed of three pfet_01v8 from VDD left the preset 30 mV below M3's standing gate voltage at ss_hot_high and 32 mV above it at ff_rc_high. The replica runs at about half M3's current density, which offsets M3's higher drain voltage. In scratch runs of the regulator's wake-up bench at the locked corners and the crossings (schematic, no mismatch, 2026-12-23) the preset now lies from 10 mV below to 16 mV above M3's standing gate voltage at the corners and crossings that rest VLO high, and up to 33 mV above it where VLO rests below its target. On wake, hx starts at VDD and hl starts low, so neither clamp fires while NBIAS comes up.
 
 The preset matters because Cc takes microseconds to move. The OTA's mid-band gain from VLO to OUT is about 1.7, so a preset error of e leaves VLO about e/1.7 off its final level once the fast part of the wake-up is over, and Cc removes that with a time constant near 1.5 us. With ten mismatch samples at tt (schematic) the preset error has a sigma near 7 mV, most of it from the replica. A replica at M3's own current density would need no offset, but at half the area it would raise that sigma by about 40 %.
 

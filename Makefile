@@ -98,3 +98,28 @@ plot-static-temp: layout
 	signoff sim signoff/hoisink.toml static --corner tt --samples 0 --at temp=$(PLOT_TEMPS) -j 2 --out $(PLOT_OUT).static
 	$(PYTHON) tools/plot_static_temp.py $(PLOT_OUT).static/spec --corner tt \
 		--plot doc/static_temp_tt.png --run "make plot-static-temp: signoff sim signoff/hoisink.toml static --corner tt --samples 0 --at temp=$(PLOT_TEMPS)"
+
+# supply rejection and the runs outside the specification's burst, each simulated into its own folder and drawn into doc/
+EXTRA_OUT := build/signoff/hoisink_extra.plot
+LONG_BURSTS := 0.4 1 2
+
+.PHONY: plot-psrr long-burst vhi-late
+
+# run the supply rejection at the three corners and plot both supplies
+plot-psrr: layout
+	signoff sim signoff/hoisink.toml psrr --corner tt,ss_cold,ff_hot -j 2 --out $(PLOT_OUT).psrr
+	$(PYTHON) tools/plot_psrr.py $(foreach corner,$(PLOT_CORNERS),$(corner)=$(PLOT_OUT).psrr/spec/psrr/$(corner)/psrr_curves.txt) \
+		--plot doc/psrr.png --run "make plot-psrr: signoff sim signoff/hoisink.toml psrr --corner tt,ss_cold,ff_hot"
+
+# run bursts of 0.4, 1 and 2 us at the three corners and plot VLO through them
+# The burst lengths come from the at key of the long_burst rows in sweeps/extra.toml.
+long-burst: layout
+	signoff sim sweeps/extra.toml long_burst --corner tt,ss_cold,ff_hot -j 2 --out $(EXTRA_OUT).long_burst
+	$(PYTHON) tools/plot_long_burst.py $(foreach corner,$(PLOT_CORNERS),$(foreach burst,$(LONG_BURSTS),$(corner):$(burst)=$(EXTRA_OUT).long_burst/spec/long_burst/$(corner)_burst_us_$(burst)/long_burst_wave.txt)) \
+		--plot doc/long_burst.png --run "make long-burst: signoff sim sweeps/extra.toml long_burst --corner tt,ss_cold,ff_hot, bursts of 0.4, 1 and 2 us"
+
+# ramp VHI after VDD and EN at the three corners and plot VLO and VHI
+vhi-late: layout
+	signoff sim sweeps/extra.toml vhi_late --corner tt,ss_cold,ff_hot -j 2 --out $(EXTRA_OUT).vhi_late
+	$(PYTHON) tools/plot_vhi_late.py $(foreach corner,$(PLOT_CORNERS),$(corner)=$(EXTRA_OUT).vhi_late/spec/vhi_late/$(corner)/vhi_late.txt) \
+		--plot doc/vhi_late.png --run "make vhi-late: signoff sim sweeps/extra.toml vhi_late --corner tt,ss_cold,ff_hot"

@@ -82,6 +82,56 @@ The static rows run 30 mismatch samples at tt with fixed seeds, each sample draw
 
 The VLO noise from 10 kHz to 10 MHz is 264 to 352 uVrms over the corners, from .noise at the operating point. The OTA's input pair and mirrors give about 63 % of the noise power at tt and the R2 units of the divider about 19 %. The bench lists every device's term and would drop any negative one. The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise at high gate drive. The READY pull-down of the standing source's switch is such a device, but its gate sees only VDD, and no negative term appears at any corner. The reference's own noise is not included. doc/noise.md has the breakdown.
 
+## Supply rejection
+
+Ripple on VHI is rejected at VLO by at least 28.9 dB, and ripple on VDD by at least 30.2 dB, from 10 kHz to 10 MHz at the three corners (`make plot-psrr`). The figures are from an AC analysis at the standing point with no load, on the extracted stage and sink with the schematic of the other blocks. Each is the ratio of the supply's ripple to VLO's in dB, and the table gives the least value over the band with its frequency. The sweep has 50 points a decade, so each frequency is within 2.5 %.
+
+| Corner | VHI, least | at | VHI at 10 kHz | VDD, least | at | VDD at 10 kHz |
+|---|---|---|---|---|---|---|
+| tt | 30.1 dB | 1.45 MHz | 50.6 dB | 41.3 dB | 2.40 MHz | 65.5 dB |
+| ss_cold | 30.6 dB | 1.15 MHz | 49.4 dB | 30.2 dB | 2.09 MHz | 51.3 dB |
+| ff_hot | 28.9 dB | 1.45 MHz | 50.6 dB | 44.7 dB | 2.51 MHz | 79.3 dB |
+
+![Supply rejection at the three corners](psrr.png)
+
+The rejection of VHI is a weakness of hoisink. It stays near 30 dB from about 100 kHz to 3 MHz at every corner, so 100 mV of ripple on VHI in that band appears as about 3 mV at VLO. Its minimum lies near the loop's crossover at the standing point (about 1.4 MHz at tt). VDD is rejected least at ss_cold, where it falls to 30.2 dB at 2.1 MHz and is only 51.3 dB at 10 kHz. If either supply carries switching ripple between 100 kHz and 3 MHz, filter it before hoisink.
+
+A transient run at the frequency of each minimum, with a sine of 2 or 10 mV on the supply and outside the make target, agrees with the AC figure within 0.05 dB for VHI at tt and ss_cold. For VDD it reads 0.5 dB (tt) and 1.0 dB (ss_cold) less rejection, so take the VDD figures as about 1 dB optimistic. The rejection under load, for example at an 8 mA sink, was not run.
+
+## Long bursts
+
+The specification's load switches in 400 ns bursts. `make long-burst` runs bursts of 0.4, 1 and 2 us of the same four level shifters, with the same 0.5 ns input edges at 5 MHz, starting 2.9 us after EN, on the extracted stage and sink with the schematic of the other blocks. The 0.4 us run gives exactly the figures of the burst bench. Overshoot and undershoot are taken against VLO just before the burst, and the settled error is the largest distance from 3.300 V 10 ns before each rising edge. The drift is the change of VLO from 10 ns before the first rising edge to 10 ns before the last.
+
+| Corner | Burst | Overshoot | Undershoot | Settled error | Drift |
+|---|---|---|---|---|---|
+| tt | 0.4 us | 135 mV | 6.1 mV | 4.7 mV | -5.6 mV |
+| tt | 1 us | 135 mV | 10.5 mV | 9.8 mV | -10.7 mV |
+| tt | 2 us | 135 mV | 14.9 mV | 14.8 mV | -15.7 mV |
+| ss_cold | 0.4 us | 113 mV | 6.2 mV | 5.0 mV | -4.9 mV |
+| ss_cold | 1 us | 113 mV | 12.4 mV | 6.9 mV | -11.9 mV |
+| ss_cold | 2 us | 113 mV | 19.1 mV | 14.4 mV | -19.4 mV |
+| ff_hot | 0.4 us | 154 mV | 11.1 mV | 7.1 mV | -4.0 mV |
+| ff_hot | 1 us | 154 mV | 13.6 mV | 9.8 mV | -6.8 mV |
+| ff_hot | 2 us | 154 mV | 15.8 mV | 12.3 mV | -9.2 mV |
+
+![VLO through bursts of 0.4, 1 and 2 us](long_burst.png)
+
+The first edges of a burst give its peak overshoot at every length, and the recovery after each edge (50.1 ns at tt, 80.3 ns at ss_cold and 25.6 ns at ff_hot) does not grow with the length. VLO does sag through a long burst, by about 9 mV per microsecond at ss_cold, 6 at tt and 3 at ff_hot. At 0.9 us after a 2 us burst, VLO is still 4 to 14 mV below its level before the first rising edge. At ss_cold the 19.4 mV of sag over 2 us nearly fills the 20 mV band in which recovery is judged. Bursts longer than 2 us were not run, and with slow silicon in the cold you should expect VLO to leave that band between their edges. The settled error after 2 us (14.4 mV) is still well inside the specification's 80 mV.
+
+## VHI after VDD and EN
+
+`make vhi-late` applies VDD from the start, raises EN at 100 ns and ramps VHI from 0 V to the corner's level in 10 us from 5.1 us, with no load, on the extracted stage and sink with the schematic of the other blocks. The settling time runs from VHI reaching 4.75 V until VLO stays within 20 mV of its level at the end of the run, 20 us after the ramp. At ss_cold VHI reaches 4.75 V only at the end of its ramp.
+
+| Corner | VHI after the ramp | Settling after VHI reaches 4.75 V | VHI when VLO has settled | Peak of VLO | Above 3.465 V |
+|---|---|---|---|---|---|
+| tt | 5.00 V | 0.34 us | 4.92 V | 3.305 V | never |
+| ss_cold | 4.75 V | 2.18 us | 4.75 V | 3.338 V | never |
+| ff_hot | 5.25 V | 1.33 us | 5.25 V | 3.326 V | never |
+
+![VLO as VHI rises after VDD and EN](vhi_late.png)
+
+VLO never rises above 3.465 V. While VHI ramps, VLO lags it by about 1.5 V at tt. The rising VLO charges the G2 hold through M1 and fires the sink as a load edge would, so only about half of the standing current charges the decap, although the OTA holds OUT near 0.1 V. VLO reaches its target only as VHI stops rising. It then peaks 35 mV above its final level at ss_cold and 29 mV at ff_hot, and takes up to 2.2 us to settle. If VHI can come up after EN in your system, allow about 2.5 us after VHI reaches 4.75 V before the first burst. Only this ramp, 0.5 V/us at tt, was run.
+
 ## Model
 
 The Python model in model/ predicts the static error, the overshoot and undershoot of one load edge and the VLO noise from block runs at the same corner (the OTA's gain, offset, GBW and noise, the divider, the local path's and M1's currents against the source-gate voltage of M2, the mirror and PNP turn-on, the standing current and the load's edge). It integrates G2 through the edge, because M1 charges the hold capacitance during the plateau. doc/model.md gives its equations. The model bench runs it and the transistor benches at each corner. The figures are from the model bench of the release run above (transistors: extracted core):

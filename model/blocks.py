@@ -24,14 +24,14 @@ def run_ngspice(deck_path, timeout_s=1800):
     """Run one deck in batch mode in its own folder and return its output."""
     deck_path = pathlib.Path(deck_path)
     log(f"running ngspice on {deck_path.name}")
-    with open(deck_path.with_suffix(".log"), "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent,
-                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                text=True, timeout=timeout_s)
-        handle.write(result.stdout)
+    # Keep stderr apart, since its notes can land inside a figure that stdout is printing.
+    result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent,
+                            stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                            timeout=timeout_s)
+    deck_path.with_suffix(".log").write_text(result.stdout + "\n* stderr\n" + result.stderr)
     if result.returncode != 0:
         raise BlockError(f"{deck_path.name}: ngspice exited with {result.returncode}")
-    for line in result.stdout.splitlines():
+    for line in (result.stdout + "\n" + result.stderr).splitlines():
         lower = line.lower()
         if lower.startswith("error") or "singular matrix" in lower or "timestep too small" in lower:
             raise BlockError(f"{deck_path.name}: {line.strip()}")

@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import equations
 import inputs
+import run
 import transistors
 from blocks import BlockError, log, need, spice_number
 from equations import Curve, ModelError
@@ -40,13 +41,9 @@ def main():
         corner = inputs.Corner()
         log(f"model of the core at {corner.name}: block runs")
         block_inputs = inputs.model_inputs(corner, 1, 1)
-        ota = equations.ota_parameters(block_inputs["dc_gain"], block_inputs["mid_gain"],
-                                       block_inputs["zero_hz"], block_inputs["gbw_hz"],
-                                       block_inputs["cc_f"], block_inputs["ota_limit_a"])
-        block_inputs["r1_ohm"], block_inputs["r2_ohm"] = equations.divider_resistors_ohm(
-            inputs.white_level(block_inputs["divider_noise"]), block_inputs["ratio"],
-            block_inputs["temp_c"])
-        block_inputs["load"] = edge_source((ROOT / "benches" / "core_edge.sp").read_text())
+        ota = run.prepare(block_inputs)
+        edge = edge_source((ROOT / "benches" / "core_edge.sp").read_text())
+        block_inputs["load"] = equations.Family("core edge", [CORE_VLO_V], [edge])
         point = equations.held_gate_point(block_inputs, CORE_VLO_V)
 
         # predict the core with GATE held, G2 free and G2 clamped

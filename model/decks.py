@@ -1,5 +1,6 @@
 """Block decks of the hoisink model."""
 
+import math
 import pathlib
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -7,14 +8,30 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 # OTA standing point, M3's current at zero load
 M3_STANDING_A = 21e-6
 
-# VLO held in the core deck
-CORE_VLO_V = 3.3
+# input swing of the OTA's DC sweep about VREF, with OUT held
+OTA_SWEEP_V = 0.2
 
-# drive step of the sink, from about its standing level to a burst level
+# VLO held in the core deck, and the raised VLO at which M2 is swept again
+CORE_VLO_V = 3.3
+RAISED_VLO_V = 3.5
+
+# drive pulse of the sink, of the load's shape: a peak for 2 ns and half its rise for 20 ns
 DRIVE_LOW_A = 30e-6
-DRIVE_HIGH_A = 600e-6
-STEP_AT_S = 5.1e-9
-STEP_END_S = 40e-9
+DRIVE_PEAK_A = 240e-6
+DRIVE_PLATEAU_A = 135e-6
+PULSE_AT_S = 10e-9
+PULSE_EDGE_S = 0.5e-9
+PEAK_S = 2e-9
+PLATEAU_S = 20e-9
+
+# base of the sink forced below VLO, drive off
+BASE_SWEEP_V = 1.0
+BASE_CAP_STEP_V = 0.02
+
+# drive levels and G2 levels at which the drive node's capacitance is read
+DRIVE_CAP_LEVELS_A = (10e-6, 30e-6, 60e-6, 100e-6, 150e-6, 240e-6, 400e-6)
+G2_CAP_LEVELS_V = (2.6, 2.4, 2.2, 2.0, 1.8)
+CAP_PROBE_HZ = 1e6
 
 
 def head(title, header, netlist):
@@ -27,12 +44,20 @@ def head(title, header, netlist):
             "Vref vref 0 1.2\n\n")
 
 
-def ota_instances(count):
+def ota_instances(count, bias_block=False):
     """OTA instances, each with its own input servo and M3 load."""
-    lines = ["* OTA bias, 10 uA into one W=4 L=1 diode as in the block bench",
-             "Ibias vdd nbias 10u",
-             "XBD nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-             "Vhv hv 0 2.3", "",
+    if bias_block:
+        # The bias block's current moves with the corner (about 7 to 15 uA), and the OTA's
+        # Gm with it, so the OTAs are biased from the block itself whenever the netlist has it.
+        lines = ["* OTA bias from the bias block, EN asserted",
+                 "Ven en 0 {vdd}",
+                 "Xbias vdd 0 en nbias en_int enb_int ready hoisink_bias"]
+    else:
+        lines = ["* OTA bias, 10 uA into one W=4 L=1 diode as in the block bench",
+                 "Ibias vdd nbias 10u",
+                 "XBD nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 "
+                 "ps=8.58"]
+    lines += ["Vhv hv 0 2.3", "",
              "* OTA driven 150 mV high with OUT held, for its output current limit",
              "Vinl inl 0 1.35",
              "Voutl outl 0 0.75",
@@ -75,27 +100,107 @@ Xsk vlos driveks vsssk hoisink_sink
 Vssst vssst 0 0
 Vsssk vsssk 0 0
 
-* sink alone, driven by a current from VLO
+* the same with VLO raised, G2 following at the same source-gate voltage
+Vlor vlor 0 {raised}
+Xstr vlor gates driversr 0 ens 0 hoisink_stage
+Eg2r g2follow 0 xst.g2 0 1
+Vg2r xstr.g2 g2follow {rise}
+Vdrvr driversr driverk 0
+Xskr vlor driverk 0 hoisink_sink
+
+* AC probe of the drive node between stage and sink
+Iacd 0 driveks DC 0 AC 1
+
+* sink alone, driven by a current from VLO, its own VLO current probed
 Vlok vlok 0 3.3
-Idrv vlok drivek PWL(0 {low} 5n {low} 5.2n {high} 40n {high} 40.2n {low})
-Xsk2 vlok drivek vssk hoisink_sink
+Vlokp vlok vlokp 0
+Idrv vlok drivek DC 0 AC 1 {pulse}
+Xsk2 vlokp drivek vssk hoisink_sink
 Vssk vssk 0 0
+
+* sink with its base forced, drive off
+Vlob vlob 0 3.3
+Vlobp vlob vlobp 0
+Vdrb driveb 0 0
+Xsk3 vlobp driveb vssb hoisink_sink
+Vssb vssb 0 0
+Vbase xsk3.b 0 DC 3.3 AC 1
 
 * divider with the standing source on, VLO swept
 Vlosd vlosd 0 3.3
 Xdivs vhi vlosd fbs 0 vdd hoisink_divider
 """
 
-FIXTURE = """\
-* load fixture with VLO held, IN falls at 10 ns and rises at 110.5 ns
-Vlof vlof 0 3.3
-Vinf inf_src 0 PULSE({vdd} 0 10n 0.5n 0.5n 100n 400n)
-Rinf1 inf_src inf1 100
-Rinf2 inf_src inf2 100
-Rinf3 inf_src inf3 100
-Rinf4 inf_src inf4 100
-Xload vhi vlof vdd 0 inf1 inf2 inf3 inf4 hoisink_load
-"""
+# VLO levels at which the load fixture is held, since its current falls as VLO rises
+FIXTURE_VLO_V = (3.2, 3.3, 3.5)
+
+
+def fixture():
+    """Load fixtures with VLO held at each level, IN falls at 10 ns and rises at 110.5 ns."""
+    lines = ["* load fixtures with VLO held, IN falls at 10 ns and rises at 110.5 ns",
+             "Vinf inf_src 0 PULSE({vdd} 0 10n 0.5n 0.5n 100n 400n)"]
+    lines += [f"Rinf{k} inf_src inf{k} 100" for k in range(1, 5)]
+    for k, level in enumerate(FIXTURE_VLO_V, 1):
+        lines += [f"Vlof{k} vlof{k} 0 {level:g}",
+                  f"Xload{k} vhi vlof{k} vdd 0 inf1 inf2 inf3 inf4 hoisink_load"]
+    return "\n".join(lines) + "\n"
+
+
+def drive_pulse_points():
+    """Corners of the sink's drive pulse, as (time, current)."""
+    start = PULSE_AT_S
+    return [(0.0, DRIVE_LOW_A), (start, DRIVE_LOW_A),
+            (start + PULSE_EDGE_S, DRIVE_PEAK_A),
+            (start + PULSE_EDGE_S + PEAK_S, DRIVE_PEAK_A),
+            (start + 2 * PULSE_EDGE_S + PEAK_S, DRIVE_PLATEAU_A),
+            (start + 2 * PULSE_EDGE_S + PEAK_S + PLATEAU_S, DRIVE_PLATEAU_A),
+            (start + 3 * PULSE_EDGE_S + PEAK_S + PLATEAU_S, DRIVE_LOW_A)]
+
+
+def pulse_end_s():
+    return drive_pulse_points()[-1][0]
+
+
+def drive_pulse():
+    """PWL of the sink's drive pulse."""
+    return "PWL(" + " ".join(f"{t:g} {i:g}" for t, i in drive_pulse_points()) + ")"
+
+
+def base_cap_levels():
+    """Base voltages below VLO at which the base capacitance is read."""
+    count = int(round(BASE_SWEEP_V / BASE_CAP_STEP_V))
+    return [k * BASE_CAP_STEP_V for k in range(count + 1)]
+
+
+def ac_probes():
+    """AC runs at single points, for the base and drive node capacitances."""
+    omega = 2 * math.pi * CAP_PROBE_HZ
+    lines = ["* read the base capacitance below VLO, drive off"]
+    for k, drop in enumerate(base_cap_levels(), 1):
+        lines += [f"alter Vbase dc={CORE_VLO_V - drop:.4f}",
+                  f"ac lin 1 {CAP_PROBE_HZ:g} {CAP_PROBE_HZ:g}",
+                  f"let base_cap = -imag(i(Vbase)) / {omega:.6g}",
+                  f'echo "base_cap_f_{k} = $&base_cap"']
+    lines += ["", "* read the drive node of the sink alone at each drive level"]
+    for k, level in enumerate(DRIVE_CAP_LEVELS_A, 1):
+        lines += [f"alter Idrv dc={level:g}",
+                  "op",
+                  "let drive_v = v(drivek)",
+                  f'echo "sink_drive_v_{k} = $&drive_v"',
+                  f"ac lin 1 {CAP_PROBE_HZ:g} {CAP_PROBE_HZ:g}",
+                  f"let drive_cap = imag(1 / v(drivek)) / {omega:.6g}",
+                  f'echo "sink_drive_cap_f_{k} = $&drive_cap"']
+    lines += ["", "* read the drive node between stage and sink at each G2 level"]
+    for k, level in enumerate(G2_CAP_LEVELS_V, 1):
+        lines += [f"alter Vg2s dc={level:g}",
+                  "op",
+                  "let drive_v = v(driveks)",
+                  f'echo "core_drive_v_{k} = $&drive_v"',
+                  f"ac lin 1 {CAP_PROBE_HZ:g} {CAP_PROBE_HZ:g}",
+                  f"let drive_cap = imag(1 / v(driveks)) / {omega:.6g}",
+                  f'echo "core_drive_cap_f_{k} = $&drive_cap"']
+    lines.append("alter Vg2s dc=2.4")
+    return "\n".join(lines) + "\n"
 
 
 def capacitor_probes(units):
@@ -115,7 +220,7 @@ set wr_vecnames
 """
 
 
-def ota_deck(header, netlist, ota_count, divider_count, small_signal=True):
+def ota_deck(header, netlist, ota_count, divider_count, small_signal=True, bias_block=False):
     """OTA and divider instances, their operating point and, on request, gain and noise."""
     control = CONTROL_HEAD + "\n* read offsets and ratios\nop\n"
     control += 'let limit = i(Voutl)\necho "ota_limit_a = $&limit"\n'
@@ -129,7 +234,7 @@ def ota_deck(header, netlist, ota_count, divider_count, small_signal=True):
         control += f"""
 * sweep the OTA gain
 ac dec 10 1 1g
-wrdata ota_ac.txt mag(i(Vsig1)) {outs}
+wrdata ota_ac.txt mag(i(Vsig1)) {outs} real(v(out1)) imag(v(out1)) real(v(fbd1)) imag(v(fbd1))
 
 * take the OTA input noise and the divider noise at FB
 noise v(out1) vsig1 dec 10 1k 100meg
@@ -143,10 +248,14 @@ wrdata divider_noise.txt onoise_spectrum
 alter @c.xota1.xcc.c1[capacitance]=1e-18
 ac dec 40 1meg 10g
 wrdata ota_gbw.txt mag(v(out1))
+
+* sweep the input of the OTA with OUT held, for its output current
+dc Vinl {1.2 - OTA_SWEEP_V:g} {1.2 + OTA_SWEEP_V:g} 2m
+wrdata ota_dc.txt i(Voutl)
 """
     control += 'echo "ota deck done"\n.endc\n\n.end\n'
     body = head("hoisink model, OTA and divider instances", header, netlist)
-    body += ota_instances(ota_count) + divider_instances(divider_count)
+    body += ota_instances(ota_count, bias_block) + divider_instances(divider_count)
     return body + control
 
 
@@ -158,7 +267,7 @@ def core_deck(header, netlist, units, transient=True):
     control += """
 * sweep the local path and M1 against M2's source-gate voltage, G2 held, M3 off
 dc Vg2s 2.9 1.6 -5m
-wrdata local.txt i(Vdrv) i(Vg2s) i(Vsssk)
+wrdata local.txt i(Vdrv) i(Vg2s) i(Vsssk) i(Vdrvr)
 
 * sweep M3 against its gate, G2 held at a standing level
 alter Vg2s dc=2.4
@@ -172,20 +281,31 @@ wrdata standing.txt i(Vlosd)
 * sweep the sink against its drive
 alter Idrv dc=0
 dc Idrv 0 3m 10u
-wrdata sink.txt i(Vssk)
+wrdata sink.txt i(Vssk) i(Vlokp) v(drivek) v(xsk2.b)
+
+* sweep the base below VLO, drive off
+dc Vbase {vlo} {base_low} -5m
+wrdata base.txt i(Vlobp) i(Vbase) i(Vssb)
+
 """
+    control = control.replace("{vlo}", f"{CORE_VLO_V:g}").replace(
+        "{base_low}", f"{CORE_VLO_V - BASE_SWEEP_V:g}")
+    control += ac_probes()
+    fixtures = " ".join(f"i(Vlof{k})" for k in range(1, len(FIXTURE_VLO_V) + 1))
     if transient:
         control += """
-* step the sink drive and run the fixture through one rising edge
-tran 50p 220n
-wrdata transient.txt i(Vssk) i(Vlof) v(inf1)
-"""
+* pulse the sink drive and run the fixture through one rising edge
+alter Idrv dc=0
+tran 20p 220n
+wrdata transient.txt i(Vlokp) v(inf1) v(drivek) v(xsk2.b) {fixtures}
+""".replace("{fixtures}", fixtures)
     control += """echo "core deck done"
 .endc
 
 .end
 """
     body = head("hoisink model, stage, sink and load fixture", header, netlist)
-    body += CORE.replace("{low}", f"{DRIVE_LOW_A:g}").replace("{high}", f"{DRIVE_HIGH_A:g}")
-    body += "\n" + FIXTURE + "\n" + capacitor_probes(units)
+    body += CORE.replace("{pulse}", drive_pulse()).replace(
+        "{raised}", f"{RAISED_VLO_V:g}").replace("{rise}", f"{RAISED_VLO_V - CORE_VLO_V:g}")
+    body += "\n" + fixture() + "\n" + capacitor_probes(units)
     return body + control

@@ -13,3 +13,10 @@ X2 DRIVE g2 VLO VLO sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5
 .subckt hoisink_decap VLO VSS
 XC1 VLO VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=165
 .ends hoisink_decap
+
+.subckt hoisink VHI VLO VDD VSS VREF EN
+Xsink VLO drive VSS hoisink_sink
+Cw_out out VSS 30f
+Cw_fb fb VSS 20f
+Cw_drive drive VSS 100f
+.ends hoisink

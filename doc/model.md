@@ -1,19 +1,20 @@
 # hoisink model
 
-The model in model/ predicts the static error, the overshoot and undershoot of one load edge, the VLO noise and the yield of static accuracy from a few equations. Every parameter comes from block runs at the same corner and on the same netlists as the regulator's own benches, so the stage and sink are their C-only extraction and the bias block, OTA, divider and decap are schematic. The model uses numpy only.
+The model in model/ predicts the static error, the overshoot and undershoot of one load edge, the VLO noise and the yield of static accuracy from a few equations. Every parameter comes from block runs at the same corner and on the same netlists as the regulator's own benches, so the stage and sink are their C-only extraction and the bias block, OTA, divider and decap are schematic. No parameter is fitted to the burst. The model uses numpy only.
 
 ## Running it
 
 | Command | What it runs | What it prints |
 |---|---|---|
-| `signoff sim signoff/hoisink.toml model --corner tt` | the block decks, the model, and benches/burst.sp, benches/static.sp and benches/noise.sp on the whole regulator | the model's inputs, each figure of the model beside the transistors' figure, and overshoot_error_mv |
+| `signoff sim signoff/hoisink.toml model --corner tt` | the block decks, the model, and benches/burst.sp, benches/static.sp and benches/noise.sp on the whole regulator | the model's inputs, each figure of the model beside the transistors' figure, the sink term beside the sink's own run, and overshoot_error_mv |
+| `signoff sim sweeps/crossings.toml model --corner ss_hot_high` | the same at one corner crossing | the same |
 | `signoff sim signoff/hoisink.toml yield --corner tt -j 2` | three mismatch samples, each with 12 OTA and 24 divider instances in one deck | the spreads of offset and ratio, the mean VLO at both loads and static_yield_pct |
 | `make model-core` | the core alone on one edge with GATE held, G2 free (benches/core_edge.sp) and G2 clamped (benches/model/core_clamped.sp), at tt | the model's and the transistors' rise for both cases |
 | `make test` | tests/test_model.py among the other unit tests | |
 
 The row model_agreement holds overshoot_error_mv, the distance between the model's overshoot and the burst's, to 25 mV at every corner. It is part of `signoff run signoff/hoisink.toml`. The row static_yield is a stretch row and gates nothing. Note that `signoff sim` runs the samples of the yield row in parallel unless you give it `-j`.
 
-The model bench takes 2.5 to 3 minutes of one core at each corner, of which the transistor burst is about 2 minutes and the two block decks about 13 s. Each yield sample takes about 28 s of one core. Under mismatch the setup time of a deck grows with the square of its OTA count (4 s for 12 instances, 22 s for 24 at tt), so the yield deck holds 12 OTAs.
+The model bench takes 3.5 to 4 minutes of one core at each corner, of which the transistor burst is about 2 minutes and the two block decks about 35 s. Each yield sample takes about 28 s of one core. Under mismatch the setup time of a deck grows with the square of its OTA count (4 s for 12 instances, 22 s for 24 at tt), so the yield deck holds 12 OTAs.
 
 ## Block runs
 
@@ -21,10 +22,12 @@ Two decks are written into the run folder. Each includes $SIGNOFF_HEADER and $SI
 
 | Deck | Blocks | Analyses | Model inputs |
 |---|---|---|---|
-| ota | 4 OTAs, each with a servo that sets M3 to 21 uA, one OTA overdriven with OUT held, 4 dividers with VLO held | op, ac, noise, ac with Cc removed | offset, DC gain, mid-band gain, zero, GBW, input capacitance, output current limit, input noise, divider ratio, divider noise at FB |
-| core | stage with G2 held by a source and the sink behind it, the sink alone on a current drive, one divider, the decap, the load fixture with VLO held, one MIM unit of each size | op, dc sweeps, tran | M1, M2 and local-path currents against the source-gate voltage of M2, M3 against its gate, standing current against VLO, sink current against drive (mirror ratio), sink lag, load current of one rising edge, MIM capacitance |
+| ota | the bias block, 4 OTAs biased from it, each with a servo that sets M3 to 21 uA, one OTA with OUT held, 4 dividers with VLO held | op, ac, noise, ac with Cc removed, dc sweep of the input of the OTA with OUT held | offset, DC gain, mid-band gain, zero, GBW, complex response of OUT, input capacitance, output current against input, input noise, divider ratio, divider noise and complex response at FB |
+| core | stage with G2 held by a source and the sink behind it, the same with VLO at 3.5 V, the sink alone on a current drive, the sink with its base held, one divider, the decap, the load fixture with VLO held at 3.2, 3.3 and 3.5 V, one MIM unit of each size | op, dc sweeps, ac at single points, tran | M1, M2 and local-path currents against the source-gate voltage of M2, M3 against its gate, standing current against VLO, drive node voltage, base drop and sink current against drive, base node and collector currents against base drop, base capacitance against base drop, drive node capacitance, sink current on a drive pulse of the load's shape, load current of one rising edge, MIM capacitance |
 
-C_G2 and the decap are read from the netlist. The model sums every MIM unit and extracted capacitor on the node and takes the capacitance of a unit from the probe in the core deck at that corner. Rz comes from the zero and Cc, Gm from the mid-band gain, Ro from the DC gain and the output capacitance from the GBW. R1 and R2 come from the divider's white noise, which is 4kT (R1 || R2), and its ratio.
+The OTAs take their bias from the bias block because its current moves with the corner (7.1 uA at ss_cold, 10.1 uA at tt and 14.8 uA at ff_hot in the operating point of the OTA deck) and the OTA's Gm with it. A bench whose netlist holds no bias block (the core alone) biases them with an ideal 10 uA instead, and the log says which. The base of the sink is reached by its net name B, so a sink whose base net is renamed makes the core deck fail.
+
+C_G2 and the decap are read from the netlist. The model sums every MIM unit and extracted capacitor on the node and takes the capacitance of a unit from the probe in the core deck at that corner. It adds the wire loads that cells/hoisink.spice places on VLO, OUT, FB and the drive net, which no block deck holds. Rz comes from the zero and Cc, Gm from the mid-band gain and Ro from the DC gain. R1 and R2 come from the divider's white noise, which is 4kT (R1 || R2), and its ratio.
 
 ## Equations
 
@@ -34,16 +37,23 @@ C_G2 and the decap are read from the netlist. The model sums every MIM unit and 
 
 At a load I_L, the source-gate voltage of M1 and M2 is the one at which I_M1 + I_local = I_stand(VLO) + I_L, M3 carries I_M1, and its gate voltage V_OUT is read from M3's curve. The model prints the error at 0 and 4 mA and the share of it that comes from the finite DC gain.
 
-**Load edge.** The model integrates six states by Heun's method in 20 ps steps for 300 ns, from the DC point before the edge:
+**Load edge.** The model integrates nine states by Heun's method in 20 ps steps for 300 ns, from the DC point before the edge:
 
-    C_VLO dVLO/dt   = I_load(t) + I_stand(VLO) - I_M1(VSG) - I_M2(VSG) - I_mirror
-    C_G2 dV_G2/dt   = I_M1(VSG) - I_M3(V_OUT),                  VSG = VLO - V_G2
-    tau dI_mirror/dt = I_local(VSG) - I_M2(VSG) - I_mirror
-    (C_ff + C_in) dFB/dt = C_ff dVLO/dt + (VLO - FB)/R1 - FB/R2
-    C_out dV_OUT/dt = I_lim tanh(Gm (FB - FB0) / I_lim) - (V_OUT - V_OUT0)/Ro - (V_OUT - V_Cc)/Rz
+    C_VLO dVLO/dt   = I_load(t, VLO) + I_stand(VLO) - I_M1(VSG) - I_M2(VSG, VLO) - I_M5(V_D) - I_C(u)
+    C_G2 dV_G2/dt   = I_M1(VSG) - I_M3(V_OUT),                   VSG = VLO - V_G2
+    C_D dV_D/dt     = I_M2(VSG, VLO) - I_M4(V_D)
+    C_B(u) du/dt    = I_M5(V_D) - u/R4 - I_B(u),                 u = VLO - V_B
+    (C_ff + C_FB + C_in) dFB/dt = C_ff dVLO/dt + (VLO - FB)/R1 - FB/R2
+    tau_1 dI_1/dt   = I_OTA(FB - FB0) - I_1
+    tau_2 dI_2/dt   = I_1 - I_2
+    C_out dV_OUT/dt = I_2 - (V_OUT - V_OUT0)/Ro - (V_OUT - V_Cc)/Rz
     Cc dV_Cc/dt     = (V_OUT - V_Cc)/Rz
 
-I_local is the current of M2 and the sink together, so the lag (tau, from the sink's step response) acts on the mirror and the PNP base only. G2 is free in the plateau of the edge, as in the circuit. I_load(t) is the fixture's current into VLO held at 3.3 V. Overshoot and undershoot are the largest rise and fall of VLO against its level before the edge.
+The sink draws I_M5 + I_C(u) from VLO. M2 charges the drive net V_D against the M4 diode, and M5 pulls the base down through R4 until the PNPs turn on. C_B(u) holds the junction and diffusion charge of the 20 PNP bases, which grows from about 0.55 pF at standing to 30 pF at a drop of 0.8 V. That charge keeps the collectors on after the drive falls, and this tail sets the undershoot. I_M4 and I_M5 against V_D come from the drive sweep of the sink alone, R4 from the base node current below a drop of 0.3 V, I_B and I_C from the sweep with the base held, C_B from an ac point at 1 MHz at each drop, and C_D from an ac point on the drive net between stage and sink.
+
+I_M2 is read at the actual VLO between its sweeps at 3.3 and 3.5 V, because M2 carries about 5 % more at the same source-gate voltage when VLO is 0.2 V higher. I_load(t, VLO) is the fixture's current after the rising edge of IN, linear in VLO between the three levels at which it was held, since its charge falls by 50 to 90 pC per volt of VLO. I_OTA is the swept output current of the OTA with OUT held. tau_1, tau_2 and C_out are the values that fit the complex response of OUT from 1 to 30 MHz best, with C_out solved by least squares at each pair of lags, and C_ff and C_FB are solved the same way from the divider's response at FB. G2 is free in the plateau of the edge, as in the circuit. Overshoot and undershoot are the largest rise and fall of VLO against its level before the edge.
+
+**Sink alone.** The sink term of the load edge is also run alone on the drive pulse of the core deck (30 uA, 240 uA for 2 ns, 135 uA for 20 ns) with VLO held. The model bench prints its peak, its charge above standing during the pulse and its tail, the charge after the pulse, beside the same figures from the sink's own transient.
 
 **Noise.** The same equations, linearised at the standing point, give VLO per volt at the OTA input, H(f). The divider's noise at FB adds at the same point, so
 
@@ -57,56 +67,83 @@ and the yield is the share of a normal distribution about the mean VLO that lies
 
 ## Inputs per corner
 
-From the model bench of `signoff run --release signoff/hoisink.toml` on 2026-12-23, in a clean clone at commit afb2c92. The corners load no mismatch, so the four OTA instances of a deck are identical and the offset is the systematic one.
+From the model benches of the agreement runs below. The corners load no mismatch, so the four OTA instances of a deck are identical and the offset is the systematic one.
 
 | Input | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| OTA DC gain | 170.7 | 163.0 | 146.9 |
-| OTA offset at 21 uA in M3 (mV) | 0.30 | 0.93 | -0.57 |
-| OTA GBW with Cc removed (MHz) | 72.8 | 82.4 | 62.7 |
-| OTA Gm (uS) | 63.5 | 69.3 | 54.1 |
-| OTA output current limit (uA) | 7.85 | 8.45 | 7.14 |
+| OTA DC gain | 170.5 | 172.9 | 126.6 |
+| OTA offset at 21 uA in M3 (mV) | 0.30 | 1.01 | -0.98 |
+| OTA Gm (uS) | 63.7 | 56.9 | 67.6 |
+| OTA GBW with Cc removed (MHz) | 73.2 | 65.4 | 80.0 |
+| OTA output current at 150 mV (uA) | 7.90 | 6.82 | 9.40 |
+| OTA lags tau_1, tau_2 (ns) | 1.8, 1.8 | 2.2, 2.1 | 1.8, 1.3 |
+| C_out with 30 fF of wire (fF) | 103.0 | 101.5 | 103.2 |
 | divider ratio | 0.36364 | 0.36364 | 0.36364 |
+| C_ff, C_FB with 20 fF of wire (fF) | 90.2, 45.6 | 99.8, 49.5 | 80.3, 41.1 |
 | mirror ratio below the PNP turn-on | 8.21 | 8.18 | 8.30 |
 | drive at which the PNPs turn on (uA) | 80 | 90 | 70 |
-| sink lag (ns) | 2.69 | 2.45 | 3.02 |
+| R4 (Ohm) | 1111 | 1227 | 1006 |
+| C_B at standing (pF) | 0.555 | 0.566 | 0.554 |
+| C_D at standing, with 100 fF of wire (pF) | 0.444 | 0.473 | 0.448 |
 | standing current at 3.300 V (uA) | 285.3 | 221.7 | 357.4 |
 | C_G2 (pF) | 25.79 | 28.85 | 22.89 |
 | decap (pF) | 300.0 | 336.6 | 265.3 |
-| load peak (mA) | 8.52 | 4.78 | 11.46 |
+| load peak at 3.3 V (mA) | 8.52 | 4.78 | 11.46 |
 
 ## Model against the transistors
 
-The same run. The transistor figures come from the runs that the model bench makes itself: the burst (benches/burst.sp, measured by tools/burst_metrics.py), benches/static.sp and benches/noise.sp, on the extracted stage and sink and the schematic of the other blocks. The noise of the transistors is the .noise estimate of benches/noise.sp.
+Each corner was run on 2026-12-23 with `signoff sim signoff/hoisink.toml model --corner NAME --out build/model_helper/NAME`, in the working tree at commit 030e9f9 with the model of this page. The transistor figures come from the runs that the model bench makes itself: the burst (benches/burst.sp, measured by tools/burst_metrics.py), benches/static.sp and benches/noise.sp, on the extracted stage and sink and the schematic of the bias block, OTA, divider and decap. The sink figures of the transistors are the transient of the extracted sink alone in the core deck. The noise of the transistors is the .noise estimate of benches/noise.sp.
 
 | Figure | tt, model | tt, transistors | ss_cold, model | ss_cold, transistors | ff_hot, model | ff_hot, transistors |
 |---|---|---|---|---|---|---|
-| overshoot (mV) | 124.7 | 135.3 | 106.0 | 113.4 | 134.9 | 154.2 |
-| overshoot_error_mv | 10.6 | | 7.4 | | 19.3 | |
-| undershoot (mV) | 2.8 | 6.1 | 5.9 | 6.2 | 2.0 | 11.1 |
-| static error at 0 mA (mV) | +0.81 | +0.38 | +2.33 | +2.86 | -1.32 | -2.90 |
-| static error at 4 mA (mV) | +3.55 | +3.77 | +5.41 | +6.28 | +1.47 | +0.56 |
-| VLO noise, 10 kHz to 10 MHz (uVrms) | 306.1 | 305.7 | 276.4 | 263.9 | 339.8 | 351.8 |
+| overshoot (mV) | 134.1 | 135.3 | 113.5 | 113.4 | 154.3 | 154.2 |
+| undershoot (mV) | 6.6 | 6.1 | 5.0 | 6.2 | 9.8 | 11.1 |
+| static error at 0 mA (mV) | +0.80 | +0.38 | +2.57 | +2.86 | -2.39 | -2.90 |
+| static error at 4 mA (mV) | +3.54 | +3.77 | +5.47 | +6.28 | +0.85 | +0.56 |
+| VLO noise, 10 kHz to 10 MHz (uVrms) | 316.8 | 305.7 | 272.6 | 263.9 | 365.7 | 351.8 |
+| sink peak on the drive pulse (mA) | 4.813 | 4.809 | 4.582 | 4.527 | 6.094 | 6.088 |
+| sink charge in the pulse (pC) | 99.1 | 98.4 | 90.5 | 89.7 | 120.8 | 120.1 |
+| sink tail after the pulse (pC) | 8.50 | 8.61 | 6.17 | 6.23 | 16.00 | 16.17 |
+| overshoot_error_mv | 1.2 | | 0.1 | | 0.1 | |
 
-The model holds the overshoot within 19.3 mV at every corner, against the 25 mV of the agreement row, and it reads low at all three. Before R4 was raised to about 1.1 kOhm and the PNP array cut to 20 devices (doc/crossings.md), the same model came within 6 mV. Its sink is a static curve of drive behind one first-order lag taken from a single drive step, and the likeliest cause is that this lag no longer holds the slower base of the larger R4, which was not investigated further. It also underestimates the undershoot at tt and ff_hot by 3 to 9 mV, because a first-order lag does not hold the charge that the PNP bases keep after the pulse. Of the static error at 4 mA, about 3 mV at VLO comes from the OTA's finite DC gain.
+The model holds the overshoot within 1.2 mV and the undershoot within 1.3 mV of the transistors at the three corners, against an aim of 10 mV and 5 mV and the 25 mV of the agreement row. It reads slightly low on the undershoot at ss_cold and ff_hot and on the overshoot at tt. The sink term alone matches the extracted sink within 1.2 % on the peak and charge of the pulse and within 1.3 % on its tail at the three corners. At the crossings its tail is within 2.0 % where it exceeds 5 pC, and 6 to 9 % low where it is small (1.15 against 1.26 pC at ff_cold, 1.65 against 1.76 pC at ss_rc_low). Of the static error at 4 mA, about 3 mV at VLO comes from the OTA's finite DC gain. The model's noise is 3 to 4 % above the .noise estimate.
 
-In the whole regulator the OTA pulls G2 down through M3 during the edge, so the model's G2 rises by only 13 mV at tt (6 mV at ss_cold, 19 mV at ff_hot).
+An earlier form of the model had the sink as one static curve of drive behind one first-order lag, held the load at 3.3 V and biased the OTA from an ideal 10 uA. It read the overshoot 7.4 to 19.3 mV low and the undershoot up to 9 mV low at the same corners. Of the changes, the bias block moved the undershoot at ff_hot the most, because it raises the OTA's Gm there by about a quarter.
+
+## Corner crossings
+
+Each crossing was run on 2026-12-23 with `signoff sim sweeps/crossings.toml model --corner NAME --out build/model_helper/x_NAME`, in the same tree and on the same netlists as above (extracted stage and sink, schematic bias block, OTA, divider and decap). The three corners of the agreement runs are repeated at the top for comparison.
+
+| Corner | Process, VDD, VHI, temperature | Overshoot, model (mV) | Overshoot, transistors (mV) | Model minus transistors (mV) | Undershoot, model (mV) | Undershoot, transistors (mV) | Model minus transistors (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | tt, 1.80 V, 5.00 V, 27 C | 134.1 | 135.3 | -1.2 | 6.6 | 6.1 | +0.5 |
+| ss_cold | ss, 1.71 V, 4.75 V, -40 C | 113.5 | 113.4 | +0.1 | 5.0 | 6.2 | -1.2 |
+| ff_hot | ff, 1.89 V, 5.25 V, 125 C | 154.3 | 154.2 | +0.1 | 9.8 | 11.1 | -1.3 |
+| ss_cold_high | ss, 1.89 V, 5.25 V, -40 C | 128.3 | 129.4 | -1.1 | 7.0 | 7.7 | -0.7 |
+| ff_hot_low | ff, 1.71 V, 4.75 V, 125 C | 135.5 | 136.2 | -0.7 | 5.5 | 6.5 | -1.0 |
+| ss_hot | ss, 1.71 V, 4.75 V, 125 C | 120.9 | 121.4 | -0.5 | 4.1 | 0.7 | +3.4 |
+| ff_cold | ff, 1.89 V, 5.25 V, -40 C | 152.3 | 154.5 | -2.2 | 14.1 | 14.4 | -0.3 |
+| ss_rc_low | ss, 1.71 V, 4.75 V, -40 C, R and C low | 124.2 | 122.9 | +1.3 | 6.8 | 8.1 | -1.3 |
+| ff_rc_high | ff, 1.89 V, 5.25 V, 125 C, R and C high | 141.4 | 140.4 | +1.0 | 12.9 | 13.1 | -0.2 |
+| ss_hot_high | ss, 1.71 V, 5.25 V, 125 C | 131.5 | 131.9 | -0.4 | 7.9 | 10.0 | -2.1 |
+
+Over the three corners and the seven crossings the model is within 2.2 mV of the transistors on the overshoot and within 3.4 mV on the undershoot. It reads low at 6 of the 10 on the overshoot (by at most 2.2 mV, at ff_cold) and at 8 of the 10 on the undershoot (by at most 2.1 mV, at ss_hot_high), and it reads the undershoot 3.4 mV high at ss_hot.
 
 ## Core alone
 
-`make model-core` on 2026-12-23 in the clean clone at commit afb2c92 (`signoff sim sweeps/extra.toml model_core --corner tt`, extracted stage and sink). The model runs with the OTA output held at the level that sets VLO to 3.300 V and the load edge read from the PWL source of benches/core_edge.sp.
+`signoff sim sweeps/extra.toml model_core --corner tt --out build/model_helper/core_tt` on 2026-12-23 in the same tree (the command of `make model-core`, extracted stage and sink). This netlist holds no bias block, so the OTA deck runs on an ideal 10 uA, which does not matter here because OUT is held. The model runs with the OTA output held at the level that sets VLO to 3.300 V and the load edge read from the PWL source of benches/core_edge.sp.
 
 | Case | Model (mV) | Extracted core (mV) | Distance (mV) |
 |---|---|---|---|
-| rise of VLO, G2 free | 158.0 | 153.4 | 4.6 |
-| rise of VLO, G2 clamped | 117.7 | 125.6 | 7.9 |
-| rise of G2, G2 free | 89.5 | 82.9 | 6.6 |
+| rise of VLO, G2 free | 155.3 | 153.4 | 1.9 |
+| rise of VLO, G2 clamped | 130.5 | 125.5 | 4.9 |
+| rise of G2, G2 free | 84.7 | 82.9 | 1.8 |
 
-A model that holds G2 would predict the clamped figure for the free core and miss it by about 28 to 36 mV. Both cases are rows of sweeps/extra.toml with a limit of 25 mV.
+The extracted core rises 28 mV more with G2 free than with G2 clamped, so a model that held G2 would miss the free core by about that much. Both cases are rows of sweeps/extra.toml with a limit of 25 mV.
 
 ## Static yield
 
-From the yield bench of the same release run, schematic OTA and divider.
+From the yield bench of the release run at commit afb2c92, schematic OTA and divider. `signoff sim signoff/hoisink.toml yield --corner tt -j 1 --out build/model_helper/yield_tt` in the tree of the agreement runs gives the same figures to the digits shown.
 
 | Sample | Offset sigma (mV) | Ratio sigma (ppm) | VLO sigma (mV) | Mean VLO at 0 and 4 mA (V) | static_yield_pct |
 |---|---|---|---|---|---|
@@ -118,7 +155,10 @@ Twelve offsets give the sigma to about 20 %. Even the widest sample puts the win
 
 ## Limits of the model
 
-* The load current is taken with VLO held at 3.3 V, although the fixture draws less as VLO rises (doc/load.md).
+* The model runs one rising edge from a DC point, while the burst has two rising edges between three falling ones. The undershoot of the burst grows a little from edge to edge at tt (2.4, 4.5 and 6.1 mV after the first, second and last edge), which one edge does not hold.
+* The undershoot at the fast and hot corners is a lightly damped swing of the outer loop, and it moves by several millivolts for a few percent in the OTA's gain or C_out. Treat the model's undershoot there as a guide to within about 5 mV.
+* C_B is the capacitance of the base at 1 MHz to VLO and ground together. The model puts all of it between the base and VLO, so the part to the substrate does not couple the base to a moving VLO.
 * The OTA's output clamps are not modelled. In scratch probe runs of the burst at six corners OUT rose by at most about 0.3 V during an edge, where the high clamp, set near 1 mA of M3 current, does not act.
 * C_G2 holds the MIM units and the extracted wiring, not the gate capacitance of M1 and M2.
+* M3's curve is swept with G2 at 2.4 V at every corner.
 * For the core alone the standing current is that of the divider block, which also carries the divider's own current and R3, about 4 uA less than the core bench's bare resistor.

@@ -11,9 +11,9 @@ MIRROR_W = 10.0
 MIRROR_L = 1.0
 MIRROR_NF = 2
 R4_W = 2.85
-R4_L = 8.5
+R4_L = 10.0
 PNP_CELL = "sky130_fd_pr__rf_pnp_05v5_W3p40L3p40"
-PNP_COLUMNS = 5
+PNP_COLUMNS = 4
 PNP_ROWS = 4
 PNP_PITCH = 6.44
 
@@ -380,7 +380,17 @@ def draw_sink(library):
     heads = res_high_po(cell, r4_x, r4_y, R4_W, R4_L)
     low_head, high_head = heads
     via_stack(cell, low_head, "met1", "met3")
-    rect(cell, "met3", spine_x0, low_head[1], low_head[2], low_head[3])
+    head_low, head_high = low_head[1], low_head[3]
+
+    # merge the head with a base row that would stand closer than the met3 spacing
+    for row in range(PNP_ROWS):
+        strip_low = array_y0 + row * PNP_PITCH + 5.2
+        strip_high = strip_low + 0.75
+        if strip_high < head_low < strip_high + 0.3:
+            head_low = strip_low
+        if strip_low - 0.3 < head_high < strip_low:
+            head_high = strip_high
+    rect(cell, "met3", spine_x0, head_low, low_head[2], head_high)
     via_stack(cell, high_head, "met1", "met2")
     rect(cell, "met2", high_head[0], high_head[1], high_head[2], top_y)
 

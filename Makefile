@@ -53,6 +53,14 @@ crossings: layout
 	cp build/signoff/hoisink_crossings/spec/table.md build/signoff/hoisink_crossings/spec/values.csv build/crossings/
 	@echo "crossings: table in build/crossings/table.md"
 
+# run the wake-up with ten mismatch samples at ss_cold, ff_hot and the three slowest crossings
+WAKEUP_OUT := build/signoff/wakeup_mismatch
+.PHONY: wakeup-mismatch
+wakeup-mismatch: layout
+	signoff sim signoff/hoisink.toml wakeup --corner ss_cold,ff_hot --samples 10 -j 4 --out $(WAKEUP_OUT)/corners
+	signoff sim sweeps/crossings.toml wakeup --corner ss_cold_high,ss_hot_high,ff_rc_high --samples 10 -j 4 --out $(WAKEUP_OUT)/crossings
+	@echo "wakeup-mismatch: tables in $(WAKEUP_OUT)/corners/spec and $(WAKEUP_OUT)/crossings/spec"
+
 # copy the last sign-off tables for the datasheet
 results:
 	$(PYTHON) tools/results_table.py doc/results.md hoisink=build/signoff/hoisink/spec/table.md hoisink_core=build/signoff/hoisink_core/spec/table.md

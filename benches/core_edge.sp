@@ -6,7 +6,7 @@ Ven en_int 0 {vdd}
 Venb enb_int 0 0
 
 * drawn core
-Xstage vlo gate drive 0 en_int enb_int hoisink_stage
+Xstage vlo gate drive 0 en_int enb_int g2 hoisink_stage
 Xsink vlo drive 0 hoisink_sink
 
 * decap and standing source of the regulator
@@ -28,14 +28,14 @@ Cwire vwire 0 200f
 
 .control
 set num_threads=1
-save v(vlo) v(gate) v(xstage.g2)
+save v(vlo) v(gate) v(g2)
 tran 10p 150n
 
 meas tran vlo_pre find v(vlo) at=19n
 meas tran vlo_peak max v(vlo) from=20n to=150n
 meas tran gate_v find v(gate) at=19n
-meas tran g2_pre find v(xstage.g2) at=19n
-meas tran g2_peak max v(xstage.g2) from=20n to=150n
+meas tran g2_pre find v(g2) at=19n
+meas tran g2_peak max v(g2) from=20n to=150n
 let rise_mv = (vlo_peak - vlo_pre) * 1000
 let g2_rise_mv = (g2_peak - g2_pre) * 1000
 echo "vlo_pre_v = $&vlo_pre"

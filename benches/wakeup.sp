@@ -21,7 +21,7 @@ Iedge 0 vlo_b PWL(0 0 300.5n 0 301n 8m 303n 8m 303.5n 4m 323n 4m 323.5n 0)
 
 .control
 set num_threads=1
-save v(vlo_a) v(vlo_b) v(en_a) v(xb.ready) v(vdd)
+save v(vlo_a) v(vlo_b) v(en_a) v(xb.ready) v(vdd) v(xa.xassist.on) v(xa.xassist.win) v(xb.xassist.on)
 tran 1n 8u 0 1n
 
 * VLO 7.8 us after EN is the reference
@@ -55,6 +55,29 @@ if edge_mv > 250
   echo "error: the load edge 200 ns after EN rises VLO by more than 250 mV"
   quit 1
 end
+* assist activity, copy a through the wake-up and copy b through its load edge
+let assist_on_a = v(xa.xassist.on) gt 0.5 * v(vdd)
+let assist_on_b = v(xb.xassist.on) / v(vdd)
+let window_a = v(xa.xassist.win) / v(vdd)
+let assist_on_s = -1
+let window_end = -1
+let assist_edge = -1
+meas tran assist_on_s integ assist_on_a from=0 to=1u
+meas tran window_end when window_a=0.5 fall=1
+meas tran assist_edge max assist_on_b from=295n to=400n
+if window_end < 0
+  echo "error: the assist window did not close within the run"
+  quit 1
+end
+if assist_on_s < -0.5
+  echo "error: the assist on-time was not measured"
+  quit 1
+end
+let assist_on_ns = assist_on_s * 1e9
+let assist_window_ns = (window_end - t_en) * 1e9
+echo "assist_on_ns = $&assist_on_ns"
+echo "assist_window_ns = $&assist_window_ns"
+echo "assist_edge_share = $&assist_edge"
 echo "wake_edge_mv = $&edge_mv"
 echo "settle_ns = $&settle_ns"
 

@@ -5,14 +5,17 @@
 * blocks
 Xbias VDD VSS EN nbias en_int enb_int ready hoisink_bias
 Xota VDD VSS fb VREF out nbias enb_int VHI hoisink_ota
-Xstage VLO out drive VSS en_int enb_int hoisink_stage
+Xstage VLO out drive VSS en_int enb_int g2 hoisink_stage
 Xsink VLO drive VSS hoisink_sink
-Xdivider VHI VLO fb VSS ready hoisink_divider
+Xdivider VHI VLO fb fba VSS ready hoisink_divider
+Xassist g2 fba VREF VDD VSS nbias ready hoisink_assist
 Xdecap VLO VSS hoisink_decap
 
 * estimated wire loads, removed once a block is drawn
 Cw_out out VSS 30f
 Cw_fb fb VSS 20f
+Cw_fba fba VSS 20f
+Cw_g2 g2 VSS 30f
 Cw_nbias nbias VSS 50f
 Cw_en en_int VSS 40f
 Cw_enb enb_int VSS 40f

@@ -1,6 +1,6 @@
 * hoisink level-shifting output stage
 
-.subckt hoisink_stage VLO GATE DRIVE VSS EN_INT ENB_INT
+.subckt hoisink_stage VLO GATE DRIVE VSS EN_INT ENB_INT G2
 
 * level shifter
 * weak inversion at its 21 uA standing current, and 0.18 mA carries an 8 mA sink at tt

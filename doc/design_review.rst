@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of hoisink was reviewed before design by readers who had no part in it, and a second reading of the plan and the specification added three cases. A review of the drawn core and the model added rows 15 to 19. Row 20 is the resizing of the stage and sink after the corner crossings, and a review of that change by a reader who had no part in it added rows 21 and 22. A second such review, of a change to the wake-up, added row 23. This table keeps each finding, the fix taken, and the bench or run that covers it. Results are from ``signoff run`` of signoff/hoisink.toml and signoff/hoisink_core.toml at tt, ss_cold and ff_hot, with the stage and sink extracted (see doc/results.md for the runs).
+The plan of hoisink was reviewed before design by readers who had no part in it, and a second reading of the plan and the specification added three cases. A review of the drawn core and the model added rows 15 to 19. Row 20 is the resizing of the stage and sink after the corner crossings, and a review of that change by a reader who had no part in it added rows 21 and 22. A second such review, of a change to the wake-up, added row 23. Rows 24 and 25 are the third table of design-review.md, on the margins at every operating point. This table keeps each finding, the fix taken, and the bench or run that covers it. Results are from ``signoff run`` of signoff/hoisink.toml and signoff/hoisink_core.toml at tt, ss_cold and ff_hot, with the stage and sink extracted (see doc/results.md for the runs).
 
 .. list-table::
    :header-rows: 1
@@ -115,8 +115,8 @@ The plan of hoisink was reviewed before design by readers who had no part in it,
    * - 21
      - Wake-up from sleep at ss, 125 C, VDD 1.71 V and VHI 5.25 V with high passives, a corner inside the specification's ranges that neither the locked corners nor the first six crossings held. The sleep path rests VLO at 3.62 V there, and with the least loop gain at standing VLO settles within 20 mV only 262.9 ns after EN (218 ns with the stage and sink before row 20).
      - misses wakeup at a crossing
-     - Open. The OTA's sleep preset is fed from VHI through res_high_po, so it follows M3's standing current over VHI and the resistor corner, which took the wake-up there to 214.4 ns and at ff_rc_high to 184.4 ns. A larger OTA Rz, more of the hold on ENB_INT, a G2 standing feed and a smaller Cc each cost another row or did not reach 200 ns (doc/attempts/wakeup_ss_hot_high_1.md to _3.md). The miss is listed in signoff/pending.
-     - ``make crossings``, row wakeup at ss_hot_high (doc/crossings.md); ten mismatch samples in scratch runs
+     - The OTA's sleep preset is fed from VHI through res_high_po, so it follows M3's standing current over VHI and the resistor corner, which took the wake-up there to 214.4 ns and at ff_rc_high to 184.4 ns. A larger OTA Rz, more of the hold on ENB_INT, a G2 standing feed and a smaller Cc each cost another row or did not reach 200 ns (doc/attempts/wakeup_ss_hot_high_1.md to _3.md). The wake-up assist of row 25 mends it.
+     - ``make crossings``, row wakeup at ss_hot_high (doc/crossings.md); ``make wakeup-mismatch``
    * - 22
      - The reason given for the wider M1 said that it takes a larger share of the standing current than M2. M2 still carries 1.3 to 1.5 times M1's current at standing, because its drain sits about 1.4 V lower.
      - documentation fault
@@ -127,5 +127,15 @@ The plan of hoisink was reviewed before design by readers who had no part in it,
      - bench fault
      - The bench runs to 8 us and takes its reference 7.8 us after EN. The change was withdrawn, and the preset follows VHI instead. Its sigma under mismatch (about 7 mV at tt) was checked with ten samples at five corners.
      - wakeup bench, every corner and crossing; doc/attempts/wakeup_ss_hot_high_2.md
+   * - 24
+     - Standing loop gain is paid in current. At zero load the loop sinks exactly the standing current, and M3 runs in weak inversion, so the sink's transconductance is I_stand/(n VT) however M1 and M2 share it. 47 % more standing current would take sink_only at ff_hot from 326 to about 500 uA, and more OTA gain would take the 8 mA margin at ss, 125 C from 50.8 to about 43 degrees.
+     - misses a row
+     - The wake-up is shortened by an assist that acts only after EN rises (row 25), so the standing current and the OTA are unchanged. The assist's sense string draws 10 uA from VLO, so the standing resistor is 5.5 kOhm instead of 5.7 kOhm and the sink keeps its standing current. sinkonly and loop run at every crossing, ff_cold included.
+     - sink_only (393.7 uA at ff_cold, 326.9 uA at ff_hot) and phase_margin_8ma at every crossing, ``make crossings``
+   * - 25
+     - A wake-up assist at VHI 4.75 V: VLO rests below its settled level there, and only the standing current lifts it, so every pC that an assist removes costs about 5 ns of wake-up at ss_cold. An assist that acts before READY, during a burst or after a short EN low would take VLO below its target.
+     - misses a row
+     - hoisink_assist pulls 150 uA out of G2 while a comparator sees VLO more than 52 to 68 mV above 3.30 V, from its own string of VLO, only in a window that opens 6 ns after READY and closes 60 to 110 ns later. Its reference is cut outside the window. At VHI 4.75 V VLO rests below the trip point and the assist does not act. The trip point is not raised by the comparator's delay times VLO's slew (doc/assist.md gives the trade).
+     - wakeup at every corner and crossing and ``make wakeup-mismatch``; rows assist_threshold, assist_window, assist_edge, assist_burst and assist_chatter; fault assist_stuck_on caught by static_zero_load
 
 Two smaller points were folded in. R1 and R2 are 0.69 um wide units, and the static mismatch rows hold with 30 samples at every corner. The sleep path draws about 9 uA in active mode, which the power figure includes.

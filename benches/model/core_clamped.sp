@@ -6,7 +6,7 @@ Ven en_int 0 {vdd}
 Venb enb_int 0 0
 
 * drawn core
-Xstage vlo gate drive 0 en_int enb_int hoisink_stage
+Xstage vlo gate drive 0 en_int enb_int g2 hoisink_stage
 Xsink vlo drive 0 hoisink_sink
 
 * decap and standing source of the regulator
@@ -15,7 +15,7 @@ XRst vhi vlo 0 sky130_fd_pr__res_high_po w=2.85 l=49
 
 * clamp G2 at its operating point
 * 10 uF against the 19.5 pF hold keeps G2 within a fraction of a millivolt through the edge
-Cclamp xstage.g2 0 10u
+Cclamp g2 0 10u
 
 * servo GATE to the level that holds VLO at 3.300 V
 * The operating point settles the servo, and the 1000 s time constant freezes GATE through the transient.
@@ -32,14 +32,14 @@ Cwire vwire 0 200f
 
 .control
 set num_threads=1
-save v(vlo) v(gate) v(xstage.g2)
+save v(vlo) v(gate) v(g2)
 tran 10p 150n
 
 meas tran vlo_pre find v(vlo) at=19n
 meas tran vlo_peak max v(vlo) from=20n to=150n
 meas tran gate_v find v(gate) at=19n
-meas tran g2_pre find v(xstage.g2) at=19n
-meas tran g2_peak max v(xstage.g2) from=20n to=150n
+meas tran g2_pre find v(g2) at=19n
+meas tran g2_peak max v(g2) from=20n to=150n
 let rise_mv = (vlo_peak - vlo_pre) * 1000
 let g2_rise_mv = (g2_peak - g2_pre) * 1000
 echo "vlo_pre_v = $&vlo_pre"

@@ -1,0 +1,89 @@
+* hoisink wake-up assist
+
+.subckt hoisink_assist G2 FBA VREF VDD VSS NBIAS READY
+
+* comparator bias
+* a local copy of NBIAS, so that the comparator's switching stays off the node that the OTA shares
+XQN qref NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XQD qref qref VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XQC ncmp qref VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNC ncmp ncmp VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* comparator tail
+* four units, 20 uA a side, which keeps the delay near 3 ns and so the distance that VLO lands past the threshold
+* it runs whenever the bias does, so it has settled before READY rises
+XCT ctail ncmp VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+
+* input pair
+* the OTA's pair size
+XCA ca FBA ctail VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XCB cb VREF ctail VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+
+* mirror load, cb rises while FBA stands above VREF
+* low-threshold devices, because a regular pfet left the pair in triode at 1.71 V, ss and 125 C
+* 16 um2 each, which took the threshold's sigma at VLO from 18 to 11 mV against 4 um2
+XLA ca ca VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XLB cb ca VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+
+* second stage
+* the mirror's W/L against two units, so it trips near where the pair balances
+* half the mirror's area, because its gate is the load that cb slews as the comparator recovers, and a full copy stopped the assist 20 to 40 mV late
+XS2P out2 cb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XS2N out2 ncmp VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+
+* comparator output, high while FBA stands above VREF
+XO1P above out2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XO1N above out2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* timeout
+* about 90 kOhm into 1 pF closes the window 60 to 110 ns after READY rises over the corners
+XRD1 READY rd1 VSS sky130_fd_pr__res_high_po w=0.35 l=45
+XRD2 rd1 rdel VSS sky130_fd_pr__res_high_po w=0.35 l=45
+XCD rdel VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XB1P rdel_b rdel VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB1N rdel_b rdel VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* arming delay
+* about 20 kOhm into 0.45 pF keeps the window shut for about 6 ns after READY, while the comparator and FBA settle
+XRE READY re VSS sky130_fd_pr__res_high_po w=0.35 l=20
+XCE re VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+XA1P re_b re VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XA1N re_b re VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XA2P armed re_b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XA2N armed re_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* window, READY high, armed and not timed out
+XWP1 win_b READY VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XWP2 win_b rdel_b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XWP3 win_b armed VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XWN1 win_b READY wn VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XWN2 wn rdel_b wm VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XWN3 wm armed VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XWIP win win_b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XWIN win win_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* gate, the window and the comparator
+XGP1 on_b win VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGP2 on_b above VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGN1 on_b win gn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGN2 gn above VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDP on on_b VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDN on on_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* pull-down reference, on only inside the window
+XEP pns win VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPN pref NBIAS pns VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPD pref pref VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPO nl pref VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XND nl nl VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* G2 pull-down
+* 15 times the reference, 150 uA, moves the 26 pF hold about 6 mV/ns besides M3
+XNM an nl VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=32.9 ps=43.86
+* thick-oxide switch, G2 sits 2.2 to 3.4 V above VSS
+XNS G2 on an VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+* hold the switch's source at VDD in sleep
+* its leakage at ff and 125 C otherwise lowered G2, and through the sink the sleep rest of VLO by 5 mV
+XAU an READY VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends hoisink_assist

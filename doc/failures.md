@@ -102,3 +102,31 @@ At ff_hot, where the sleep path rests VLO at 3.61 V, VLO never comes back below 
 ## The OTA block bench lost its servo at ss and 125 C
 
 After the sleep preset was fed from VHI, benches/blocks/ota_block.sp at the crossings ss_hot and ss_hot_high settled its operating point with the input servo at about 287 V, so the offset read 287 V and the GBW measure found nothing, although M3 carried its set current. The operating point had found a second, spurious solution of the high-gain servo. A .nodeset of the servo node at 1.2 V now starts it near the real one, and in `make crossings` the bench reads an offset of -0.04 mV and a GBW of 60.4 MHz there.
+
+## The OTA's input pair kicks FB when the bias starts
+
+In sleep the OTA's tail node floats up to about 1 V, and when NBIAS comes up it falls by about 0.6 V within 5 ns. Through the gate capacitance of the input pair it takes FB about 130 mV low, and FB recovers through the divider's 96 kOhm over about 30 ns. The OTA reads that as VLO far below its target and holds OUT low, which is most of the 30 to 40 ns in which nothing happens after EN at ss_hot_high. A 30 fF MIM from NBIAS to FB cancelled the kick and took the wake-up there from 208 to 109 ns, but it cancels exactly only at one VHI, because the tail's sleep level follows FB and so the rest of VLO. At VHI 4.75 V it kicked FB up instead, the loop pulled VLO further below its target, and the wake-up took 289 ns at ss_cold. It was not kept. The assist takes its own tap of VLO (FBA) from a separate string, so the kick never reaches its comparator.
+
+## A sink on VLO left G2 behind
+
+The first assist pulled 1 to 3 mA straight out of VLO while a comparator saw it high. VLO came down, but G2 stayed where the loop had it, so once the assist stopped M2 was off and the standing current lifted VLO back up by 50 mV over 150 ns (338 ns at ss_hot_high). G2 has to come down with VLO, so the assist now pulls 150 uA out of G2, and the sink follows.
+
+## The assist's comparator sat in triode and recovered slowly
+
+With regular pfet_01v8 loads the comparator's mirror took 1.0 V of source-gate voltage at ss and 125 C, which left its input pair 30 mV of drain, and a second stage of 32 um by 1 um put 270 fF on the mirror's output. The comparator released 20 ns after FBA crossed VREF, and VLO landed 25 mV below its target. Low-threshold loads and a second stage of 8 um by 0.5 um release it in about 3 ns. Loads of 16 um by 1 um took the trip sigma from 18 to 11 mV, but a second stage of the same size stopped the assist 20 to 40 mV late at tt and ff_hot (230 ns and 214 ns), so the second stage stays small.
+
+## The assist lowered the sleep rest through a leakage
+
+The G2 pull-down's switch XNS leaked enough at ff and 125 C, with its source floating, to lower G2 in sleep, and through M2 and the sink the sleep rest of VLO by 5 mV. At ff_hot_low VLO rests only 27 mV below its settled level, and the wake-up there went from 19 to 216 ns. A pfet now holds the switch's source at VDD while READY is low.
+
+## A comparator on NBIAS slowed the recovery
+
+The comparator's switching during a burst coupled into NBIAS, which the OTA's tail shares, and the recovery at ss_hot grew from 90.7 to 94.8 ns, 5 ns from its 100 ns row. The comparator now runs from a local copy of NBIAS. Gating it with the window instead left a start-up glitch that turned the assist on for 2 ns at ff_hot_low, where VLO rests below its target, and the wake-up there took 98 ns. The comparator therefore runs whenever the bias does, and the window opens about 6 ns after READY.
+
+## The wake-up at VHI 4.75 V rests on G2's sleep level
+
+At ss_cold VLO rests 25 mV below its settled level, and the wake-up is the time the loop takes to lift it into the 20 mV band. The fall of ENB_INT kicks G2 close to its standing level, and a few millivolts more or less on G2 in sleep make VLO dip first, each millivolt of dip costing about 5 ns. In sleep at -40 C G2 floats between the M1 diode and junction leakages of picoamps, which in ngspice are the gmin conductances of the junctions on G2. The assist's switch added one such junction, G2 slept 10 mV lower, and the wake-up at ss_cold grew from 116 to 143 ns, and to 212 ns in one of ten mismatch samples. The sleep path now rests VLO at 0.693 of VHI instead of 0.690, 3.291 V at 4.75 V, so VLO need not rise as far (0 to 149 ns in ten samples at ss_cold). With gmin lowered to 1e-15 S the wake-up bench's load edge 200 ns after EN rose by more than 250 mV at ss_cold, so the G2 sleep level at cold is an open point of the design and not only of the simulator. A hold of G2 in sleep that does not depend on leakage is not built, and the datasheet lists it.
+
+## The assist's trip point is a trade between two slow tails
+
+With five of fourteen equal units the comparator tripped about 25 mV higher, the loop took over more than 20 mV above the settled level in half of ten samples at ss_hot_high, and those took up to 188 ns. Lowering the trip point by a further 25 mV made the loop take over below the settled level, where only the standing current lifts VLO, and samples took up to 266 ns. The lower five units are now 1.2 percent longer than the upper nine.

@@ -12,9 +12,9 @@ The currents below are from the operating point of cells/hoisink.spice at tt wit
 | M1, pfet_g5v0d10v5 120/0.5 | 20.6 uA | 177 uA | 0.17 uA/um: VSG 0.90 V, gm/ID 17.4, fT 0.9 GHz |
 | M2, pfet_g5v0d10v5 100/0.5 | 28.5 uA | 184 uA | 0.29 uA/um: VSG 0.93 V, gm/ID 16.5, fT 1.3 GHz |
 | M4, M5 units, nfet_g5v0d10v5 10/1 | 28.5 uA each | 184 uA each | 2.9 uA/um at L = 1: gm/ID about 8.7, so the 1:8 ratio holds across 3 V of drain difference |
-| R4, about 1.1 kOhm | 262 mV | 849 mV, PNPs on | |
+| R4, about 1.3 kOhm | about 310 mV, scaled from 262 mV with the earlier 1.1 kOhm and not rerun | PNPs on | |
 
-M3 works in weak inversion at standing, so a small rise of OUT raises the sink steeply. Its 420 Ohm source resistor (gm x R of 0.15 at standing and 0.84 at 8 mA) nearly halves its gm at 8 mA but hardly changes it at standing, which narrows the rise of the loop gain with load. M1 is 1.2 times as wide as M2, and M2 carries a little more than M1 at standing because its drain sits about 1.4 V lower. G2 is held by 26 pF. The M1 diode's gm of about 0.36 mS at standing gives a time constant near 72 ns, so a load edge raises M2's source-gate voltage directly for the whole 22 ns pulse. R4 of about 1.1 kOhm turns the PNPs on once M5 carries about 0.6 mA, and at standing the drop across it is 0.26 V at tt, far below the PNPs' turn-on.
+M3 works in weak inversion at standing, so a small rise of OUT raises the sink steeply. Its 420 Ohm source resistor (gm x R of 0.15 at standing and 0.84 at 8 mA) nearly halves its gm at 8 mA but hardly changes it at standing, which narrows the rise of the loop gain with load. M1 is 1.2 times as wide as M2, and M2 carries a little more than M1 at standing because its drain sits about 1.4 V lower. G2 is held by 26 pF. The M1 diode's gm of about 0.36 mS at standing gives a time constant near 72 ns, so a load edge raises M2's source-gate voltage directly for the whole 22 ns pulse. R4 of about 1.3 kOhm turns the PNPs on once M5 carries about 0.55 mA, and at standing the drop across it is about 0.31 V at tt, far below the PNPs' turn-on.
 
 ## Sizes
 
@@ -27,12 +27,12 @@ M3 works in weak inversion at standing, so a small rise of OUT raises the sink s
 | stage | M2 | pfet_g5v0d10v5 W=100 L=0.5, nf=10 | weak inversion at standing, so a rise of VLO with G2 held fires the PNPs within the pulse |
 | stage | XCG2 | 6 x cap_mim_m3_1 46/46, 26 pF | four to VSS and two to ENB_INT for the wake-up kick |
 | sink | M4, M5 | 9 x nfet_g5v0d10v5 W=10 L=1, nf=2 | unit devices for the 1:8 ratio and the 3 x 3 common-centroid layout |
-| sink | R4 | res_high_po 2.85/8.5, about 1.1 kOhm | PNPs on above about 0.6 mA in M5 |
-| sink | Q1 to Q20 | pnp_05v5_W3p40L3p40 | about 0.5 mA each at a 10 mA sink; fewer bases to charge keep the 8 mA margin of the inner loop at ss and 125 C |
+| sink | R4 | res_high_po 2.85/10, about 1.3 kOhm | PNPs on above about 0.55 mA in M5, which keeps the burst overshoot under 150 mV at the fast corners |
+| sink | Q1 to Q16 | pnp_05v5_W3p40L3p40 | about 0.6 mA each at a 10 mA sink; the smaller base charge empties soon after an edge with the longer R4 and keeps the 8 mA margin of the inner loop at ss and 125 C |
 | divider | R1, R2 | 7 + 4 units of res_high_po 0.69/79.3 | 1.200/3.300 ratio from one unit |
 | divider | R3 | 5 units of res_high_po 0.69/78.4 | sleep ratio 0.690, R1 + R2 + R3 of 602 kOhm |
 | divider | XCFF | cap_mim_m3_1 7/7, 0.1 pF | zero near 6 MHz |
-| divider | XRST, XMSW | res_high_po 2.85/49, pfet_g5v0d10v5 W=20 | 5.7 kOhm standing source behind a switch |
+| divider | XRST, XMSW | res_high_po 2.85/47.4, pfet_g5v0d10v5 W=20 | 5.5 kOhm standing source behind a switch, 10 uA of it for the assist sense string |
 | divider | XMPD, XRPU | nfet_g5v0d10v5 W=2, 5 x res_high_po 0.35/100 | switch gate pulled down by READY, up to VHI by 500 kOhm |
 | decap | XC1 | 165 x cap_mim_m3_1 30/30 | 300 pF at tt |
 
@@ -51,7 +51,7 @@ The figures are from `signoff run --release signoff/hoisink_core.toml` on 2026-1
 
 ![hoisink_sink layout](layout_sink.png)
 
-The sink has three rows of five unit devices on one diffusion each, a dummy at each end and three units between them. M4 is the centre unit of the centre row, so M4 and the eight M5 units share one centroid and every unit sees the same neighbours. The dummies tie their gates and both diffusions to VSS, inside one thick-oxide p-tap ring. M5's drains join on met2 buses to a met3 spine for B, and DRIVE leaves on met3. R4 stands between the B spine and the PNPs. The 20 PNPs are a 4 x 5 array of the kit cell at a pitch of 6.44 um, where the collector rings merge. At the cell's own 6.70 um they would stand 0.26 um apart, under the 0.27 um diffusion spacing. Their collector rings are meshed on met1 to VSS, the emitters rise on met2 to VLO, and the bases run on met3 to B. VLO (met2) and VSS (met1) are 12 um trunks, wide enough for a 12 mA sink.
+The sink has three rows of five unit devices on one diffusion each, a dummy at each end and three units between them. M4 is the centre unit of the centre row, so M4 and the eight M5 units share one centroid and every unit sees the same neighbours. The dummies tie their gates and both diffusions to VSS, inside one thick-oxide p-tap ring. M5's drains join on met2 buses to a met3 spine for B, and DRIVE leaves on met3. R4 stands between the B spine and the PNPs. The 16 PNPs are a 4 x 4 array of the kit cell at a pitch of 6.44 um, where the collector rings merge. At the cell's own 6.70 um they would stand 0.26 um apart, under the 0.27 um diffusion spacing. Their collector rings are meshed on met1 to VSS, the emitters rise on met2 to VLO, and the bases run on met3 to B. VLO (met2) and VSS (met1) are 12 um trunks, wide enough for a 12 mA sink.
 
 ![hoisink_stage layout](layout_stage.png)
 

@@ -84,7 +84,7 @@ def divider_instances(count):
     for k in range(1, count + 1):
         lines += [f"* divider {k}",
                   f"Vlod{k} vlod{k} 0 DC 3.3 AC 1",
-                  f"Xdiv{k} vhi vlod{k} fbd{k} 0 vdd hoisink_divider", ""]
+                  f"Xdiv{k} vhi vlod{k} fbd{k} fbad{k} 0 vdd hoisink_divider", ""]
     return "\n".join(lines) + "\n"
 
 
@@ -93,8 +93,8 @@ CORE = """\
 Vlos vlos 0 3.3
 Vgate gates 0 0
 Ven ens 0 {vdd}
-Xst vlos gates drives vssst ens 0 hoisink_stage
-Vg2s xst.g2 0 2.4
+Xst vlos gates drives vssst ens 0 g2s hoisink_stage
+Vg2s g2s 0 2.4
 Vdrv drives driveks 0
 Xsk vlos driveks vsssk hoisink_sink
 Vssst vssst 0 0
@@ -102,9 +102,9 @@ Vsssk vsssk 0 0
 
 * the same with VLO raised, G2 following at the same source-gate voltage
 Vlor vlor 0 {raised}
-Xstr vlor gates driversr 0 ens 0 hoisink_stage
-Eg2r g2follow 0 xst.g2 0 1
-Vg2r xstr.g2 g2follow {rise}
+Xstr vlor gates driversr 0 ens 0 g2r hoisink_stage
+Eg2r g2follow 0 g2s 0 1
+Vg2r g2r g2follow {rise}
 Vdrvr driversr driverk 0
 Xskr vlor driverk 0 hoisink_sink
 
@@ -128,7 +128,7 @@ Vbase xsk3.b 0 DC 3.3 AC 1
 
 * divider with the standing source on, VLO swept
 Vlosd vlosd 0 3.3
-Xdivs vhi vlosd fbs 0 vdd hoisink_divider
+Xdivs vhi vlosd fbs fbas 0 vdd hoisink_divider
 """
 
 # VLO levels at which the load fixture is held, since its current falls as VLO rises

@@ -36,7 +36,7 @@ XO1P above out2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 XO1N above out2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * timeout
-* about 90 kOhm into 1 pF closes the window 60 to 110 ns after READY rises over the corners
+* about 90 kOhm into 1 pF closes the window 50 to 105 ns after READY rises over the corners
 XRD1 READY rd1 VSS sky130_fd_pr__res_high_po w=0.35 l=45
 XRD2 rd1 rdel VSS sky130_fd_pr__res_high_po w=0.35 l=45
 XCD rdel VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
@@ -78,7 +78,7 @@ XPO nl pref VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8
 XND nl nl VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * G2 pull-down
-* 15 times the reference, 150 uA, moves the 26 pF hold about 6 mV/ns besides M3
+* 15 times the reference, 150 uA at tt, moves the 26 pF hold about 6 mV/ns besides M3
 XNM an nl VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=32.9 ps=43.86
 * thick-oxide switch, G2 sits 2.2 to 3.4 V above VSS
 XNS G2 on an VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32

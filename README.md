@@ -1,16 +1,17 @@
 # hoisink
 
-hoisink is a current-sinking linear regulator IP on SKY130. It holds VLO, the floating low rail of four pulse-triggered level shifters, at 3.30 V from a 5 V rail, and absorbs the charge that they dump into VLO on every rising edge. It only sinks. A switched standing source of about 300 uA feeds VLO from VHI, and the loop sinks that current plus the load's through a 1:8 NMOS mirror that fires an array of substrate PNPs. A 300 pF MIM capacitor holds VLO until the loop responds, and a local path through the held gate G2 of M2 fires the mirror within nanoseconds of an edge. EN puts the regulator to sleep, where a passive divider rests VLO near its target.
+hoisink is a current-sinking linear regulator IP on SKY130. It holds VLO, the floating low rail of four pulse-triggered level shifters, at 3.30 V from a 5 V rail, and absorbs the charge that they dump into VLO on every rising edge. It only sinks. A switched standing source of about 300 uA feeds VLO from VHI, and the loop sinks that current plus the load's through a 1:8 NMOS mirror that fires an array of substrate PNPs. A 300 pF MIM capacitor holds VLO until the loop responds, and a local path through the held gate G2 of M2 fires the mirror within nanoseconds of an edge. EN puts the regulator to sleep, where a passive divider rests VLO near its target, and after EN a wake-up assist pulls G2 down while VLO still stands well above it.
 
 ```
  VHI ──┬──────────────────────────────────┐
        │ standing source (READY)    R3 sleep path
  VLO ──┴──┬──────────┬───────────┬────────┴──────────┬── decap 300 pF ── VSS
           │          │           │                   │
-        R1/Cff     M1 diode     R4 ── B ── Q1..Q20   load (testbench fixture)
+        R1/Cff     M1 diode     R4 ── B ── Q1..Q16   load (testbench fixture)
           │FB        │ G2 ─ M2   │        (pnp_05v5, collector = substrate)
           │          │      └─ DRIVE ── M4 : M5 (x8) ── B
         R2 to VSS   M3 ─ 420 Ohm ─ EN switch ── VSS
+          │          └─ G2 ── hoisink_assist (comparator on its own VLO string, window after READY)
           │          │
  VREF ─ hoisink_ota ─ OUT (Rz, Cc, clamps, sleep preset)
           │
@@ -19,31 +20,32 @@ hoisink is a current-sinking linear regulator IP on SKY130. It holds VLO, the fl
 
 ## Results
 
-All figures are from one clean clone at commit afb2c92 on 2026-12-23, from `signoff run --release` of signoff/hoisink.toml and of signoff/hoisink_core.toml, at the corners tt, ss_cold and ff_hot. The whole regulator is simulated with the C-only extraction of the drawn stage and sink and the schematic of the bias block, OTA, divider and decap, with estimated wire loads at the top level. doc/results.md has the full tables of those runs.
+All figures are from `signoff run --release` of signoff/hoisink.toml and of signoff/hoisink_core.toml at commit RELEASE_COMMIT on 2026-12-23, at the corners tt, ss_cold and ff_hot. The whole regulator is simulated with the C-only extraction of the drawn stage and sink and the schematic of the bias block, OTA, divider, decap and wake-up assist, with estimated wire loads at the top level. doc/results.md has the full tables of those runs.
 
 | Row | Limit | Worst over the corners | Netlist | Status |
 |---|---|---|---|---|
 | Static VLO, zero load and 4 mA | 3.22 to 3.38 V | 3.297 to 3.306 V | extracted core | met |
-| Static VLO, 30 mismatch samples at tt | 3.22 to 3.38 V | 3.280 to 3.316 V | extracted core | met |
-| Regulation through a burst (settled error) | 80 mV | 7.1 mV (ff_hot) | extracted core | met |
-| Peak overshoot during a burst | 250 mV | 154 mV (ff_hot) | extracted core | met |
-| Peak undershoot during a burst | 80 mV | 11.1 mV (ff_hot) | extracted core | met |
-| Recovery to within 20 mV after each edge | 100 ns | 80.3 ns (ss_cold) | extracted core | met |
-| Current pushed out of VLO across the static window | 500 uA | 326 uA (ff_hot) | extracted core | met |
-| Active power at tt, load excluded | 4.5 mW | 1.63 mW | extracted core | met |
-| Wake-up from EN to VLO within 20 mV of its settled level | 200 ns | 135 ns (tt) | extracted core | met |
-| VLO error after a supply ramp | 80 mV | 3.0 mV (ss_cold) | extracted core | met |
-| Sleep current at tt | 10 uA | 9.28 uA | extracted core | met |
-| Sleep rest of VLO | 3.300 to 3.465 V | 3.277 V (ss_cold), 3.613 V (ff_hot) | extracted core | missed, out of reach |
-| Phase margin at standing and at 8 mA | 45 degrees | 68.7 degrees (tt) and 61.8 degrees (ff_hot) | extracted core | met |
-| Rise of VLO on one edge, core alone with GATE held | 250 mV | 156 mV (ss_cold) | extracted core | met |
+| Static VLO, 30 mismatch samples at tt | 3.22 to 3.38 V | 3.280 to 3.318 V | extracted core | met |
+| Regulation through a burst (settled error) | 80 mV | 6.2 mV (ff_hot) | extracted core | met |
+| Peak overshoot during a burst | 250 mV | 148 mV (ff_hot) | extracted core | met |
+| Peak undershoot during a burst | 80 mV | 15.4 mV (ff_hot) | extracted core | met |
+| Recovery to within 20 mV after each edge | 100 ns | 75.2 ns (ss_cold) | extracted core | met |
+| Current pushed out of VLO across the static window | 500 uA | 327 uA (ff_hot) | extracted core | met |
+| Active power at tt, load excluded | 4.5 mW | 1.81 mW | extracted core | met |
+| Wake-up from EN to VLO within 20 mV of its settled level | 200 ns | 59.7 ns (tt) | extracted core | met |
+| VLO error after a supply ramp | 80 mV | 2.8 mV (ss_cold) | extracted core | met |
+| Sleep current at tt | 10 uA | 9.32 uA | extracted core | met |
+| Sleep rest of VLO | 3.300 to 3.465 V | 3.291 V (ss_cold), 3.629 V (ff_hot) | extracted core | missed, out of reach |
+| Phase margin at standing and at 8 mA | 45 degrees | 68.8 degrees (tt) and 63.2 degrees (tt) | extracted core | met |
+| Rise of VLO on one edge, core alone with GATE held | 250 mV | 147 mV (ss_cold) | extracted core | met |
 | DRC (Magic and KLayout) and LVS of the stage and sink | clean | no violation, both match | drawn layout | met |
-| Model against transistors on overshoot | 25 mV | 19.3 mV (ff_hot) | model against extracted core | met |
-| Overshoot, stretch | 150 mV | 154 mV (ff_hot) | extracted core | missed, stretch |
-| VLO noise, 10 kHz to 10 MHz, from .noise | none | 264 to 352 uVrms | extracted core | stretch, printed |
+| Model against transistors on overshoot | 25 mV | 1.1 mV (tt) | model against extracted core | met |
+| Overshoot, stretch | 150 mV | 148 mV (ff_hot) | extracted core | met, stretch |
+| VLO noise, 10 kHz to 10 MHz, from .noise | none | 263 to 352 uVrms | extracted core | stretch, printed |
+| Least rejection of VHI and VDD, 10 kHz to 10 MHz | none | 28.7 dB (VHI, ff_hot), 30.2 dB (VDD, ss_cold) | extracted core | stretch, printed |
 | Static yield from the model, 3 mismatch samples | none | 100 % | model from extracted core | stretch, printed |
 
-The sleep rest cannot meet its window over the whole VHI range with a passive path, as doc/attempts/sleep_rest_1.md shows, and the row is recorded as out of reach. The seven corner crossings outside the locked corners (doc/crossings.md) meet every gating row except the wake-up at ss, 125 C with VHI at 5.25 V (214 ns against 200 ns), which is listed with three recorded attempts. signoff/pending lists every row and planted fault that is not met or not built yet.
+The sleep rest cannot meet its window over the whole VHI range with a passive path, as doc/attempts/sleep_rest_1.md shows, and the row is recorded as out of reach. The seven corner crossings outside the locked corners (doc/crossings.md) meet every gating row, and the wake-up stays within 200 ns in ten mismatch samples at ss_cold, ff_hot and the three slowest crossings. The project's own rows of the wake-up assist (doc/assist.md) are met at every corner and crossing. signoff/pending lists every row and planted fault that is not met or not built yet.
 
 doc/datasheet.md is the user guide: pins, operation, sleep and wake-up, the results at every corner with their plots, the crossings, mismatch, noise, layout and the design choices.
 
@@ -65,7 +67,7 @@ Run the tests and `signoff run` on every configuration (this is the command that
 
 `make check` first builds the gm/ID and delay tables of `make tables` into build/gmid and draws the stage and sink into build/gds (`make layout`), which the sign-off of both configurations needs. The whole of .ci/run took 403 s on 8 cores on 2026-12-23, in a clean clone of commit 3d93a62 with an empty HOME.
 
-Longer runs stay outside CI, and their results are recorded: `make crossings` runs the block benches, the core, static, loop and wake-up benches and the burst at seven corner crossings (doc/crossings.md, about 5 minutes), `make en-midburst` runs a burst with EN falling in its middle, `make load-char` characterises the load fixture, and `make layout-png` draws the layout pictures of doc/.
+Longer runs stay outside CI, and their results are recorded: `make crossings` runs the block benches, the core, static, loop, wake-up, sink-only, EN-chatter and model benches and the burst at seven corner crossings (doc/crossings.md, about 10 minutes), `make wakeup-mismatch` runs the wake-up with ten mismatch samples at ss_cold, ff_hot and the three slowest crossings, `make plot-psrr`, `make long-burst` and `make vhi-late` give the supply rejection, bursts of up to 2 us and VHI rising after EN at the three corners, `make en-midburst` runs a burst with EN falling in its middle, `make load-char` characterises the load fixture, and `make layout-png` draws the layout pictures of doc/.
 
 ## Where things are
 
@@ -75,7 +77,7 @@ Longer runs stay outside CI, and their results are recorded: `make crossings` ru
 | layout/ | the gdstk script that draws the stage and sink |
 | benches/ | testbenches of the sign-off rows, the load fixture and extra runs |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| sweeps/ | configurations of the runs outside CI, the corner crossings and extra runs at tt |
+| sweeps/ | configurations of the runs outside CI, the corner crossings and extra runs |
 | tools/ | gm/ID tables, wrdata reader, load profile, burst figures, results page, plots |
 | tests/ | unit tests, their input cases and the planted faults |
 | doc/ | datasheet, design review, block notes, failures and attempts |

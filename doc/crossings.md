@@ -24,17 +24,23 @@ which draws the layout, calls `signoff run sweeps/crossings.toml -j 4` and copie
 |---|---|---|
 | bias_block | benches/blocks/bias_block.sp | start within 50 ns of EN and of a supply ramp, READY within 50 ns and at VDD, 40 uA from VDD, core off with EN low |
 | ota_block | benches/blocks/ota_block.sp | 300 uA from VDD, DC gain at least 40 dB, GBW at least 60 MHz into M3's gate |
+| assist_block | benches/blocks/assist_block.sp | comparator trip 35 to 80 mV above 3.30 V on a slow sweep, printed window and pull-down |
 | core_edge | benches/core_edge.sp | rise of VLO on one load edge at most 250 mV, drawn stage and sink with GATE held |
 | static | benches/static.sp | VLO within 3.22 to 3.38 V at zero load and at 4 mA |
 | loop | benches/loop.sp | phase margin at least 45 degrees at standing and at 8 mA |
-| wakeup | benches/wakeup.sp | VLO within 20 mV of its final level at most 200 ns after EN |
+| wakeup | benches/wakeup.sp | VLO within 20 mV of its final level at most 200 ns after EN, assist window closed within 150 ns, assist off at a load edge 200 ns after EN |
 | burst | benches/burst.sp | settled error 80 mV, overshoot 250 mV, undershoot 80 mV, recovery 100 ns |
+| enchatter | benches/enchatter.sp | assist on for under 1 ns through a burst, and after a 100 ns EN low between two bursts |
+| sinkonly | benches/sinkonly.sp | current pushed out of VLO at most 500 uA across the static window |
+| model | model/run.py | model within 25 mV of the transistors on the overshoot |
 
 The block rows are the budgets of the architecture's block table. The regulator rows carry the specification's limits. The OTA's systematic offset, its sleep preset error, the bias block's sleep leakage, the power over the burst and the 150 mV overshoot stretch are printed without gating. The OTA's offset budget is a 3 sigma mismatch figure, and the crossings load no mismatch.
 
+`make wakeup-mismatch` runs the wake-up with ten mismatch samples at ss_cold and ff_hot (signoff/hoisink.toml) and at ss_cold_high, ss_hot_high and ff_rc_high, the three slowest crossings, with fixed seeds.
+
 ## Results
 
-`make crossings` ran on 2026-12-23 on the cells and layout with the OTA preset fed from VHI and the wake-up bench taking its reference 7.8 us after EN, and took 4.7 minutes of wall time on four cores. The bias block, OTA, divider and decap are simulated from the schematic netlists of cells/ with the top level's estimated wire loads, and the stage and sink from their C-only extraction. The verdict was SIGNOFF FAIL, with 19 of 20 gating rows met at every crossing. Wake-up misses at ss_hot_high.
+`make crossings` ran on 2026-12-23 in the tree of commit ae148db, with the wake-up assist, the sink of 16 PNPs and R4 of about 1.3 kOhm, and took 14 minutes of wall time on four cores while other runs shared the machine. The bias block, OTA, divider, decap and assist are simulated from the schematic netlists of cells/ with the top level's estimated wire loads, and the stage and sink from their C-only extraction. The verdict was SIGNOFF PASS, with all 27 gating rows met at every crossing.
 
 | Row | Unit | ss_cold_high | ff_hot_low | ss_hot | ff_cold | ss_rc_low | ff_rc_high | ss_hot_high |
 |---|---|---|---|---|---|---|---|---|
@@ -51,20 +57,37 @@ The block rows are the budgets of the architecture's block table. The regulator 
 | ota_gbw | MHz | 84.27 | 61.99 | 60.35 | 85.94 | 81.53 | 62.86 | 60.35 |
 | ota_offset (printed) | mV | 0.8448 | -0.595 | -0.03639 | 0.4138 | 0.9086 | -0.5449 | -0.03639 |
 | ota_preset (printed) | mV | 0.9534 | 9.191 | -13.69 | 13.4 | 2.744 | -5.38 | -4.085 |
-| core_edge | mV | 140.7 | 162 | 159.8 | 172.8 | 186.9 | 135.5 | 135.8 |
-| static_zero_load | V | 3.303 | 3.296 | 3.298 | 3.301 | 3.303 | 3.296 | 3.299 |
-| static_4ma | V | 3.306 | 3.301 | 3.303 | 3.304 | 3.306 | 3.302 | 3.303 |
-| phase_margin_standing | deg | 68.99 | 69.01 | 69.82 | 65.87 | 67.49 | 70.02 | 70.74 |
-| phase_margin_8ma | deg | 62.56 | 61.86 | 50.84 | 58.28 | 61.45 | 66.52 | 51.01 |
-| wakeup | ns | 160 | 16 | 21.11 | 89.4 | 16.14 | 184.4 | **214.4** |
-| function (settled error) | mV | 3.616 | 8.412 | 3.314 | 1.748 | 3.334 | 13.41 | 6.587 |
-| overshoot | mV | 129.4 | 136.2 | 121.4 | 154.5 | 122.9 | 140.4 | 131.9 |
-| undershoot | mV | 7.699 | 6.467 | 0.723 | 14.44 | 8.129 | 13.12 | 9.988 |
-| recovery | ns | 45.69 | 67.13 | 89.82 | 34.37 | 62.16 | 38.49 | 36.33 |
-| overshoot_stretch (150 mV) | mV | 129.4 | 136.2 | 121.4 | 154.5 | 122.9 | 140.4 | 131.9 |
-| power (printed) | mW | 1.761 | 1.49 | 1.128 | 2.323 | 1.596 | 1.634 | 1.628 |
+| core_edge | mV | 131.5 | 153 | 151.3 | 161.8 | 173.4 | 128.3 | 127.8 |
+| static_zero_load | V | 3.303 | 3.296 | 3.298 | 3.301 | 3.303 | 3.297 | 3.299 |
+| static_4ma | V | 3.306 | 3.3 | 3.303 | 3.304 | 3.306 | 3.302 | 3.303 |
+| phase_margin_standing | deg | 68.96 | 69.09 | 69.89 | 65.75 | 67.49 | 70.07 | 70.8 |
+| phase_margin_8ma | deg | 62.23 | 66.25 | 55.01 | 57.72 | 61.12 | 68.09 | 55.2 |
+| wakeup | ns | 70.88 | 0 | 0 | 42.28 | 0 | 62.59 | 67.17 |
+| function (settled error) | mV | 4.436 | 7.919 | 2.527 | 1.089 | 3.243 | 13.25 | 6.598 |
+| overshoot | mV | 122 | 129 | 113.7 | 147.8 | 115.5 | 134.2 | 124.4 |
+| undershoot | mV | 9.541 | 5.352 | 1.466 | 15.32 | 7.408 | 17.42 | 16.61 |
+| recovery | ns | 39.36 | 56.57 | 69.43 | 30.46 | 59.24 | 37.76 | 35.19 |
+| sink_only | uA | 299.1 | 228.2 | 178.4 | 393.7 | 290.3 | 245.6 | 251.8 |
+| model_agreement | mV | 0.9671 | 0.4998 | 0.6236 | 2.191 | 1.515 | 1.198 | 0.1539 |
+| overshoot_stretch (150 mV) | mV | 122 | 129 | 113.7 | 147.8 | 115.5 | 134.2 | 124.4 |
+| power (printed) | mW | 1.919 | 1.724 | 1.296 | 2.538 | 1.773 | 1.834 | 1.811 |
+| assist_threshold | mV | 51.54 | 67.28 | 58.07 | 54.8 | 56.19 | 63.08 | 58.08 |
+| assist_window | ns | 86.37 | 67.06 | 107.7 | 53.28 | 58.39 | 103.2 | 107.7 |
+| assist_edge |  | 0.00015 | 0.0002 | 0.00013 | 0.00019 | 9.9e-05 | 0.00019 | 0.00019 |
+| assist_burst | ns | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| assist_chatter | ns | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 
-Negative ramp times mean that the bias and READY were up before VDD reached 1.6 V. The bias block, the OTA and the divider work at every crossing. Wake-up takes 214.4 ns at ss_hot_high against 200 ns, and 184.4 ns at ff_rc_high. Of the other rows, the recovery at ss_hot (89.8 ns against 100 ns), the OTA's GBW at ss_hot (60.4 MHz against 60 MHz) and the 8 mA phase margin at ss_hot (50.8 degrees against 45) have the least margin. The 150 mV overshoot stretch is missed at ff_cold only (154.5 mV). ota_preset is measured against the block bench's own M3 current of 21 uA, not against each crossing's standing current.
+Negative ramp times mean that the bias and READY were up before VDD reached 1.6 V. The bias block, the OTA, the divider and the assist work at every crossing. The wake-up takes at most 70.9 ns (ss_cold_high), and 0 ns where VHI is 4.75 V and VLO rests within 20 mV of its settled level. Of the other rows, the OTA's GBW at ss_hot (60.4 MHz against 60 MHz), the 8 mA phase margin at ss_hot (55.0 degrees against 45), the undershoot at ff_rc_high and ss_hot_high (17.4 and 16.6 mV, near the 20 mV band beyond which the recovery lengthens) and sink_only at ff_cold (394 uA against 500 uA) have the least margin. The 150 mV overshoot stretch is met at every crossing (147.8 mV at ff_cold). ota_preset is measured against the block bench's own M3 current of 21 uA, not against each crossing's standing current. The model's distance from the transistors is at most 2.2 mV (ff_cold, doc/model.md).
+
+With ten mismatch samples each (`make wakeup-mismatch`, same tree, extracted core), the wake-up took:
+
+| Corner | Wake-up, ten samples | Over 200 ns |
+|---|---|---|
+| ss_cold | 0 to 135 ns | 0 |
+| ff_hot | 39 to 118 ns | 0 |
+| ss_cold_high | 58 to 148 ns | 0 |
+| ss_hot_high | 60 to 186 ns | 0 |
+| ff_rc_high | 54 to 179 ns | 0 |
 
 ## Misses found and mended
 
@@ -80,12 +103,14 @@ The first run of the crossings, with the stage and sink of commit 1d55f71, misse
 
 The sizes were chosen from about forty scratch variants of the cells, each run through the burst, loop and core_edge benches at six corners with `signoff sim` on the schematic. A larger R4 alone shortens the ss_hot recovery (R4 of 8 um: 77 ns) but lets the PNP base hold the sink on after the edge, so the undershoot at ff_hot and ff_rc_high passes 20 mV and VLO then creeps back over more than 100 ns. A wider M1 undoes that but lengthens core_edge. A larger hold or M2 shortens core_edge but takes the 8 mA margin at ss_hot below 45 degrees, and fewer PNPs give it back. A faster OTA output branch and a larger feed-forward capacitor were also tried and made the undershoot at the fast corners worse. The table of the final run above is on the extracted core.
 
-## Open miss: wake-up at ss_hot_high
+The 150 mV overshoot stretch was then missed at ff_cold (154.5 mV) and ff_hot (154.2 mV). R4 was raised to about 1.3 kOhm and the PNP array cut to 16 devices (doc/attempts/overshoot_stretch_5.md), which meets it at every corner and crossing and also widened the thin margins of the 8 mA phase margin and the recovery at ss_hot. A shorter mirror (attempt 4) and a filter between M1 and G2 (attempt 6) also met 150 mV, but broke the wake-up or the 8 mA margin.
 
-At ss, 125 C, VDD 1.71 V and VHI 5.25 V with high passives the sleep path rests VLO at 3.62 V, the highest rest of any crossing, while the loop has its least gain at the standing point. The sink pulls VLO to about 3.42 V within 100 ns of EN, and the last 100 mV settle with a time constant near 90 ns. The OTA's sleep preset now follows VHI and the resistor corner, which took the wake-up there from 273 to 214 ns and at ff_rc_high from 545 to 184 ns (doc/attempts/wakeup_ss_hot_high_3.md). The row still misses by about 15 ns, and with ten mismatch samples 9 of 10 miss on the schematic.
+## Wake-up at ss_hot_high, mended by the assist
 
-Until the wake-up bench ran to 8 us, it took VLO 2.1 us after EN as the final level. Cc settles with a time constant near 1.5 us, so that reference hid the error that a preset leaves. A G2 standing feed with a preset set high when hot read 188.5 ns there, but took 476 ns against the settled level and broke ff_hot, and was withdrawn (doc/attempts/wakeup_ss_hot_high_2.md, doc/failures.md). A larger OTA Rz and more of the hold on ENB_INT each cost another row (doc/attempts/wakeup_ss_hot_high_1.md). The row stays listed in signoff/pending.
+At ss, 125 C, VDD 1.71 V and VHI 5.25 V with high passives the sleep path rests VLO at 3.64 V, the highest rest of any crossing, while the loop has its least gain at the standing point. Before the assist, the last 100 mV settled with a time constant near 90 ns and the wake-up took 214.4 ns, with 9 of 10 mismatch samples over 200 ns (doc/attempts/wakeup_ss_hot_high_1.md to _3.md). A larger OTA Rz, more of the hold on ENB_INT, a G2 standing feed and a smaller Cc each cost another row or fell short. More standing current or OTA gain would have cost sink_only at ff_cold or the 8 mA margin at ss_hot (rows 24 and 25 of doc/design_review.rst).
+
+The wake-up assist (doc/assist.md) pulls G2 down in a window after READY while VLO stands more than about 55 mV above 3.30 V, and the sink follows at full strength. The wake-up there now takes 67.2 ns, and 60 to 186 ns in ten mismatch samples (`make wakeup-mismatch`). The assist does not act at the crossings with VHI at 4.75 V, where VLO rests below its trip point, and its on-time through a burst and after a short EN low is zero at every crossing.
 
 ## What was not run
 
-The crossings load no mismatch, so the offset budget and the static rows under mismatch are judged only at the locked corners. The wake-up was run with ten mismatch samples at tt, ss_cold, ff_hot, ff_rc_high and ss_hot_high in scratch runs on the schematic only (doc/attempts/wakeup_ss_hot_high_3.md), and no row holds it. The power-up, sleep, sink-only and noise benches are not part of `make crossings`.
+The crossings load no mismatch, so the offset budget and the static rows under mismatch are judged only at the locked corners. The wake-up is run with ten mismatch samples at five corners by `make wakeup-mismatch`, and no row of the crossings holds those samples. The power-up, sleep and noise benches are not part of `make crossings`. VHI between the crossings' 4.75 and 5.25 V was run only for the wake-up, at ss_hot and ss_rc_low with VHI at 4.85, 4.9 and 4.95 V (`signoff sim sweeps/crossings.toml wakeup --corner ss_hot,ss_rc_low --at vhi=4.85,4.9,4.95`, extracted core): 79.8, 72.7 and 157.3 ns at ss_hot and 98.5, 59.8 and 56.2 ns at ss_rc_low, all without mismatch. The longest, at ss_hot and 4.95 V, is the case where VLO comes to rest about 20 mV below its settled level after the assist stops, at the edge of the band, and the loop lifts it the last millivolts at its standing bandwidth.

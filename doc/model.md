@@ -92,42 +92,42 @@ From the model benches of the agreement runs below. The corners load no mismatch
 
 ## Model against the transistors
 
-Each corner was run on 2026-12-23 with `signoff sim signoff/hoisink.toml model --corner NAME --out build/model_helper/NAME`, in the working tree at commit 030e9f9 with the model of this page. The transistor figures come from the runs that the model bench makes itself: the burst (benches/burst.sp, measured by tools/burst_metrics.py), benches/static.sp and benches/noise.sp, on the extracted stage and sink and the schematic of the bias block, OTA, divider and decap. The sink figures of the transistors are the transient of the extracted sink alone in the core deck. The noise of the transistors is the .noise estimate of benches/noise.sp.
+The figures below are from the model bench of `signoff run signoff/hoisink.toml` on 2026-12-23 at commit ae148db, with the sink of 16 PNPs and R4 of about 1.3 kOhm and the wake-up assist. The model of this page was built and first checked on the earlier sink of 20 PNPs and 1.1 kOhm (commit 030e9f9), where it read 1.2, 0.1 and 0.1 mV from the transistors' overshoot. The transistor figures come from the runs that the model bench makes itself: the burst (benches/burst.sp, measured by tools/burst_metrics.py), benches/static.sp and benches/noise.sp, on the extracted stage and sink and the schematic of the bias block, OTA, divider, decap and assist. The sink figures of the transistors are the transient of the extracted sink alone in the core deck. The noise of the transistors is the .noise estimate of benches/noise.sp.
 
 | Figure | tt, model | tt, transistors | ss_cold, model | ss_cold, transistors | ff_hot, model | ff_hot, transistors |
 |---|---|---|---|---|---|---|
-| overshoot (mV) | 134.1 | 135.3 | 113.5 | 113.4 | 154.3 | 154.2 |
-| undershoot (mV) | 6.6 | 6.1 | 5.0 | 6.2 | 9.8 | 11.1 |
-| static error at 0 mA (mV) | +0.80 | +0.38 | +2.57 | +2.86 | -2.39 | -2.90 |
-| static error at 4 mA (mV) | +3.54 | +3.77 | +5.47 | +6.28 | +0.85 | +0.56 |
-| VLO noise, 10 kHz to 10 MHz (uVrms) | 316.8 | 305.7 | 272.6 | 263.9 | 365.7 | 351.8 |
-| sink peak on the drive pulse (mA) | 4.813 | 4.809 | 4.582 | 4.527 | 6.094 | 6.088 |
-| sink charge in the pulse (pC) | 99.1 | 98.4 | 90.5 | 89.7 | 120.8 | 120.1 |
-| sink tail after the pulse (pC) | 8.50 | 8.61 | 6.17 | 6.23 | 16.00 | 16.17 |
-| overshoot_error_mv | 1.2 | | 0.1 | | 0.1 | |
+| overshoot (mV) | 126.5 | 127.7 | 106.1 | 106.0 | 148.3 | 147.5 |
+| undershoot (mV) | 6.5 | 6.0 | 4.7 | 5.7 | 14.1 | 15.4 |
+| static error at 0 mA (mV) | +0.80 | +0.66 | +2.56 | +2.74 | -2.39 | -2.73 |
+| static error at 4 mA (mV) | +3.36 | +3.57 | +5.30 | +6.05 | +0.61 | +0.34 |
+| VLO noise, 10 kHz to 10 MHz (uVrms) | 316.2 | 305.4 | 271.4 | 263.2 | 366.0 | 352.2 |
+| sink peak on the drive pulse (mA) | 5.298 | 5.289 | 4.943 | 4.856 | 6.431 | 6.423 |
+| sink charge in the pulse (pC) | 109.1 | 108.2 | 100.6 | 99.7 | 128.6 | 127.7 |
+| sink tail after the pulse (pC) | 11.05 | 11.20 | 8.26 | 8.36 | 18.88 | 19.23 |
+| overshoot_error_mv | 1.1 | | 0.2 | | 0.8 | |
 
-The model holds the overshoot within 1.2 mV and the undershoot within 1.3 mV of the transistors at the three corners, against an aim of 10 mV and 5 mV and the 25 mV of the agreement row. It reads slightly low on the undershoot at ss_cold and ff_hot and on the overshoot at tt. The sink term alone matches the extracted sink within 1.2 % on the peak and charge of the pulse and within 1.3 % on its tail at the three corners. At the crossings its tail is within 2.0 % where it exceeds 5 pC, and 6 to 9 % low where it is small (1.15 against 1.26 pC at ff_cold, 1.65 against 1.76 pC at ss_rc_low). Of the static error at 4 mA, about 3 mV at VLO comes from the OTA's finite DC gain. The model's noise is 3 to 4 % above the .noise estimate.
+The model holds the overshoot within 1.1 mV and the undershoot within 1.3 mV of the transistors at the three corners, against an aim of 10 mV and 5 mV and the 25 mV of the agreement row. It reads slightly low on the overshoot at tt and on the undershoot at ss_cold and ff_hot. The sink term alone matches the extracted sink within 1.8 % on the peak and charge of the pulse and within 1.8 % on its tail at the three corners. Of the static error at 4 mA, about 3 mV at VLO comes from the OTA's finite DC gain. The model's noise is 3 to 4 % above the .noise estimate.
 
 An earlier form of the model had the sink as one static curve of drive behind one first-order lag, held the load at 3.3 V and biased the OTA from an ideal 10 uA. It read the overshoot 7.4 to 19.3 mV low and the undershoot up to 9 mV low at the same corners. Of the changes, the bias block moved the undershoot at ff_hot the most, because it raises the OTA's Gm there by about a quarter.
 
 ## Corner crossings
 
-Each crossing was run on 2026-12-23 with `signoff sim sweeps/crossings.toml model --corner NAME --out build/model_helper/x_NAME`, in the same tree and on the same netlists as above (extracted stage and sink, schematic bias block, OTA, divider and decap). The three corners of the agreement runs are repeated at the top for comparison.
+Each crossing was run on 2026-12-23 by `make crossings` in the tree of commit ae148db, on the same netlists as above (extracted stage and sink, schematic bias block, OTA, divider, decap and assist). The three corners of the agreement runs are repeated at the top for comparison.
 
 | Corner | Process, VDD, VHI, temperature | Overshoot, model (mV) | Overshoot, transistors (mV) | Model minus transistors (mV) | Undershoot, model (mV) | Undershoot, transistors (mV) | Model minus transistors (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | tt, 1.80 V, 5.00 V, 27 C | 134.1 | 135.3 | -1.2 | 6.6 | 6.1 | +0.5 |
-| ss_cold | ss, 1.71 V, 4.75 V, -40 C | 113.5 | 113.4 | +0.1 | 5.0 | 6.2 | -1.2 |
-| ff_hot | ff, 1.89 V, 5.25 V, 125 C | 154.3 | 154.2 | +0.1 | 9.8 | 11.1 | -1.3 |
-| ss_cold_high | ss, 1.89 V, 5.25 V, -40 C | 128.3 | 129.4 | -1.1 | 7.0 | 7.7 | -0.7 |
-| ff_hot_low | ff, 1.71 V, 4.75 V, 125 C | 135.5 | 136.2 | -0.7 | 5.5 | 6.5 | -1.0 |
-| ss_hot | ss, 1.71 V, 4.75 V, 125 C | 120.9 | 121.4 | -0.5 | 4.1 | 0.7 | +3.4 |
-| ff_cold | ff, 1.89 V, 5.25 V, -40 C | 152.3 | 154.5 | -2.2 | 14.1 | 14.4 | -0.3 |
-| ss_rc_low | ss, 1.71 V, 4.75 V, -40 C, R and C low | 124.2 | 122.9 | +1.3 | 6.8 | 8.1 | -1.3 |
-| ff_rc_high | ff, 1.89 V, 5.25 V, 125 C, R and C high | 141.4 | 140.4 | +1.0 | 12.9 | 13.1 | -0.2 |
-| ss_hot_high | ss, 1.71 V, 5.25 V, 125 C | 131.5 | 131.9 | -0.4 | 7.9 | 10.0 | -2.1 |
+| tt | tt, 1.80 V, 5.00 V, 27 C | 126.5 | 127.7 | -1.1 | 6.5 | 6.0 | +0.6 |
+| ss_cold | ss, 1.71 V, 4.75 V, -40 C | 106.1 | 106.0 | +0.2 | 4.7 | 5.7 | -1.0 |
+| ff_hot | ff, 1.89 V, 5.25 V, 125 C | 148.3 | 147.5 | +0.8 | 14.1 | 15.4 | -1.3 |
+| ss_cold_high | ss, 1.89 V, 5.25 V, -40 C | 121.0 | 122.0 | -1.0 | 7.9 | 9.5 | -1.7 |
+| ff_hot_low | ff, 1.71 V, 4.75 V, 125 C | 128.5 | 129.0 | -0.5 | 4.7 | 5.4 | -0.6 |
+| ss_hot | ss, 1.71 V, 4.75 V, 125 C | 113.0 | 113.7 | -0.6 | 3.7 | 1.5 | +2.3 |
+| ff_cold | ff, 1.89 V, 5.25 V, -40 C | 145.6 | 147.8 | -2.2 | 14.9 | 15.3 | -0.4 |
+| ss_rc_low | ss, 1.71 V, 4.75 V, -40 C, R and C low | 117.0 | 115.5 | +1.5 | 6.2 | 7.4 | -1.2 |
+| ff_rc_high | ff, 1.89 V, 5.25 V, 125 C, R and C high | 135.3 | 134.1 | +1.2 | 17.0 | 17.4 | -0.4 |
+| ss_hot_high | ss, 1.71 V, 5.25 V, 125 C | 124.2 | 124.4 | -0.2 | 13.3 | 16.6 | -3.3 |
 
-Over the three corners and the seven crossings the model is within 2.2 mV of the transistors on the overshoot and within 3.4 mV on the undershoot. It reads low at 6 of the 10 on the overshoot (by at most 2.2 mV, at ff_cold) and at 8 of the 10 on the undershoot (by at most 2.1 mV, at ss_hot_high), and it reads the undershoot 3.4 mV high at ss_hot.
+Over the three corners and the seven crossings the model is within 2.2 mV of the transistors on the overshoot and within 3.3 mV on the undershoot. It reads low at 6 of the 10 on the overshoot (by at most 2.2 mV, at ff_cold) and at 8 of the 10 on the undershoot (by at most 3.3 mV, at ss_hot_high), and it reads the undershoot 2.3 mV high at ss_hot.
 
 ## Core alone
 

@@ -1,8 +1,8 @@
 # overshoot_stretch, attempt 4: a short-channel mirror and a larger R4
 
-Attempts 1 to 3 were made on the stage and sink before R4, M1, M2, the hold and the PNP array were resized (doc/crossings.md). This attempt and the next start from today's sizes, where the burst reads 154.2 mV at ff_hot and 154.5 mV at the crossing ff_cold on the extracted core.
+Attempts 1 to 3 were made on the stage and sink before R4, M1, M2, the hold and the PNP array were resized (doc/crossings.md). This attempt and the next start from the sizes after that resize, where the burst reads 154.2 mV at ff_hot and 154.5 mV at the crossing ff_cold on the extracted core.
 
-## Where the overshoot comes from today
+## Where the overshoot comes from
 
 A copy of benches/burst.sp that also saves OUT, G2, DRIVE, B and FB was run at ff_hot and ff_cold in a scratch copy (extracted stage and sink). The largest peak follows the rising edge at 3.1 us.
 

@@ -38,4 +38,4 @@ Static VLO stayed within 3.296 to 3.306 V at every corner and crossing, and with
 
 ## Result
 
-The filter takes the overshoot to 145.4 mV at ff_hot and 137.9 mV at ff_cold, and it lowers the undershoot at every fast corner. It costs 7 degrees of the 8 mA margin at ss_hot (47.7 degrees, below today's 50.8), and it lengthens the wake-up by 12 to 22 ns at seven of the ten corners. Only ss_hot, ss_rc_low and ff_hot_low, which wake within 21 ns, are unchanged. At ss_hot_high the wake-up takes 232.7 ns against 214.4 ns today, and at ff_rc_high 198.5 ns, 1.5 ns inside its row. At tt VLO is still 74.7 mV above its final level 100 ns after EN, against 48.8 mV in attempt 5, so VLO comes down more slowly after the kick of ENB_INT on G2. Why the filter slows that descent was not investigated. The change was not kept, and attempt 5 stays the kept version.
+The filter takes the overshoot to 145.4 mV at ff_hot and 137.9 mV at ff_cold, and it lowers the undershoot at every fast corner. It costs 7 degrees of the 8 mA margin at ss_hot (47.7 degrees, below the earlier 50.8), and it lengthens the wake-up by 12 to 22 ns at seven of the ten corners. Only ss_hot, ss_rc_low and ff_hot_low, which wake within 21 ns, are unchanged. At ss_hot_high the wake-up takes 232.7 ns against 214.4 ns before these attempts, and at ff_rc_high 198.5 ns, 1.5 ns inside its row. At tt VLO is still 74.7 mV above its final level 100 ns after EN, against 48.8 mV in attempt 5, so VLO comes down more slowly after the kick of ENB_INT on G2. Why the filter slows that descent was not investigated. The change was not kept, and attempt 5 stays the kept version.

@@ -16,7 +16,7 @@ The plan of hoisink was reviewed before design by readers who had no part in it,
      - At the standing point the OTA's output pole and the 300 pF at VLO form two integrators at crossover, with about 21 degrees of margin at standing and none at 8 mA.
      - blocks the design
      - Series Rz and Cc from OUT to VSS give full DC gain and a flat mid-band gain. Rz is 75 kOhm and Cc 20 pF, so the zero sits near 100 kHz and the loop crosses near 1.5 MHz at standing and 11 MHz at 8 mA. M3's source degeneration narrows the rise of loop gain with load.
-     - loop bench, phase_margin_standing (68.7 degrees or more) and phase_margin_8ma (61.8 degrees or more) at every corner
+     - loop bench, phase_margin_standing (68.8 degrees or more) and phase_margin_8ma (63.2 degrees or more) at every corner
    * - 2
      - The inner loop through G2, M2, M5 and the PNPs at ff_hot with an 8 mA sink is not seen by a loop broken only at FB.
      - misses a row in substance
@@ -26,11 +26,11 @@ The plan of hoisink was reviewed before design by readers who had no part in it,
      - The OTA stores about 2.7 V ns of error on each edge at ss_cold and keeps M3 above its standing current afterwards.
      - misses recovery
      - OUT is clamped near 1 mA of M3 current by a replica with M3's degeneration, and Cc is clamped from below by a second replica.
-     - burst bench, recovery (25.6 to 80.3 ns)
+     - burst bench, recovery (24.7 to 75.2 ns)
    * - 4
      - The PNP array's stored charge, a base emptied through a kilohm and the OTA's return give 71 to 132 mV of undershoot.
      - misses undershoot
-     - R4 was first about 580 Ohm, so the PNPs turned on only above 1.2 mA in M5. Since row 20 it is about 1.1 kOhm, and a wider M1 keeps the undershoot low at the fast corners although the base now empties more slowly.
+     - R4 was first about 580 Ohm, so the PNPs turned on only above 1.2 mA in M5. Since row 20 it was about 1.1 kOhm, and it is now about 1.3 kOhm with 16 PNPs for the 150 mV overshoot. A wider M1 and the smaller array keep the undershoot low at the fast corners although the base empties more slowly.
      - burst bench, undershoot (11.1 mV or less at the corners, 14.4 mV or less at the crossings)
    * - 5
      - At ss_cold the standing source lifts VLO at only 0.55 mV/ns after an undershoot, so recovery needs 30 mV of undershoot or less.
@@ -91,7 +91,7 @@ The plan of hoisink was reviewed before design by readers who had no part in it,
      - The kit PNP cell is 6.70 um square with its collector ring 0.13 um inside its edge, so cells abutted at their own size leave 0.26 um between rings, under the 0.27 um diffusion spacing.
      - blocks the layout
      - The PNPs (32 at first, 20 since row 20) are placed at a pitch of 6.44 um, where the collector rings merge and the base wells stand exactly 1.27 um apart.
-     - Magic and KLayout DRC and LVS (20 PNPs) of hoisink_sink in signoff/hoisink_core.toml
+     - Magic and KLayout DRC and LVS (16 PNPs) of hoisink_sink in signoff/hoisink_core.toml
    * - 17
      - A model that takes the local path with G2 held misses the overshoot. During the 4 mA plateau M1 carries about as much as M2 and charges the hold capacitance, so G2 rises 130 to 146 mV per edge in core_edge, and the core with G2 clamped rises 162 mV at tt against 226 mV with G2 free.
      - misses model_agreement
@@ -101,7 +101,7 @@ The plan of hoisink was reviewed before design by readers who had no part in it,
      - A circuit fault planted in a drawn cell (R4 or an M5 unit) no longer matches the layout, so LVS fails first and no figure of the model moves.
      - misses the model fault
      - The circuit fault that moves a model figure is the standing resistor XRST at half its length in the divider, which stays schematic. It doubles the standing current that the model reads.
-     - [[fault]] tests/faults/standing_resistor_halved.patch, caught by sink_only (634 uA at ff_hot)
+     - [[fault]] tests/faults/standing_resistor_halved.patch, caught by sink_only (643 uA at ff_hot)
    * - 19
      - The corners load the models without mismatch, so OTA instances in one deck are identical, the offset spread reads zero and a yield computed from it reads 100 % whatever the design.
      - bench fault
@@ -110,8 +110,8 @@ The plan of hoisink was reviewed before design by readers who had no part in it,
    * - 20
      - At the corner crossings the recovery after an edge took 127.7 ns at ss_hot and 100.6 ns at ff_cold, and the core alone rose 261.7 mV on one edge at ss with low passives. At 125 C the weak-inversion stage has the least gm per unit of current and the PNPs stayed off until M5 carried 1.2 mA. At ff_cold the OTA's push left G2 50 mV low after VLO had returned.
      - misses recovery and core_edge at the crossings
-     - R4 is about 1.1 kOhm, so the PNPs fire at about 0.6 mA in M5, against the plan's few hundred ohms. M1 is 120 um and M2 100 um, the G2 hold is 26 pF with a third still on ENB_INT, and the sink has 20 PNPs instead of 32. The wider M1 offsets the slower release of the base, and the smaller array gives back the 8 mA margin of the inner loop at ss_hot.
-     - ``make crossings`` (doc/crossings.md): recovery 89.8 ns or less, core_edge 186.9 mV or less, 8 mA margin 50.8 degrees or more, undershoot 14.4 mV or less; the burst, loop and core_edge rows at the locked corners
+     - R4 is about 1.1 kOhm, so the PNPs fire at about 0.6 mA in M5, against the plan's few hundred ohms. M1 is 120 um and M2 100 um, the G2 hold is 26 pF with a third still on ENB_INT, and the sink had 20 PNPs instead of 32 (16 since the overshoot change of doc/attempts/overshoot_stretch_5.md, with R4 at about 1.3 kOhm). The wider M1 offsets the slower release of the base, and the smaller array gives back the 8 mA margin of the inner loop at ss_hot.
+     - ``make crossings`` (doc/crossings.md): recovery 69.4 ns or less, core_edge 173.4 mV or less, 8 mA margin 55.0 degrees or more, undershoot 17.4 mV or less since R4 and the PNP array last changed (doc/attempts/overshoot_stretch_5.md); the burst, loop and core_edge rows at the locked corners
    * - 21
      - Wake-up from sleep at ss, 125 C, VDD 1.71 V and VHI 5.25 V with high passives, a corner inside the specification's ranges that neither the locked corners nor the first six crossings held. The sleep path rests VLO at 3.62 V there, and with the least loop gain at standing VLO settles within 20 mV only 262.9 ns after EN (218 ns with the stage and sink before row 20).
      - misses wakeup at a crossing
@@ -135,7 +135,7 @@ The plan of hoisink was reviewed before design by readers who had no part in it,
    * - 25
      - A wake-up assist at VHI 4.75 V: VLO rests below its settled level there, and only the standing current lifts it, so every pC that an assist removes costs about 5 ns of wake-up at ss_cold. An assist that acts before READY, during a burst or after a short EN low would take VLO below its target.
      - misses a row
-     - hoisink_assist pulls 150 uA out of G2 while a comparator sees VLO more than 52 to 68 mV above 3.30 V, from its own string of VLO, only in a window that opens 6 ns after READY and closes 60 to 110 ns later. Its reference is cut outside the window. At VHI 4.75 V VLO rests below the trip point and the assist does not act. The trip point is not raised by the comparator's delay times VLO's slew (doc/assist.md gives the trade).
+     - hoisink_assist pulls 150 uA out of G2 while a comparator sees VLO more than 52 to 68 mV above 3.30 V, from its own string of VLO, only in a window that opens 6 ns after READY and closes 50 to 105 ns later. Its reference is cut outside the window. At VHI 4.75 V VLO rests below the trip point and the assist does not act. The trip point is not raised by the comparator's delay times VLO's slew (doc/assist.md gives the trade).
      - wakeup at every corner and crossing and ``make wakeup-mismatch``; rows assist_threshold, assist_window, assist_edge, assist_burst and assist_chatter; fault assist_stuck_on caught by static_zero_load
 
 Two smaller points were folded in. R1 and R2 are 0.69 um wide units, and the static mismatch rows hold with 30 samples at every corner. The sleep path draws about 9 uA in active mode, which the power figure includes.

@@ -20,7 +20,7 @@ hoisink is a current-sinking linear regulator IP on SKY130. It holds VLO, the fl
 
 ## Results
 
-All figures are from `signoff run --release` of signoff/hoisink.toml and of signoff/hoisink_core.toml at commit RELEASE_COMMIT on 2026-12-23, at the corners tt, ss_cold and ff_hot. The whole regulator is simulated with the C-only extraction of the drawn stage and sink and the schematic of the bias block, OTA, divider, decap and wake-up assist, with estimated wire loads at the top level. doc/results.md has the full tables of those runs.
+All figures are from `signoff run --release` of signoff/hoisink.toml and of signoff/hoisink_core.toml at commit efe7520 on 2026-12-23, at the corners tt, ss_cold and ff_hot. The whole regulator is simulated with the C-only extraction of the drawn stage and sink and the schematic of the bias block, OTA, divider, decap and wake-up assist, with estimated wire loads at the top level. doc/results.md has the full tables of those runs.
 
 | Row | Limit | Worst over the corners | Netlist | Status |
 |---|---|---|---|---|

@@ -45,7 +45,7 @@ EN must fall only between bursts. With EN falling between two rising edges of a 
 
 ## Results
 
-The figures below are from `signoff run --release signoff/hoisink.toml` and `signoff run --release signoff/hoisink_core.toml` at commit RELEASE_COMMIT on 2026-12-23. "Extracted core" means the C-only extraction of the drawn stage and sink with the schematic of the bias block, OTA, divider, decap and assist and estimated wire loads at the top level. doc/results.md holds the full tables.
+The figures below are from `signoff run --release signoff/hoisink.toml` and `signoff run --release signoff/hoisink_core.toml` at commit efe7520 on 2026-12-23. "Extracted core" means the C-only extraction of the drawn stage and sink with the schematic of the bias block, OTA, divider, decap and assist and estimated wire loads at the top level. doc/results.md holds the full tables.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
@@ -83,7 +83,7 @@ Static VLO moves by less than 5 mV from -40 to 125 C at the tt process and suppl
 
 The static rows run 30 mismatch samples at tt with fixed seeds, each sample drawing its own mismatch in every device. VLO stays between 3.280 and 3.315 V at zero load and between 3.283 and 3.318 V at a 4 mA sink, against 3.22 to 3.38 V, so the nearest sample is 60 mV inside the window.
 
-The static budget allows the OTA 22 mV at VLO in 3 sigma. The OTA measures more: the yield bench reads its input offset sigma at 3.3 to 3.8 mV, which is 27 to 31 mV at VLO in 3 sigma. That takes 9 mV of the budget's reserve, and the divider, whose ratio sigma reads 386 to 476 ppm (about 4.6 mV at VLO in 3 sigma against its 15 mV share), gives back 11 mV. The static rows above include both.
+The static budget allows the OTA 22 mV at VLO in 3 sigma. The OTA measures more: the yield bench reads its input offset sigma at 3.3 to 3.8 mV, which is 27 to 31 mV at VLO in 3 sigma. That takes 9 mV of the budget's reserve, and the divider, whose ratio sigma reads 335 to 419 ppm (about 4.1 mV at VLO in 3 sigma against its 15 mV share), gives back 11 mV. The static rows above include both.
 
 The wake-up was run with ten mismatch samples at ss_cold, ff_hot and the three slowest crossings (`make wakeup-mismatch`, extracted core). It stays within 200 ns in every sample: 0 to 135 ns at ss_cold, 39 to 118 ns at ff_hot, 58 to 148 ns at ss_cold_high, 60 to 186 ns at ss_hot_high and 54 to 179 ns at ff_rc_high. The assist's trip point spreads with a sigma of 10.9 mV at VLO in 30 samples at ss_hot (doc/assist.md).
 
@@ -113,19 +113,19 @@ The specification's load switches in 400 ns bursts. `make long-burst` runs burst
 
 | Corner | Burst | Overshoot | Undershoot | Settled error | Drift |
 |---|---|---|---|---|---|
-| tt | 0.4 us | 135 mV | 6.1 mV | 4.7 mV | -5.6 mV |
-| tt | 1 us | 135 mV | 10.5 mV | 9.8 mV | -10.7 mV |
-| tt | 2 us | 135 mV | 14.9 mV | 14.8 mV | -15.7 mV |
-| ss_cold | 0.4 us | 113 mV | 6.2 mV | 5.0 mV | -4.9 mV |
-| ss_cold | 1 us | 113 mV | 12.4 mV | 6.9 mV | -11.9 mV |
-| ss_cold | 2 us | 113 mV | 19.1 mV | 14.4 mV | -19.4 mV |
-| ff_hot | 0.4 us | 154 mV | 11.1 mV | 7.1 mV | -4.0 mV |
-| ff_hot | 1 us | 154 mV | 13.6 mV | 9.8 mV | -6.8 mV |
-| ff_hot | 2 us | 154 mV | 15.8 mV | 12.3 mV | -9.2 mV |
+| tt | 0.4 us | 128 mV | 6.0 mV | 3.6 mV | -5.1 mV |
+| tt | 1 us | 128 mV | 10.3 mV | 8.2 mV | -9.7 mV |
+| tt | 2 us | 128 mV | 14.5 mV | 12.7 mV | -14.2 mV |
+| ss_cold | 0.4 us | 106 mV | 5.7 mV | 4.5 mV | -4.4 mV |
+| ss_cold | 1 us | 106 mV | 11.2 mV | 6.2 mV | -10.7 mV |
+| ss_cold | 2 us | 106 mV | 17.2 mV | 13.0 mV | -17.4 mV |
+| ff_hot | 0.4 us | 148 mV | 15.4 mV | 6.2 mV | -3.8 mV |
+| ff_hot | 1 us | 148 mV | 17.1 mV | 8.1 mV | -5.6 mV |
+| ff_hot | 2 us | 148 mV | 18.7 mV | 9.7 mV | -7.3 mV |
 
 ![VLO through bursts of 0.4, 1 and 2 us](long_burst.png)
 
-The first edges of a burst give its peak overshoot at every length, and the recovery after each edge (50.1 ns at tt, 80.3 ns at ss_cold and 25.6 ns at ff_hot) does not grow with the length. VLO does sag through a long burst, by about 9 mV per microsecond at ss_cold, 6 at tt and 3 at ff_hot. At 0.9 us after a 2 us burst, VLO is still 4 to 14 mV below its level before the first rising edge. At ss_cold the 19.4 mV of sag over 2 us nearly fills the 20 mV band in which recovery is judged. Bursts longer than 2 us were not run, and with slow silicon in the cold you should expect VLO to leave that band between their edges. The settled error after 2 us (14.4 mV) is still well inside the specification's 80 mV.
+The first edges of a burst give its peak overshoot at every length, and the recovery after each edge (41.7 ns at tt, 75.2 ns at ss_cold and 24.7 ns at ff_hot) does not grow with the length. VLO does sag through a long burst, by about 9 mV per microsecond at ss_cold, 7 at tt and 2 at ff_hot. At ss_cold the 17.4 mV of sag over 2 us nearly fills the 20 mV band in which recovery is judged. Bursts longer than 2 us were not run, and with slow silicon in the cold you should expect VLO to leave that band between their edges. The settled error after 2 us (13.0 mV) is still well inside the specification's 80 mV.
 
 ## VHI after VDD and EN
 
@@ -155,7 +155,7 @@ The Python model in model/ predicts the static error, the overshoot and undersho
 
 The model's overshoot lies within 1.1 mV of the transistors' at every corner and within 2.2 mV at the seven crossings (doc/model.md), against the 25 mV of the agreement row. Its undershoot is within 1.3 mV at the corners and 3.4 mV at the crossings, slightly low at most of them. An earlier model, with the sink as one lag behind a static curve and the OTA on an ideal bias, read the overshoot 7 to 19 mV low.
 
-The yield bench runs three mismatch samples at tt, each with 12 OTA and 24 divider instances in one deck. The OTA's offset sigma reads 3.3 to 3.8 mV and the divider ratio's 386 to 476 ppm, which the model turns into a VLO sigma of 9.7 to 11.4 mV. Against the window of 3.22 to 3.38 V that is a static yield of 100 %, a stretch figure with only three samples behind it.
+The yield bench runs three mismatch samples at tt, each with 12 OTA and 24 divider instances in one deck. The OTA's offset sigma reads 3.3 to 3.8 mV and the divider ratio's 335 to 419 ppm, which the model turns into a VLO sigma of 9.8 to 10.9 mV. Against the window of 3.22 to 3.38 V that is a static yield of 100 %, a stretch figure with only three samples behind it.
 
 ## Corner crossings
 

@@ -131,27 +131,27 @@ Over the three corners and the seven crossings the model is within 2.2 mV of the
 
 ## Core alone
 
-`signoff sim sweeps/extra.toml model_core --corner tt --out build/model_helper/core_tt` on 2026-12-23 in the same tree (the command of `make model-core`, extracted stage and sink). This netlist holds no bias block, so the OTA deck runs on an ideal 10 uA, which does not matter here because OUT is held. The model runs with the OTA output held at the level that sets VLO to 3.300 V and the load edge read from the PWL source of benches/core_edge.sp.
+`signoff sim sweeps/extra.toml model_core --corner tt` on 2026-12-23 in the tree of commit efe7520 (the command of `make model-core`, extracted stage and sink of 16 PNPs and R4 of about 1.3 kOhm). This netlist holds no bias block, so the OTA deck runs on an ideal 10 uA, which does not matter here because OUT is held. The model runs with the OTA output held at the level that sets VLO to 3.300 V and the load edge read from the PWL source of benches/core_edge.sp.
 
 | Case | Model (mV) | Extracted core (mV) | Distance (mV) |
 |---|---|---|---|
-| rise of VLO, G2 free | 155.3 | 153.4 | 1.9 |
-| rise of VLO, G2 clamped | 130.5 | 125.5 | 4.9 |
-| rise of G2, G2 free | 84.7 | 82.9 | 1.8 |
+| rise of VLO, G2 free | 145.0 | 143.1 | 1.9 |
+| rise of VLO, G2 clamped | 124.8 | 119.7 | 5.1 |
+| rise of G2, G2 free | 75.4 | 73.7 | 1.7 |
 
-The extracted core rises 28 mV more with G2 free than with G2 clamped, so a model that held G2 would miss the free core by about that much. Both cases are rows of sweeps/extra.toml with a limit of 25 mV.
+The extracted core rises 23 mV more with G2 free than with G2 clamped, so a model that held G2 would miss the free core by about that much. Both cases are rows of sweeps/extra.toml with a limit of 25 mV. In the whole regulator the OTA pulls G2 down through M3 during the plateau, so G2 rises only 27 mV at ff_hot and 41 mV at ff_cold in the burst, and holding G2 perfectly is worth 7 to 9 mV of overshoot there by the model (doc/attempts/overshoot_stretch_4.md).
 
 ## Static yield
 
-From the yield bench of the release run at commit afb2c92, schematic OTA and divider. `signoff sim signoff/hoisink.toml yield --corner tt -j 1 --out build/model_helper/yield_tt` in the tree of the agreement runs gives the same figures to the digits shown.
+From the yield bench of `signoff run --release signoff/hoisink.toml` at commit efe7520, schematic OTA and divider, with the OTAs biased from the bias block.
 
 | Sample | Offset sigma (mV) | Ratio sigma (ppm) | VLO sigma (mV) | Mean VLO at 0 and 4 mA (V) | static_yield_pct |
 |---|---|---|---|---|---|
-| 1 | 3.34 | 443 | 10.0 | 3.3031, 3.3059 | 100.0 |
-| 2 | 3.27 | 386 | 9.7 | 3.3008, 3.3034 | 100.0 |
-| 3 | 3.82 | 476 | 11.4 | 3.3076, 3.3104 | 100.0 |
+| 1 | 3.34 | 387 | 9.8 | 3.3024, 3.3050 | 100.0 |
+| 2 | 3.27 | 419 | 9.8 | 3.3002, 3.3027 | 100.0 |
+| 3 | 3.82 | 335 | 10.9 | 3.3062, 3.3088 | 100.0 |
 
-Twelve offsets give the sigma to about 20 %. Even the widest sample puts the window 6.1 sigma from the mean, so the yield reads 100 % to six decimals. The 30-sample rows of benches/static.sp hold VLO within 3.280 to 3.316 V, which agrees with a sigma near 8 mV.
+Twelve offsets give the sigma to about 20 %. Even the widest sample puts the window 6.5 sigma from its mean, so the yield reads 100 % to six decimals. The 30-sample rows of benches/static.sp hold VLO within 3.280 to 3.318 V, which agrees with a sigma near 8 mV.
 
 ## Limits of the model
 

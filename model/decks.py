@@ -172,6 +172,20 @@ def base_cap_levels():
     return [k * BASE_CAP_STEP_V for k in range(count + 1)]
 
 
+def drive_probe(source, levels, node, prefix, omega):
+    """Deck lines that read a drive node's voltage and capacitance at each level of one source."""
+    lines = []
+    for k, level in enumerate(levels, 1):
+        lines += [f"alter {source} dc={level:g}",
+                  "op",
+                  f"let drive_v = v({node})",
+                  f'echo "{prefix}_drive_v_{k} = $&drive_v"',
+                  f"ac lin 1 {CAP_PROBE_HZ:g} {CAP_PROBE_HZ:g}",
+                  f"let drive_cap = imag(1 / v({node})) / {omega:.6g}",
+                  f'echo "{prefix}_drive_cap_f_{k} = $&drive_cap"']
+    return lines
+
+
 def ac_probes():
     """AC runs at single points, for the base and drive node capacitances."""
     omega = 2 * math.pi * CAP_PROBE_HZ
@@ -182,23 +196,9 @@ def ac_probes():
                   f"let base_cap = -imag(i(Vbase)) / {omega:.6g}",
                   f'echo "base_cap_f_{k} = $&base_cap"']
     lines += ["", "* read the drive node of the sink alone at each drive level"]
-    for k, level in enumerate(DRIVE_CAP_LEVELS_A, 1):
-        lines += [f"alter Idrv dc={level:g}",
-                  "op",
-                  "let drive_v = v(drivek)",
-                  f'echo "sink_drive_v_{k} = $&drive_v"',
-                  f"ac lin 1 {CAP_PROBE_HZ:g} {CAP_PROBE_HZ:g}",
-                  f"let drive_cap = imag(1 / v(drivek)) / {omega:.6g}",
-                  f'echo "sink_drive_cap_f_{k} = $&drive_cap"']
+    lines += drive_probe("Idrv", DRIVE_CAP_LEVELS_A, "drivek", "sink", omega)
     lines += ["", "* read the drive node between stage and sink at each G2 level"]
-    for k, level in enumerate(G2_CAP_LEVELS_V, 1):
-        lines += [f"alter Vg2s dc={level:g}",
-                  "op",
-                  "let drive_v = v(driveks)",
-                  f'echo "core_drive_v_{k} = $&drive_v"',
-                  f"ac lin 1 {CAP_PROBE_HZ:g} {CAP_PROBE_HZ:g}",
-                  f"let drive_cap = imag(1 / v(driveks)) / {omega:.6g}",
-                  f'echo "core_drive_cap_f_{k} = $&drive_cap"']
+    lines += drive_probe("Vg2s", G2_CAP_LEVELS_V, "driveks", "core", omega)
     lines.append("alter Vg2s dc=2.4")
     return "\n".join(lines) + "\n"
 

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """VLO through a burst at several corners."""
 
-import pathlib
 import sys
 
 import numpy as np
@@ -17,19 +16,15 @@ AFTER_S = 200e-9
 
 def read_corners(pairs):
     """Return {corner: (time, VLO, IN)} from CORNER=FILE pairs."""
-    records = {}
-    for pair in pairs:
-        corner, separator, path = pair.partition("=")
-        if not separator or not corner or not path:
-            raise PlotError(f"{pair}: expected CORNER=FILE")
-        if corner in records:
-            raise PlotError(f"corner {corner} given twice")
-        time, vlo, vin = burst_metrics.read_record(path)
-        if len(find_edges(time, vin)[0]) == 0:
-            raise PlotError(f"{path}: no edge in the IN column")
-        plot_common.require_extracted_core(pathlib.Path(path).parent)
-        records[corner] = (time, vlo, vin)
-    return records
+    return plot_common.read_corner_pairs(pairs, read_burst)
+
+
+def read_burst(path):
+    """Return time, VLO and IN of one burst record that holds at least one edge."""
+    time, vlo, vin = burst_metrics.read_record(path)
+    if len(find_edges(time, vin)[0]) == 0:
+        raise PlotError(f"{path}: no edge in the IN column")
+    return time, vlo, vin
 
 
 def window(records):

@@ -53,6 +53,20 @@ def require_extracted_core(run_dir):
         raise PlotError(f"{run_dir}: {', '.join(extracted)} also extracted, the title would be wrong")
 
 
+def read_corner_pairs(pairs, read):
+    """Return {corner: read(FILE)} from CORNER=FILE pairs, each from a run on the extracted core."""
+    records = {}
+    for pair in pairs:
+        corner, separator, path = pair.partition("=")
+        if not separator or not corner or not path:
+            raise PlotError(f"{pair}: expected CORNER=FILE")
+        if corner in records:
+            raise PlotError(f"corner {corner} given twice")
+        records[corner] = read(path)
+        require_extracted_core(pathlib.Path(path).parent)
+    return records
+
+
 def run_parameters(run_dir):
     """Return the temperature and the .param values of a run's deck."""
     path = pathlib.Path(run_dir) / "run.sp"

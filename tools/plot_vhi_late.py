@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """VLO as VHI rises after VDD and EN, at several corners."""
 
-import pathlib
 import sys
 
 import numpy as np
@@ -54,16 +53,7 @@ def read_record(path):
 
 def read_corners(pairs):
     """Return {corner: record} from CORNER=FILE pairs."""
-    records = {}
-    for pair in pairs:
-        corner, separator, path = pair.partition("=")
-        if not separator or not corner or not path:
-            raise PlotError(f"{pair}: expected CORNER=FILE")
-        if corner in records:
-            raise PlotError(f"corner {corner} given twice")
-        records[corner] = read_record(path)
-        plot_common.require_extracted_core(pathlib.Path(path).parent)
-    return records
+    return plot_common.read_corner_pairs(pairs, read_record)
 
 
 def window(records):

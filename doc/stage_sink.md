@@ -30,9 +30,10 @@ M3 works in weak inversion at standing, so a small rise of OUT raises the sink s
 | sink | R4 | res_high_po 2.85/10, about 1.3 kOhm | PNPs on above about 0.55 mA in M5, which keeps the burst overshoot under 150 mV at the fast corners |
 | sink | Q1 to Q16 | pnp_05v5_W3p40L3p40 | about 0.6 mA each at a 10 mA sink; the smaller base charge empties soon after an edge with the longer R4 and keeps the 8 mA margin of the inner loop at ss and 125 C |
 | divider | R1, R2 | 7 + 4 units of res_high_po 0.69/79.3 | 1.200/3.300 ratio from one unit |
-| divider | R3 | 5 units of res_high_po 0.69/78.4 | sleep ratio 0.690, R1 + R2 + R3 of 602 kOhm |
+| divider | R3 | 5 units of res_high_po 0.69/77.3 | sleep ratio 0.693, R1 + R2 + R3 of about 600 kOhm |
 | divider | XCFF | cap_mim_m3_1 7/7, 0.1 pF | zero near 6 MHz |
 | divider | XRST, XMSW | res_high_po 2.85/47.4, pfet_g5v0d10v5 W=20 | 5.5 kOhm standing source behind a switch, 10 uA of it for the assist sense string |
+| divider | XMSA, XRA_1 to XRA_9, XRB_1 to XRB_5, XCFA | pfet_g5v0d10v5 W=4, res_high_po 0.69/50 and 0.69/50.6, MIM 5 x 5 | the wake-up assist's own string of VLO, on with the standing source, FBA at VREF about 55 mV above 3.30 V (doc/assist.md) |
 | divider | XMPD, XRPU | nfet_g5v0d10v5 W=2, 5 x res_high_po 0.35/100 | switch gate pulled down by READY, up to VHI by 500 kOhm |
 | decap | XC1 | 165 x cap_mim_m3_1 30/30 | 300 pF at tt |
 

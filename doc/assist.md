@@ -17,7 +17,7 @@ The window opens about 6 ns after READY rises (the arming delay XRE, XCE) and cl
 
 The comparator compares FBA with VREF. FBA comes from a string of 14 res_high_po units from VLO to VSS in the divider, switched on with the standing source, so the charge kick that the OTA's input pair puts on FB when its tail current starts never reaches it. A 0.69 by 50 um unit string draws 10 uA while awake. It trips at VLO 52 to 68 mV above 3.30 V over the corners and crossings on a slow sweep, with no hysteresis. With 30 mismatch samples at ss_hot the trip spreads with a sigma of 10.9 mV (38.8 to 83.3 mV). The settled VLO has its own spread from the OTA's offset, 27 to 31 mV at 3 sigma, so the distance from the settled level to the trip point has a sigma of about 15 mV about a mean near 58 mV, and it stays positive to about 3.9 sigma. The comparator runs whenever the bias does, from a local copy of NBIAS, so it has settled before the window opens and its switching stays off the node that the OTA shares.
 
-The comparator's delay of about 3 ns at 20 uA a side, with VLO falling about 10 mV/ns, and the charge that M1 must still return to G2 after the pull-down stops, carry VLO 30 to 80 mV past the trip point. VLO therefore comes to rest between 19 mV below its settled level (tt) and 22 mV above it (ss_cold_high) at the corners and crossings, and the loop settles the rest (`signoff run signoff/hoisink.toml` and `make crossings`, wake-up waveforms). The trip point is not raised by that distance, although that would keep VLO above the settled level at 3 sigma: a landing more than 20 mV above the settled level leaves the last millivolts to the loop's slow tail, and in ten samples at ss_hot_high a trip 20 mV higher gave wake-ups of up to 188 ns against 147 ns today. In the tail of the mismatch spread the loop therefore takes over slightly below the settled level, and such samples take up to 150 ns (`make wakeup-mismatch`, doc/crossings.md).
+The comparator's delay of about 3 ns at 20 uA a side, with VLO falling about 10 mV/ns, and the charge that M1 must still return to G2 after the pull-down stops, carry VLO 30 to 80 mV past the trip point. VLO therefore comes to rest between 19 mV below its settled level (tt) and 22 mV above it (ss_cold_high) at the corners and crossings, and the loop settles the rest (`signoff run signoff/hoisink.toml` and `make crossings`, wake-up waveforms). The trip point is not raised by that distance, although that would keep VLO above the settled level at 3 sigma: a landing more than 20 mV above the settled level leaves the last millivolts to the loop's slow tail, and in ten scratch samples at ss_hot_high a trip about 25 mV higher gave wake-ups of up to 188 ns against 143 ns at the trip point kept. Those scratch runs simulated the stage from its schematic, with the comparator's earlier 8 um loads and the sink of 20 PNPs. In the tail of the mismatch spread the loop therefore takes over slightly below the settled level, and such samples take up to 186 ns today (`make wakeup-mismatch`, extracted core, doc/crossings.md).
 
 Where VLO rests below the trip point, at VHI below about 4.83 V, the assist does not act, and the wake-up is the loop's own. The sleep path rests VLO at 0.693 of VHI, which puts it 10 mV below the target at 4.75 V.
 

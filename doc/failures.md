@@ -129,4 +129,4 @@ At ss_cold VLO rests 25 mV below its settled level, and the wake-up is the time 
 
 ## The assist's trip point is a trade between two slow tails
 
-With five of fourteen equal units the comparator tripped about 25 mV higher, the loop took over more than 20 mV above the settled level in half of ten samples at ss_hot_high, and those took up to 188 ns. Lowering the trip point by a further 25 mV made the loop take over below the settled level, where only the standing current lifts VLO, and samples took up to 266 ns. The lower five units are now 1.2 percent longer than the upper nine.
+In scratch runs with the stage simulated from its schematic, the comparator's earlier 8 um loads and the sink of 20 PNPs, five of fourteen equal units made the comparator trip about 25 mV higher, the loop took over more than 20 mV above the settled level in half of ten samples at ss_hot_high, and those took up to 188 ns. Lowering the trip point by a further 25 mV made the loop take over below the settled level, where only the standing current lifts VLO, and samples took up to 266 ns. The lower five units are now 1.2 percent longer than the upper nine.

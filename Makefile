@@ -10,9 +10,10 @@ all: tables layout
 tables:
 	$(PYTHON) tools/gmid_tables.py build/gmid
 
-# draw the stage and sink into build/gds
+# draw every block into build/gds
+LAYOUT_SCRIPTS := $(filter-out layout/primitives.py,$(wildcard layout/*.py))
 layout:
-	$(PYTHON) layout/hoisink_core.py build/gds
+	@for script in $(LAYOUT_SCRIPTS); do $(PYTHON) $$script build/gds || exit 1; done
 
 # draw the layout pictures of the datasheet
 layout-png: layout

@@ -28,7 +28,7 @@ XMN2A pbias NBIAS degen VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16
 XMN2B pbias NBIAS degen VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN2C pbias NBIAS degen VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN2D pbias NBIAS degen VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 7.0 kOhm, sets 10 uA at tt (8.4 at ss_cold, 11.9 at ff_hot)
+* 7.0 kOhm, sets 10 uA at tt (7.1 at ss_cold, 14.8 at ff_hot)
 XR1 degen VSS VSS sky130_fd_pr__res_high_po W=0.69 L=14
 
 * sleep clamps

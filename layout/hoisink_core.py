@@ -7,7 +7,7 @@ import sys
 import gdstk
 
 from primitives import (cuts, interleave, kit_cell, label, mim_unit, mos_row, netlist_sizes, rect, res_high_po, snap,
-                        strip_vias, tap_ring, via_stack, write_cells)
+                        Straps, cut_count, strip_vias, tap_ring, via_stack, write_cells)
 
 CELLS_DIR = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "cells")
 SINK = netlist_sizes(os.path.join(CELLS_DIR, "hoisink_sink.spice"), "hoisink_sink")
@@ -153,8 +153,8 @@ def draw_sink(library):
                 via_stack(cell, (cx + ix, cy + 5.395, cx + ix + 0.555, cy + 5.755), "met1", "met3")
 
             # lift the emitter to met2
-            cuts(cell, "via1", cx + 1.825 + 0.085, cy + 1.825 + 0.085, cx + 4.875 - 0.085, cy + 4.875 - 0.085,
-                 pitch=0.5)
+            emitter_cuts = cuts(cell, "via1", cx + 1.825 + 0.085, cy + 1.825 + 0.085, cx + 4.875 - 0.085,
+                                cy + 4.875 - 0.085, pitch=0.5)
 
     # join the base rows to the spine on met3
     for row in range(PNP_ROWS):
@@ -203,6 +203,18 @@ def draw_sink(library):
     label(cell, "VSS", "met1", (trunk_x0 + trunk_x1) / 2, trunk_top - TRUNK_WIDTH / 2)
     label(cell, "DRIVE", "met3", centre, trunk_top - TRUNK_WIDTH + 0.5)
     label(cell, "B", "met3", (spine_x0 + spine_x1) / 2, spine_y1 - 1.0)
+
+    # record the supply paths, each column and mesh line carrying the whole current as a bound
+    # A mesh line loaded evenly along its length drops what half its length would at the full current.
+    straps = Straps("hoisink_sink")
+    column = 4.875 - 1.825
+    straps.add("VLO to the farthest emitter", [
+        ("met2", (trunk_x1 - trunk_x0) / 2, TRUNK_WIDTH),
+        ("met2", top_y - array_y0 - 1.825, PNP_COLUMNS * column),
+        ("via1", PNP_COLUMNS * emitter_cuts)])
+    straps.add("VSS to the collector mesh", [
+        ("met1", (trunk_x1 - trunk_x0) / 2, TRUNK_WIDTH),
+        ("met1", (mesh_y1 - trunk_top) / 2, (PNP_COLUMNS + 1) * 0.99)])
     return cell
 
 
@@ -293,6 +305,11 @@ def draw_stage(library):
     vlo_tie = rect(cell, "met1", ring_b[0], ring_b[3] - RING_W, ring_b[2], ring_b[3] + 4.0)
     rect(cell, "met2", ring_b[0], ring_b[3] + 0.5, ring_b[0] + TRUNK_WIDTH + 0.5, vlo_y0 + 0.1)
     via_stack(cell, (ring_b[0], ring_b[3] + 0.5, ring_b[0] + TRUNK_WIDTH + 0.5, vlo_tie[3]), "met1", "met2")
+
+    # double the long VLO drop on met3, which keeps it under 10 mV at 12 mA
+    rect(cell, "met3", ring_b[0], ring_b[3] + 0.5, ring_b[0] + TRUNK_WIDTH + 0.5, vlo_y0 + TRUNK_WIDTH)
+    for y0, y1 in ((ring_b[3] + 0.5, vlo_tie[3]), (vlo_y0, vlo_y0 + TRUNK_WIDTH)):
+        cuts(cell, "via2", ring_b[0] + 0.1, y0 + 0.1, ring_b[0] + TRUNK_WIDTH + 0.4, y1 - 0.1)
     for centre in pair["sd"][0::2]:
         rect(cell, "met1", centre - 0.145, pair["diff"][3] - 0.2, centre + 0.145, ring_b[3] - 0.2)
 
@@ -365,6 +382,22 @@ def draw_stage(library):
     label(cell, "ENB_INT", "met3", enb_stub[2] - 0.5, enb_y)
     label(cell, "G2", "met2", g2_stack[0] - 1.0, (g2_bus[1] + g2_bus[3]) / 2)
     label(cell, "S3", "met2", s3_bar[0] + 0.2, (s3_bar[1] + s3_bar[3]) / 2)
+
+    # record the supply paths from the ports at the left edge
+    # Each end's via2 array is counted in series with both layers, which bounds the drop from above.
+    straps = Straps("hoisink_stage")
+    tie_width = TRUNK_WIDTH + 0.5
+    straps.add("VLO to the M1 and M2 sources", [
+        ("via2", cut_count("via2", ring_b[0], vlo_y0, ring_b[0] + tie_width, vlo_y0 + TRUNK_WIDTH)),
+        ("met2+met3", vlo_y0 - ring_b[3] - 0.5, tie_width),
+        ("via2", cut_count("via2", ring_b[0], ring_b[3] + 0.5, ring_b[0] + tie_width, vlo_tie[3])),
+        ("via1", cut_count("via1", ring_b[0], ring_b[3] + 0.5, ring_b[0] + tie_width, vlo_tie[3])),
+        ("met1", ring_b[2] - ring_b[0] - tie_width, vlo_tie[3] - vlo_tie[1])])
+    for ring, name in ((ring_a, "M3"), (ring_x, "the EN switch")):
+        straps.add(f"VSS to the ring of {name}", [
+            ("met2", ring[2], vss_top),
+            ("via1", cut_count("via1", ring[0], vss_top - 3.0, ring[2], vss_top)),
+            ("met1", ring[1] + RING_W - vss_top, ring[2] - ring[0])])
     return cell
 
 

@@ -68,6 +68,15 @@ def cuts(cell, cut, x0, y0, x1, y1, pitch=None):
     return len(placed[0]) * len(placed[1])
 
 
+def cut_count(cut, x0, y0, x1, y1, pitch=None):
+    """The number of cuts that cuts() places in a box, inside the enclosure of the layer below."""
+    enclosure = max(CUT[cut][2], CUT[cut][3])
+    size, space = CUT[cut][0], CUT[cut][1]
+    pitch = pitch or size + space
+    counts = [max(1, int((high - low - 2 * enclosure - size) / pitch + 1e-6) + 1) for low, high in ((x0, x1), (y0, y1))]
+    return counts[0] * counts[1]
+
+
 def via_stack(cell, box, bottom, top, pitch=None):
     """Draw the metals from bottom to top over box, with cut arrays between them.
 
@@ -186,7 +195,9 @@ def res_high_po(cell, x, y, w, l):
     head = 2.08
     rect(cell, "poly", x - w / 2, y - head, x + w / 2, y + l + head)
     rect(cell, "polyres", x - w / 2, y, x + w / 2, y + l)
-    rect(cell, "rpm", x - w / 2 - 0.2, y - head - 0.2, x + w / 2 + 0.2, y + l + head + 0.2)
+    # widen the marker of a narrow body to the 1.27 um that rpm.1a asks for
+    rpm_half = max(w / 2 + 0.2, 0.635)
+    rect(cell, "rpm", x - rpm_half, y - head - 0.2, x + rpm_half, y + l + head + 0.2)
     rect(cell, "psdm", x - w / 2 - 0.11, y - head - 0.11, x + w / 2 + 0.11, y + l + head + 0.11)
     rect(cell, "npc", x - w / 2 - 0.095, y - head - 0.095, x + w / 2 + 0.095, y + l + head + 0.095)
 
@@ -251,22 +262,32 @@ SHEET = {"li": 12.8, "met1": 0.125, "met2": 0.125, "met3": 0.047, "met4": 0.047,
 CUT_OHM = {"mcon": 9.3, "via1": 4.5, "via2": 3.41, "via3": 3.41, "via4": 0.38}
 
 
+RECORDS = {}
+
+
 class Straps:
-    """Resistance of each supply path of a cell, from the straps that its script places."""
+    """Resistance of each supply path of a cell, from the straps that its script places.
+
+    write_cells writes the record of each cell beside its GDS.
+    """
 
     def __init__(self, cell):
         self.cell = cell
         self.paths = {}
+        RECORDS[cell] = self
 
     def add(self, path, segments):
-        """segments: (layer, length along the current, width) or (cut, count)."""
+        """segments: (layer, length along the current, width) or (cut, count).
+
+        Layers joined by + are stacked straps in parallel, such as "met2+met3".
+        """
         ohm = 0.0
         for segment in segments:
-            if segment[0] in SHEET:
-                layer, length, width = segment
+            if all(layer in SHEET for layer in segment[0].split("+")):
+                layers, length, width = segment
                 if length < 0 or width <= 0:
-                    raise ValueError(f"{self.cell} {path}: bad {layer} strap {length} by {width}")
-                ohm += SHEET[layer] * length / width
+                    raise ValueError(f"{self.cell} {path}: bad {layers} strap {length} by {width}")
+                ohm += length / width / sum(1 / SHEET[layer] for layer in layers.split("+"))
             else:
                 cut, count = segment
                 if count < 1:
@@ -313,5 +334,7 @@ def write_cells(draws, folder, library_name):
         library.add(cell)
         path = os.path.join(folder, f"{cell.name}.gds")
         library.write_gds(path)
+        if cell.name in RECORDS:
+            RECORDS[cell.name].write(folder)
         (x0, y0), (x1, y1) = cell.bounding_box()
         print(f"wrote {path}: {x1 - x0:.2f} x {y1 - y0:.2f} um")

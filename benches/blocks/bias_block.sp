@@ -11,11 +11,17 @@ XSTEP vdds 0 ens nbiass en_ints enb_ints readys hoisink_bias
 
 * step loads
 XCENS en_ints 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-XCENBS enb_ints 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+* the stage's G2 hold on ENB_INT, two 46 um units in series with four to VSS, about 5.7 pF
+XCENBS enb_ints g2s sky130_fd_pr__cap_mim_m3_1 W=46 L=46 m=2
+XCG2S g2s 0 sky130_fd_pr__cap_mim_m3_1 W=46 L=46 m=4
+RG2S g2s g2bias 1G
 * about 10 fF of 5 V gate on READY
 XREADYS halfs readys 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * 32 OTA mirror units of W=4 L=1 as fingers
 XOTAS halfs nbiass 0 0 sky130_fd_pr__nfet_01v8 L=1 W=128 nf=32 ad=18.56 as=20.3 pd=164.64 ps=180.96
+
+* G2's standing level, a weak DC path for the hold's middle node
+VG2 g2bias 0 2.3
 
 * supply ramp over 1 us with EN tied high
 VDDR vddr 0 PWL(0 0 0.1u 0 1.1u {vdd})
@@ -25,7 +31,10 @@ XRAMP vddr 0 enr nbiasr en_intr enb_intr readyr hoisink_bias
 
 * ramp loads
 XCENR en_intr 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-XCENBR enb_intr 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+* the stage's G2 hold on ENB_INT, two 46 um units in series with four to VSS, about 5.7 pF
+XCENBR enb_intr g2r sky130_fd_pr__cap_mim_m3_1 W=46 L=46 m=2
+XCG2R g2r 0 sky130_fd_pr__cap_mim_m3_1 W=46 L=46 m=4
+RG2R g2r g2bias 1G
 XREADYR halfr readyr 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XOTAR halfr nbiasr 0 0 sky130_fd_pr__nfet_01v8 L=1 W=128 nf=32 ad=18.56 as=20.3 pd=164.64 ps=180.96
 

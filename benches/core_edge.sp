@@ -8,9 +8,9 @@ Venb enb_int 0 0
 * drawn core
 Xstage vlo gate drive 0 en_int enb_int g2 hoisink_stage
 Xsink vlo drive 0 hoisink_sink
+Xdecap vlo 0 hoisink_decap
 
-* decap and standing source of the regulator
-XCdec vlo 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=165
+* standing source of the regulator
 XRst vhi vlo 0 sky130_fd_pr__res_high_po w=2.85 l=49
 
 * servo GATE to the level that holds VLO at 3.300 V

@@ -33,6 +33,9 @@ ARM = 2.0
 PAD = 1.4
 COLUMN_WIDTH = UNIT_W
 
+# via4 pitch a grid step over the minimum, so that snapping each cut never closes a space
+VIA4_PITCH = 1.62
+
 
 def count_shapes(cell, layer, box):
     """Number of shapes of one layer whose lower left corner lies inside box."""
@@ -97,7 +100,7 @@ def draw_decap(library):
         pad = rect(cell, "met4", x + 0.195, yc + ARM / 2, x + UNIT_W - 0.195, yc + ARM / 2 + PAD)
         count = 0
         for x0, x1 in ((pad[0] + 0.19, xc - ARM / 2 - 0.2), (xc + ARM / 2 + 0.2, pad[2] - 0.19)):
-            count += cuts(cell, "via4", x0, pad[3] - 0.19 - 0.8, x1, pad[3] - 0.19)
+            count += cuts(cell, "via4", x0, pad[3] - 0.19 - 0.8, x1, pad[3] - 0.19, pitch=VIA4_PITCH)
         via4_counts.append(count)
 
     # label the ports at the middle of their straps
@@ -130,7 +133,6 @@ def draw_decap(library):
           f"({far_xc:.1f}, {far_yc:.1f}) um")
     for path, ohm in straps.paths.items():
         print(f"  {path}: {ohm:.3f} Ohm")
-    straps.write(FOLDER)
     return cell
 
 

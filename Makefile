@@ -19,6 +19,9 @@ layout:
 layout-png: layout
 	$(PYTHON) tools/plot_layout.py build/gds/hoisink_stage.gds doc/layout_stage.png --zoom 0 8 22 48
 	$(PYTHON) tools/plot_layout.py build/gds/hoisink_sink.gds doc/layout_sink.png
+	$(PYTHON) tools/plot_layout.py build/gds/hoisink_ota.gds doc/layout_ota.png
+	$(PYTHON) tools/plot_layout.py build/gds/hoisink_divider.gds doc/layout_divider.png
+	$(PYTHON) tools/plot_layout.py build/gds/hoisink_decap.gds doc/layout_decap.png
 
 # run the unit tests of the project's own measurements
 test:

@@ -120,6 +120,19 @@ def subckt_lines(netlist_text, name):
     raise BlockError(f"subcircuit {name} is not in the netlist")
 
 
+def mim_instance(netlist_text, subckt, first, second):
+    """Name of the one MIM instance between two nodes of a subcircuit, as its netlist spells it."""
+    found = []
+    for line in subckt_lines(netlist_text, subckt):
+        words = line.split()
+        if MIM_MODEL in (word.lower() for word in words) and {word.lower() for word in words[1:3]} == {
+                first.lower(), second.lower()}:
+            found.append(words[0])
+    if len(found) != 1:
+        raise BlockError(f"{len(found)} MIM instances between {first} and {second} in {subckt}, not one")
+    return found[0]
+
+
 def node_capacitors(netlist_text, subckt, node):
     """MIM units (width, length, count) and plain capacitance on one node of a subcircuit."""
     units, plain_f = {}, 0.0

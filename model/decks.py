@@ -3,6 +3,8 @@
 import math
 import pathlib
 
+import blocks
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 # OTA standing point, M3's current at zero load
@@ -245,7 +247,7 @@ setplot noise3
 wrdata divider_noise.txt onoise_spectrum
 
 * sweep the OTA with Cc removed for its GBW
-alter @c.xota1.xcc.c1[capacitance]=1e-18
+alter @c.xota1.{blocks.mim_instance(pathlib.Path(netlist).read_text(), "hoisink_ota", "zc", "vss").lower()}.c1[capacitance]=1e-18
 ac dec 40 1meg 10g
 wrdata ota_gbw.txt mag(v(out1))
 

@@ -387,6 +387,17 @@ def test_pnp_turn_on_of_a_known_knee():
         inputs.pnp_turn_on_a(drive, 9 * drive, 8.0)
 
 
+def test_mim_between_two_nodes():
+    print("the one MIM between g2 and ENB_INT is X4, in either order of its terminals")
+    text = (CASES / "model_netlist.spice").read_text()
+    assert blocks.mim_instance(text, "hoisink_stage", "g2", "enb_int") == "X4"
+    assert blocks.mim_instance(text, "hoisink_stage", "ENB_INT", "G2") == "X4"
+    with pytest.raises(BlockError, match="2 MIM instances"):
+        blocks.mim_instance(text, "hoisink_stage", "g2", "vss")
+    with pytest.raises(BlockError, match="0 MIM instances"):
+        blocks.mim_instance(text, "hoisink_stage", "g2", "vlo")
+
+
 def test_capacitors_of_a_node():
     print("G2 holds two 40x40 units, three 20x10 units and 25 fF of wiring")
     text = (CASES / "model_netlist.spice").read_text()

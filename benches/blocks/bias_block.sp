@@ -5,6 +5,8 @@
 * EN step: sleep, wake at 1 us, sleep again at 3 us
 VDDS vdds 0 {vdd}
 VHALFS halfs 0 {vdd/2}
+* the OTA mirror load on its own source, which reads 32 times the NBIAS current
+VMIRS mirs 0 {vdd/2}
 VENS en_sources 0 PWL(0 0 1u 0 1.001u {vdd} 3u {vdd} 3.001u 0)
 RENS en_sources ens 1k
 XSTEP vdds 0 ens nbiass en_ints enb_ints readys hoisink_bias
@@ -18,7 +20,7 @@ RG2S g2s g2bias 1G
 * about 10 fF of 5 V gate on READY
 XREADYS halfs readys 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * 32 OTA mirror units of W=4 L=1 as fingers
-XOTAS halfs nbiass 0 0 sky130_fd_pr__nfet_01v8 L=1 W=128 nf=32 ad=18.56 as=20.3 pd=164.64 ps=180.96
+XOTAS mirs nbiass 0 0 sky130_fd_pr__nfet_01v8 L=1 W=128 nf=32 ad=18.56 as=20.3 pd=164.64 ps=180.96
 
 * G2's standing level, a weak DC path for the hold's middle node
 VG2 g2bias 0 2.3
@@ -26,6 +28,7 @@ VG2 g2bias 0 2.3
 * supply ramp over 1 us with EN tied high
 VDDR vddr 0 PWL(0 0 0.1u 0 1.1u {vdd})
 VHALFR halfr 0 PWL(0 0 0.1u 0 1.1u {vdd/2})
+VMIRR mirr 0 PWL(0 0 0.1u 0 1.1u {vdd/2})
 RENR vddr enr 1k
 XRAMP vddr 0 enr nbiasr en_intr enb_intr readyr hoisink_bias
 
@@ -36,20 +39,19 @@ XCENBR enb_intr g2r sky130_fd_pr__cap_mim_m3_1 W=46 L=46 m=2
 XCG2R g2r 0 sky130_fd_pr__cap_mim_m3_1 W=46 L=46 m=4
 RG2R g2r g2bias 1G
 XREADYR halfr readyr 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XOTAR halfr nbiasr 0 0 sky130_fd_pr__nfet_01v8 L=1 W=128 nf=32 ad=18.56 as=20.3 pd=164.64 ps=180.96
+XOTAR mirr nbiasr 0 0 sky130_fd_pr__nfet_01v8 L=1 W=128 nf=32 ad=18.56 as=20.3 pd=164.64 ps=180.96
 
 .control
 set num_threads=1
 save v(ens) v(readys) v(nbiass) i(VDDS) v(vddr) v(readyr) v(nbiasr)
-save @m.xstep.xmn1.msky130_fd_pr__nfet_01v8[id] @m.xramp.xmn1.msky130_fd_pr__nfet_01v8[id]
-save @m.xstep.xms1.msky130_fd_pr__nfet_01v8[id]
+save i(VMIRS) i(VMIRR)
 
 echo "running transient"
 tran 0.1n 3.5u
 let half = vdd_final/2
-let ibias = @m.xstep.xmn1.msky130_fd_pr__nfet_01v8[id]
-let iramp = @m.xramp.xmn1.msky130_fd_pr__nfet_01v8[id]
-let ikick = @m.xstep.xms1.msky130_fd_pr__nfet_01v8[id]
+* read the NBIAS current through the 32-unit OTA mirror, since an extraction renumbers XMN1
+let ibias = -i(VMIRS)/32
+let iramp = -i(VMIRR)/32
 let idd = -i(VDDS)
 
 * preset every result, a failed meas keeps its old value
@@ -58,7 +60,6 @@ let inbias_ramp = -1
 let idd_on = -1
 let idd_sleep = -1
 let inbias_sleep = -1
-let ikick_on = -1
 let ready_final_v = -1
 let nbias_sleep_v = -1
 let ready_sleep_v = -1
@@ -67,7 +68,6 @@ meas tran inbias_ramp avg iramp from=2.8u to=3u
 meas tran idd_on avg idd from=2.8u to=3u
 meas tran idd_sleep avg idd from=0.6u to=1u
 meas tran inbias_sleep avg ibias from=0.6u to=1u
-meas tran ikick_on avg ikick from=2.8u to=3u
 meas tran ready_final_v avg v(readys) from=2.8u to=3u
 meas tran nbias_sleep_v max v(nbiass) from=3.3u to=3.5u
 meas tran ready_sleep_v max v(readys) from=3.3u to=3.5u
@@ -120,7 +120,6 @@ let inbias_ramp_ua = -1
 let idd_ua = -1
 let idd_sleep_ua = -1
 let inbias_sleep_na = -1
-let istartup_ua = -1
 let never = 1e6
 let t_start_ns = never
 let t_settle_ns = never
@@ -142,9 +141,6 @@ if idd_sleep > -1
 end
 if inbias_sleep > -1
   let inbias_sleep_na = inbias_sleep*1e9
-end
-if ikick_on > -1
-  let istartup_ua = ikick_on*1e6
 end
 if t_en > 0
   if t_bias > 0
@@ -174,7 +170,6 @@ echo "inbias_ua = $&inbias_ua"
 echo "idd_ua = $&idd_ua"
 echo "idd_sleep_ua = $&idd_sleep_ua"
 echo "inbias_sleep_na = $&inbias_sleep_na"
-echo "istartup_ua = $&istartup_ua"
 echo "t_start_ns = $&t_start_ns"
 echo "t_settle_ns = $&t_settle_ns"
 echo "t_ready_ns = $&t_ready_ns"

@@ -11,7 +11,7 @@ Xdivider VHI VLO fb fba VSS ready hoisink_divider
 Xassist g2 fba VREF VDD VSS nbias ready hoisink_assist
 Xdecap VLO VSS hoisink_decap
 
-* estimated wire loads, removed once a block is drawn
+* estimated wire loads between the blocks, until the top level is drawn
 Cw_out out VSS 30f
 Cw_fb fb VSS 20f
 Cw_fba fba VSS 20f

@@ -22,6 +22,8 @@ layout-png: layout
 	$(PYTHON) tools/plot_layout.py build/gds/hoisink_ota.gds doc/layout_ota.png
 	$(PYTHON) tools/plot_layout.py build/gds/hoisink_divider.gds doc/layout_divider.png
 	$(PYTHON) tools/plot_layout.py build/gds/hoisink_decap.gds doc/layout_decap.png
+	$(PYTHON) tools/plot_layout.py build/gds/hoisink_bias.gds doc/layout_bias.png
+	$(PYTHON) tools/plot_layout.py build/gds/hoisink_assist.gds doc/layout_assist.png
 
 # run the unit tests of the project's own measurements
 test:

@@ -69,7 +69,7 @@ wakeup-mismatch: layout
 
 # copy the last sign-off tables for the datasheet
 results:
-	$(PYTHON) tools/results_table.py doc/results.md hoisink=build/signoff/hoisink/spec/table.md hoisink_core=build/signoff/hoisink_core/spec/table.md
+	$(PYTHON) tools/results_table.py doc/results.md $(foreach config,hoisink hoisink_core hoisink_amp hoisink_bias hoisink_assist,$(config)=build/signoff/$(config)/spec/table.md)
 
 # run the core alone on one edge, G2 free and clamped, against the model at tt
 .PHONY: model-core

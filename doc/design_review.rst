@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of hoisink was reviewed before design by readers who had no part in it, and a second reading of the plan and the specification added three cases. A review of the drawn core and the model added rows 15 to 19. Row 20 is the resizing of the stage and sink after the corner crossings, and a review of that change by a reader who had no part in it added rows 21 and 22. A second such review, of a change to the wake-up, added row 23. Rows 24 and 25 are the third table of design-review.md, on the margins at every operating point. This table keeps each finding, the fix taken, and the bench or run that covers it. Results are from ``signoff run`` of signoff/hoisink.toml and signoff/hoisink_core.toml at tt, ss_cold and ff_hot, with the stage and sink extracted (see doc/results.md for the runs).
+The plan of hoisink was reviewed before design by readers who had no part in it, and a second reading of the plan and the specification added three cases. A review of the drawn core and the model added rows 15 to 19. Row 20 is the resizing of the stage and sink after the corner crossings, and a review of that change by a reader who had no part in it added rows 21 and 22. A second such review, of a change to the wake-up, added row 23. Rows 24 and 25 are the third table of design-review.md on the margins at every operating point, and rows 26 to 28 the same table's findings on the layout of the whole regulator. This table keeps each finding, the fix taken, and the bench or run that covers it. Results are from ``signoff run`` of every configuration at tt, ss_cold and ff_hot, with every cell extracted since rows 26 to 28 (see doc/results.md for the runs).
 
 .. list-table::
    :header-rows: 1
@@ -137,5 +137,20 @@ The plan of hoisink was reviewed before design by readers who had no part in it,
      - misses a row
      - hoisink_assist pulls 150 uA out of G2 while a comparator sees VLO more than 52 to 68 mV above 3.30 V, from its own string of VLO, only in a window that opens 6 ns after READY and closes 50 to 105 ns later. Its reference is cut outside the window. At VHI 4.75 V VLO rests below the trip point and the assist does not act. The trip point is not raised by the comparator's delay times VLO's slew (doc/assist.md gives the trade).
      - wakeup at every corner and crossing and ``make wakeup-mismatch``; rows assist_threshold, assist_window, assist_edge, assist_burst and assist_chatter; fault assist_stuck_on caught by static_zero_load
+   * - 26
+     - The decap drawn over the divider or the bias: its met3 bottom plate at VSS would merge with the met3 plate of XCFF (FB), which opens the loop, or of XCR (ready_raw), or need a 1.34 um hole (capm.11). FB is a 96 kOhm node, so the divider must also stand away from the PNP array.
+     - blocks the design
+     - The decap is a cell of its own, with its MIM array and its straps and nothing else, so it lies over no other cell. Its VLO and VSS straps run along the edge that will face the sink. The divider is a separate cell, and its distance from the PNP array is set where the top level places it, which is not drawn yet.
+     - Magic and KLayout DRC and LVS of hoisink_decap and hoisink_divider (signoff/hoisink_core.toml and signoff/hoisink_amp.toml); the top level's DRC once it is drawn
+   * - 27
+     - With the blocks drawn, C-only extraction shows no strap resistance: 12 um of met1 along a 400 um decap is 4.2 Ohm, 50 mV at 12 mA. The wire loads between the blocks are still estimates.
+     - bench or sign-off fault
+     - Each layout script adds up the resistance of every path from its supply ports to its devices, and across the decap's plates, from the kit's sheet and cut resistances. The decap's straps are 24 um of met4 and met5, and the stage's long VLO drop was doubled on met3. The bench-side wrapper of the top level's wire loads comes with the drawn top.
+     - tests/test_straps.py, every path at most 0.83 Ohm (worst 0.695 Ohm, VSS across the decap; doc/layout.md)
+   * - 28
+     - Locked rows too loose to fail first: READY at 195 ns passes bias_start while the wake-up fails, bias_block.sp loaded ENB_INT with 0.2 pF against the stage's 5.7 pF, and amp_static passes an OTA at twice today's offset.
+     - bench or sign-off fault
+     - Project rows hold the budgets beside the locked rows: bias_ready (READY within 50 ns of EN) in signoff/hoisink_bias.toml, and amp_static_3sigma (the static VLO less 3.30 V within 37 mV at 3 sigma about the mean, 30 samples) in signoff/hoisink_amp.toml. The bias bench loads ENB_INT with the stage's hold, two 46 um MIM units in series with four to VSS.
+     - bias_ready on the drawn bias block (31.2 ns at ss_cold); amp_static_3sigma on the drawn OTA and divider (-30.0 to 25.4 mV at tt)
 
 Two smaller points were folded in. R1 and R2 are 0.69 um wide units, and the static mismatch rows hold with 30 samples at every corner. The sleep path draws about 9 uA in active mode, which the power figure includes.

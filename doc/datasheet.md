@@ -163,11 +163,21 @@ Beyond the three signed-off corners, `make crossings` runs the block benches, th
 
 ## Layout
 
-The stage and the sink are drawn by layout/hoisink_core.py (gdstk, `make layout`) and pass Magic's full DRC, the kit's KLayout deck and LVS in `signoff run signoff/hoisink_core.toml`. The sink is 50.2 x 51.1 um and the stage 174.2 x 122.5 um, most of it the 26 pF G2 hold. M4 sits at the centre of a 3 x 3 array of the mirror's unit devices with a dummy at each end of every row, so the 1:8 ratio shares one centroid. The 16 PNPs are the kit's own cell, placed at a pitch of 6.44 um so that their collector rings merge. doc/stage_sink.md describes both cells.
+Every block is drawn by a gdstk script in layout/ (`make layout`) and passes Magic's full DRC, the kit's KLayout deck and LVS in the sign-off of its configuration. The cells are the stage (174.2 x 122.5 um, most of it the 26 pF G2 hold), the sink (50.2 x 51.1 um), the decap (478.4 x 402.4 um), the divider (124.2 x 127.7 um), the OTA (119.5 x 430.9 um, its height set by the ten 425 um preset resistors), the bias block (62.6 x 91.9 um) and the assist (80.3 x 135.7 um). The top level that joins them into one macro is not drawn yet, so no macro size, pin placement or LEF view is given. The figures of this datasheet simulate the stage, sink, decap, divider and OTA from their extraction and the bias block and assist from their schematic, because on the extraction of those two the wake-up takes up to 276 ns (doc/failures.md). doc/layout.md gives the placement and matching of each cell, the resistance of its supply straps (at most 0.695 Ohm from any supply port to its devices, 8.3 mV at 12 mA) and what each extraction changes against its schematic. doc/stage_sink.md describes the core.
 
 ![hoisink_sink layout](layout_sink.png)
 
 ![hoisink_stage layout](layout_stage.png)
+
+![hoisink_decap layout](layout_decap.png)
+
+![hoisink_divider layout](layout_divider.png)
+
+![hoisink_ota layout](layout_ota.png)
+
+![hoisink_bias layout](layout_bias.png)
+
+![hoisink_assist layout](layout_assist.png)
 
 ## Design choices
 

@@ -130,3 +130,40 @@ At ss_cold VLO rests 25 mV below its settled level, and the wake-up is the time 
 ## The assist's trip point is a trade between two slow tails
 
 In scratch runs with the stage simulated from its schematic, the comparator's earlier 8 um loads and the sink of 20 PNPs, five of fourteen equal units made the comparator trip about 25 mV higher, the loop took over more than 20 mV above the settled level in half of ten samples at ss_hot_high, and those took up to 188 ns. Lowering the trip point by a further 25 mV made the loop take over below the settled level, where only the standing current lifts VLO, and samples took up to 266 ns. The lower five units are now 1.2 percent longer than the upper nine.
+
+## Dummy fingers of the OTA did not drop out of LVS
+
+The first OTA drew the dummies of the input quad and of XNC and XNO as extra fingers on the devices' own diffusion, with their gates at VSS. Each dummy then shared a drain with its neighbour, so LVS found 19 nfet_01v8 against 13 and dropped none of them, since it drops only a device whose terminals all sit on one net. Each nMOS dummy is now a lone finger on its own diffusion, 0.3 um away, with gate, source and drain at VSS. The pMOS dummies, whose terminals were all at VDD, were dropped from the start.
+
+## The extracted OTA had half its bandwidth
+
+The first OTA to pass LVS read 39.3 MHz of unity-gain frequency with Cc removed, against 72.7 MHz on the schematic, and took twice as long to recover from its low clamp. OUT carried 83 fF of wiring, because it had a track in five channels, a stub to the left edge for its port and a 60 um run past Cc to Rz. OUT's riser now comes first, Rz stands in a column beside it, the OUT devices sit at the row ends nearest the risers and the port label is on the riser. OUT carries 22 fF of wiring, and the bench reads 56.6 MHz at tt (doc/layout.md).
+
+## A narrow res_high_po broke rpm.1a
+
+res_high_po() drew its rpm marker 0.2 um around the body, which was legal for the 2.85 um units of the core but left a 0.75 um marker around a 0.35 um body, under the 1.27 um that rpm.1a asks for. The marker of a narrow body is now widened to 1.27 um, and the core's cells draw exactly as before. The wider marker then broke rpm.2 at a 2.0 um unit pitch, so every resistor row of the divider, bias and assist uses 2.2 um.
+
+## Cuts at the minimum pitch broke their own spacing
+
+Long arrays of via4, licon and mcon drawn at exactly the minimum pitch failed via4.2, licon.2 and ct.2 in hundreds of places, because each cut is snapped to the 5 nm grid and some spaces round down. The decap's via4 pitch is 1.62 um, and every array of the divider's own stacks stands one grid step over the minimum pitch.
+
+## The extracted bias block was slow to READY
+
+The first bias layout read READY 40.2 ns after EN at ss_cold on its extraction, against 17.8 ns on the schematic, which left 10 ns of the 50 ns budget. ready_raw, which rises on a few microamps through the starved pull-up, carried 44 fF of wiring on top of the 34 fF of XCR, and sense 31 fF, because the devices on them sat at the far ends of their rows. Every device on those two nets now stands at the riser end of its row, with extra spacing around their tracks, and XCR sits before R1. ready_raw carries 29 fF and sense 22 fF, and READY comes 31.2 ns after EN at ss_cold.
+
+## Two benches named devices that no extraction has
+
+benches/blocks/bias_block.sp read the NBIAS current as the drain current of XMN1, and benches/blocks/ota_block.sp and the model's OTA deck altered Cc by its instance name. Magic renumbers every device, so every extracted run of them was voided. The bias bench now reads the current through its own 32-unit mirror load on a separate source, 1.5 % above the diode's own current, and the start-up kick current, which only a device probe could read, is no longer printed. The OTA bench runs through benches/blocks/ota_block.py, and the model through its deck writer, which find the MIM between zc and VSS in the netlist and alter that instance.
+
+## The assist's window ran long on its extraction
+
+The first assist layout read a window of 102.4 ns at ss_cold on its extraction, against 86.3 ns on the schematic. XB1 is a 0.5 um inverter that follows the slow RC edge of rdel, so its delay grows fast with its load, and rdel_b carried 39 fF because the logic rows sat at the far ends of their rings. The two logic rows now face each other, XB1 and its loads stand nearest the risers, and rdel_b carries 22 fF. The window reads 98.2 ns at ss_cold, inside its 150 ns row, and a larger XB1 would remove the rest.
+
+## The wake-up misses 200 ns on the extraction of the bias block and the assist
+
+With every cell simulated from its extraction, `signoff run --release signoff/hoisink.toml` read a wake-up of 275.6 ns at tt and 254.1 ns at ff_hot, and the crossing ss_hot_high read 275.1 ns, against 59.7 ns at tt on the schematic. The OTA, divider and decap alone take tt to 140.3 ns and ff_hot to 123.1 ns, still inside 200 ns. The assist then comes on about 38 ns after READY instead of 15 ns, because FBA settles more slowly after the sense string switches on (1.16 V 12 ns after READY, against 1.215 V on the schematic), and READY itself comes 8 ns later from the drawn bias block. The late assist pulls G2 down while the loop is already taking VLO down, VLO undershoots its target by 51 mV at tt and 67 mV at ff_hot, and it climbs back into the 20 mV band only on Cc's slow tail. Runs by hand on the extracted netlists (ngspice on the decks that `signoff sim` wrote) showed the following.
+- Without the assist's pull the wake-up takes 129 ns at tt, 111 ns at ff_hot and 200.4 ns at ss_hot_high, and the schematic of every block without the pull takes 128 ns at tt. The assist is what brings tt to 60 ns on the schematic.
+- Removing the wiring capacitance of the bias block and the assist brings tt to 135 ns, so part of the delay comes from their devices and from the divider's sense string.
+- A smaller timeout capacitor (13 um instead of 22 um) gives 129, 111 and 202 ns, and a sense string at half the resistance gives 250, 222 and 247 ns. A larger CFA (8 and 11 um) trips the assist at ss_cold and makes every corner worse.
+
+signoff/hoisink.toml therefore simulates the bias block and the assist from their schematic, and the pending list carries the miss. The assist has to start within a few ns of READY whatever the parasitics, which its comparator on a string that starts at READY cannot do, so it needs a redesign that either senses VLO before READY or cannot start late.

@@ -20,7 +20,7 @@ hoisink is a current-sinking linear regulator IP on SKY130. It holds VLO, the fl
 
 ## Results
 
-All figures are from `signoff run --release` of signoff/hoisink.toml and of signoff/hoisink_core.toml at commit efe7520 on 2026-12-23, at the corners tt, ss_cold and ff_hot. The whole regulator is simulated with the C-only extraction of the drawn stage and sink and the schematic of the bias block, OTA, divider, decap and wake-up assist, with estimated wire loads at the top level. doc/results.md has the full tables of those runs.
+The table below is from `signoff run --release` of signoff/hoisink.toml and of signoff/hoisink_core.toml at commit efe7520 on 2026-12-23, before the decap, divider, OTA, bias block and assist were drawn, at the corners tt, ss_cold and ff_hot. The whole regulator is simulated with the C-only extraction of the drawn stage and sink and the schematic of the bias block, OTA, divider, decap and wake-up assist, with estimated wire loads at the top level. doc/results.md has the tables of the latest runs of every configuration, at commit 96ba840 with the stage, sink, decap, divider and OTA extracted (every row but sleep_rest met), and doc/layout.md what each extraction changes.
 
 | Row | Limit | Worst over the corners | Netlist | Status |
 |---|---|---|---|---|

@@ -58,11 +58,10 @@ The mirror and diode sizes were read from the gm/ID tables of `tools/gmid_tables
 
 | Figure | Meaning |
 |---|---|
-| inbias_ua | NBIAS diode current averaged over 2.8 to 3 us |
+| inbias_ua | NBIAS current averaged over 2.8 to 3 us, read through the bench's 32-unit OTA mirror load and divided by 32 (about 1.5 % above the diode's own current) |
 | idd_ua | VDD current of the block over the same window |
 | idd_sleep_ua | VDD current over 0.6 to 1 us, EN low |
-| inbias_sleep_na | NBIAS diode current over the same window, in nA |
-| istartup_ua | XMS1 current once started |
+| inbias_sleep_na | NBIAS current over the same window through the same mirror, in nA |
 | t_start_ns | EN at 50 % to the NBIAS current at 90 % of inbias_ua |
 | t_settle_ns | EN at 50 % to the last exit of the NBIAS current from a 5 % band |
 | t_ready_ns, t_ready_fall_ns | EN at 50 % to READY at 50 %, rising and falling |
@@ -90,7 +89,6 @@ These figures are from the earlier hand-run form of the bench (schematic, combin
 | inbias_ua | 10.07 | 8.44 | 11.88 |
 | idd_ua | 23.5 | 19.8 | 28.5 |
 | idd_sleep_ua | 0.0012 | 0.00003 | 1.02 |
-| istartup_ua | 1.3e-7 | 1.6e-10 | 3.4e-5 |
 | t_start_ns | 6.4 | 7.7 | 5.9 |
 | t_settle_ns | 55.0 | 54.1 | 55.4 |
 | t_ready_ns | 11.5 | 15.7 | 9.5 |
@@ -101,6 +99,13 @@ These figures are from the earlier hand-run form of the bench (schematic, combin
 | inbias_ramp_ua | 10.07 | 8.44 | 11.88 |
 | t_start_ramp_ns | -118 | -97 | -149 |
 | t_ready_ramp_ns | -188 | -145 | -254 |
+
+The bench as it now stands, with ENB_INT loaded by the stage's hold and the corners' own resistors and capacitors, gives the figures below from `signoff sim signoff/hoisink_bias.toml bias_block --corner tt,ss_cold,ff_hot`, on the schematic (with `--schematic`) and on the extraction of the drawn block.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| inbias_ua, schematic / extracted | 10.22 / 10.25 | 7.34 / 7.37 | 14.93 / 14.95 |
+| t_ready_ns, schematic / extracted | 11.37 / 18.94 | 17.83 / 31.20 | 8.74 / 14.18 |
 
 The sleep current at ff_hot is subthreshold leakage of the wide mirror and the buffers, and it is only bounded at tt.
 
@@ -117,4 +122,4 @@ The crossings were first run with the hand-run bench and nominal passives. doc/c
 
 ## Start-up check
 
-To check that the kick is what starts the core, delete the XMS1 and XMS2 lines from cells/hoisink_bias.spice in a scratch clone and run `signoff sim sweeps/extra.toml bias_block --corner tt` there (also drop the `@m.xstep.xms1` save). With the start-up removed, both copies stay dead. The EN-stepped copy carries 1.6e-8 uA in NBIAS with idd_ua of 0.001, and the ramped copy 5.9e-6 uA. READY never rises (t_ready_ns and t_ready_ramp_ns read 1e6), and it peaks at 94 mV during the supply ramp. This check is not part of the bench.
+To check that the kick is what starts the core, delete the XMS1 and XMS2 lines from cells/hoisink_bias.spice in a scratch clone and run `signoff sim sweeps/extra.toml bias_block --corner tt` there. With the start-up removed, both copies stay dead. The EN-stepped copy carries 1.6e-8 uA in NBIAS with idd_ua of 0.001, and the ramped copy 5.9e-6 uA. READY never rises (t_ready_ns and t_ready_ramp_ns read 1e6), and it peaks at 94 mV during the supply ramp. This check is not part of the bench.

@@ -22,7 +22,7 @@ BSERVO servo 0 I=1m*(-i(VHV)-21u)
 CSERVO servo 0 1
 .nodeset v(servo)=3.3
 
-XDIV vhi vlo fb fba 0 ready hoisink_divider
+XDIV vhi vlo fb fba 0 ready ready hoisink_divider
 XOTA vdd 0 fb vref out nbias enb vhi hoisink_ota
 
 * load, a copy of M3 with its degeneration, its drain at the standing G2

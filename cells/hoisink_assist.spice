@@ -1,6 +1,6 @@
 * hoisink wake-up assist
 
-.subckt hoisink_assist G2 FBA VREF VDD VSS NBIAS READY
+.subckt hoisink_assist G2 FBA VREF VDD VSS NBIAS READY EN_INT
 
 * comparator bias
 * a local copy of NBIAS, so that the comparator's switching stays off the node that the OTA shares
@@ -10,9 +10,13 @@ XQC ncmp qref VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps
 XNC ncmp ncmp VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * comparator tail
-* four units, 20 uA a side, which keeps the delay near 3 ns and so the distance that VLO lands past the threshold
+* eight units, 40 uA a side, which keeps the delay near 3 ns on the extracted layout and so the distance that VLO lands past the threshold
 * it runs whenever the bias does, so it has settled before READY rises
-XCT ctail ncmp VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XCT ctail ncmp VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+* tail keeper, about 2 uA whenever FBA is up, so that the tail node waits near its working level for the bias
+* and the start of the tail current kicks FBA by less; no current in sleep, where FBA rests at VSS
+XKA ctail VDD kk VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKB kk VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * input pair
 * the OTA's pair size
@@ -26,10 +30,10 @@ XLA ca ca VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=1
 XLB cb ca VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * second stage
-* the mirror's W/L against two units, so it trips near where the pair balances
+* the mirror's W/L against four tail units, so it trips near where the pair balances
 * half the mirror's area, because its gate is the load that cb slews as the comparator recovers, and a full copy stopped the assist 20 to 40 mV late
 XS2P out2 cb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XS2N out2 ncmp VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XS2N out2 ncmp VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * comparator output, high while FBA stands above VREF
 XO1P above out2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -43,9 +47,10 @@ XCD rdel VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XB1P rdel_b rdel VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XB1N rdel_b rdel VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* arming delay
-* about 20 kOhm into 0.45 pF keeps the window shut for about 6 ns after READY, while the comparator and FBA settle
-XRE READY re VSS sky130_fd_pr__res_high_po w=0.35 l=20
+* arming delay, from EN
+* about 80 kOhm into 0.45 pF keeps the window shut for about 25 ns after EN, while FBA settles from the switch-on of
+* its string and the comparator from the start of its bias, however early READY comes
+XRE EN_INT re VSS sky130_fd_pr__res_high_po w=0.35 l=80
 XCE re VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 XA1P re_b re VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XA1N re_b re VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -70,16 +75,18 @@ XGN2 gn above VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 XDP on on_b VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XDN on on_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* pull-down reference, on only inside the window
-XEP pns win VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pull-down reference, on while READY is high
+* it runs before the window opens, so the pull-down starts at full current; XNS alone gates it
+XEP pns READY VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPN pref NBIAS pns VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPD pref pref VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPO nl pref VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XND nl nl VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * G2 pull-down
-* 15 times the reference, 150 uA at tt, moves the 26 pF hold about 6 mV/ns besides M3
-XNM an nl VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=32.9 ps=43.86
+* 10 times the reference, 100 uA at tt, moves the 26 pF hold about 4 mV/ns besides M3
+* a stronger pull-down carried VLO 20 to 30 mV further past the threshold on the extracted layout
+XNM an nl VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=32.24
 * thick-oxide switch, G2 sits 2.2 to 3.4 V above VSS
 XNS G2 on an VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
 * hold the switch's source at VDD in sleep

@@ -33,6 +33,7 @@ LOAD_W, LOAD_L = same_size(["XLA", "XLB"])
 TAIL_W, TAIL_L = same_size(["XNC", "XQN", "XCT", "XS2N", "XPN"])
 UPPER_W, UPPER_L = same_size(["XQD", "XQC", "XPD", "XPO"])
 PULL_W, PULL_L, PULL_NF = finger("XNM")
+KEEP_W, KEEP_L = same_size(["XKA", "XKB"])
 RD_W, RD_L = same_size(["XRD1", "XRD2"])
 RE_W, RE_L = ASSIST["XRE"]["w"], ASSIST["XRE"]["l"]
 CD_W, CD_L = ASSIST["XCD"]["w"], ASSIST["XCD"]["l"]
@@ -62,16 +63,27 @@ WELL_CLEARANCE = 3.0
 QUIET = ("ca", "cb", "rdel_b")
 QUIET_GAP = 0.5
 
-# the timer nodes, whose slow edges the logic must follow with little delay, take the risers nearest the rings
-TIMER = ("rdel", "rdel_b", "re", "re_b", "armed", "win_b", "win")
+# riser order from the rings outwards: the mirror nodes, ctail, the window's rdel_b and rdel, the comparator's
+# output chain, then the other timer nodes, whose slow edges the logic must follow with little delay
+# Two long risers side by side couple by about 0.1 fF/um (out2 beside rdel took 5 fF on each), so the short
+# risers of ctail, pns and NBIAS stand between the long ones.
+RISER_ORDER = ("ca", "cb", "ctail", "rdel_b", "rdel", "pns", "on", "above", "out2", "NBIAS",
+               "re", "re_b", "armed", "win_b", "win")
 
 # resistor columns, MIM placement and the VSS trunk under them
 RES_PITCH = 2.2
 RING_Y = 1.0
 MIM_GAP = 2.5
+RE_FOOT_Y = 2.6
 TRUNK_H = 1.5
 
 RING = "ring"
+
+# The keeper's gates sit under the VSS sheet, so their VDD runs on a narrow track to the left margin and climbs
+# there on met3 to the VDD sheet. kk stays on the keeper's own diffusion and takes no track.
+TIE_HIGH = "tie_high"
+TIE_X = 1.5
+LOCAL = ("kk",)
 SUPPLIES = ("VSS", "VDD")
 PORTS = ("G2", "FBA", "VREF", "NBIAS")
 ARRIVALS = ("READY", "rdel", "re")
@@ -125,12 +137,19 @@ def load_island():
 
 
 def tail_island():
-    """XS2N, XCT and XS2N again on one diffusion, all on ncmp, sources shared."""
+    """Half of XS2N, XCT and the other half of XS2N on one diffusion, all on ncmp, sources shared."""
     tail_nf, second_nf = finger("XCT")[2], finger("XS2N")[2]
-    if second_nf != 2 or tail_nf % 2:
-        sys.exit("hoisink_assist: the tail island needs two XS2N fingers and an even XCT")
-    sd_nets = ["out2", "VSS"] + ["ctail", "VSS"] * (tail_nf // 2) + ["out2"]
+    if second_nf % 2 or tail_nf % 2:
+        sys.exit("hoisink_assist: the tail island needs an even XS2N and an even XCT")
+    half = second_nf // 2
+    end = ["out2" if (half - index) % 2 else "VSS" for index in range(half + 1)]
+    sd_nets = end + ["ctail", "VSS"] * (tail_nf // 2) + end[::-1][1:]
     return island("nfet_01v8", None, sd_nets, ["ncmp"] * (tail_nf + second_nf), (TAIL_W, TAIL_L))
+
+
+def keeper_island():
+    """XKB and XKA in series on one diffusion, ctail at the end nearest the risers."""
+    return island("nfet_01v8", None, ["VSS", "kk", "ctail"], [TIE_HIGH, TIE_HIGH], (KEEP_W, KEEP_L))
 
 
 def logic(kind, device, drain, source, gate):
@@ -146,27 +165,29 @@ def device_rows():
     # input pair between two lone dummies
     pair_row = [dummy("nfet_01v8", pair, "left"), pair_island(), dummy("nfet_01v8", pair, "right")]
 
-    # comparator bias: XQN and XNC, the tail with the second stage, and the reference XPN
+    # comparator bias XQN and XNC, then the tail with the second stage at the riser end
     bias_row = [island("nfet_01v8", None, ["qref", "VSS", "ncmp"], ["NBIAS", "ncmp"], tail),
-                tail_island(),
-                island("nfet_01v8", None, ["pref", "pns"], ["NBIAS"], tail)]
+                tail_island()]
 
-    # pull-down mirror, XND then XNM
+    # pull-down mirror XND and XNM, its reference XPN, and the tail keeper at the riser end
     pull_nets = ["VSS"] + ["an", "VSS"] * (PULL_NF // 2)
     pull_row = [logic("nfet_01v8", "XND", "nl", "VSS", "nl"),
-                island("nfet_01v8", None, pull_nets, ["nl"] * PULL_NF, (PULL_W, PULL_L))]
+                island("nfet_01v8", None, pull_nets, ["nl"] * PULL_NF, (PULL_W, PULL_L)),
+                island("nfet_01v8", None, ["pref", "pns"], ["NBIAS"], (TAIL_W, TAIL_L)),
+                keeper_island()]
 
-    # nMOS logic, the rdel_b inverter and its load at the end nearest the risers
-    n_logic = [logic("nfet_01v8", "XEP", "pns", "VSS", "win"),
-               logic("nfet_01v8", "XDN", "on", "VSS", "on_b"),
-               logic("nfet_01v8", "XGN2", "gn", "VSS", "above"),
-               logic("nfet_01v8", "XGN1", "on_b", "gn", "win"),
+    # nMOS logic, the rdel_b inverter and its load at the end nearest the risers, the comparator's output
+    # inverter and the switch driver just before them
+    n_logic = [logic("nfet_01v8", "XEP", "pns", "VSS", "READY"),
                logic("nfet_01v8", "XWIN", "win", "VSS", "win_b"),
-               logic("nfet_01v8", "XO1N", "above", "VSS", "out2"),
+               logic("nfet_01v8", "XGN1", "on_b", "gn", "win"),
+               logic("nfet_01v8", "XGN2", "gn", "VSS", "above"),
                logic("nfet_01v8", "XA1N", "re_b", "VSS", "re"),
                logic("nfet_01v8", "XA2N", "armed", "VSS", "re_b"),
                logic("nfet_01v8", "XWN3", "wm", "VSS", "armed"),
                logic("nfet_01v8", "XWN1", "win_b", "wn", "READY"),
+               logic("nfet_01v8", "XO1N", "above", "VSS", "out2"),
+               logic("nfet_01v8", "XDN", "on", "VSS", "on_b"),
                logic("nfet_01v8", "XWN2", "wn", "wm", "rdel_b"),
                logic("nfet_01v8", "XB1N", "rdel_b", "VSS", "rdel")]
 
@@ -185,15 +206,15 @@ def device_rows():
 
     # pMOS logic and the sleep hold XAU, in the order of the nMOS logic below
     p_logic = [logic("pfet_01v8", "XAU", "an", "VDD", "READY"),
-               logic("pfet_01v8", "XDP", "on", "VDD", "on_b"),
-               logic("pfet_01v8", "XGP2", "on_b", "VDD", "above"),
-               logic("pfet_01v8", "XGP1", "on_b", "VDD", "win"),
                logic("pfet_01v8", "XWIP", "win", "VDD", "win_b"),
-               logic("pfet_01v8", "XO1P", "above", "VDD", "out2"),
+               logic("pfet_01v8", "XGP1", "on_b", "VDD", "win"),
+               logic("pfet_01v8", "XGP2", "on_b", "VDD", "above"),
                logic("pfet_01v8", "XA1P", "re_b", "VDD", "re"),
                logic("pfet_01v8", "XA2P", "armed", "VDD", "re_b"),
                logic("pfet_01v8", "XWP3", "win_b", "VDD", "armed"),
                logic("pfet_01v8", "XWP1", "win_b", "VDD", "READY"),
+               logic("pfet_01v8", "XO1P", "above", "VDD", "out2"),
+               logic("pfet_01v8", "XDP", "on", "VDD", "on_b"),
                logic("pfet_01v8", "XWP2", "win_b", "VDD", "rdel_b"),
                logic("pfet_01v8", "XB1P", "rdel_b", "VDD", "rdel")]
     return [pull_row, bias_row, pair_row, n_logic], [switch], [p_logic, load_row, bias_p]
@@ -268,7 +289,7 @@ class Wiring:
         nets = [net for net in unique([track["net"] for track in self.tracks])
                 if net not in SUPPLIES and (counts[net] > 1 or net in extra)]
         nets += [net for net in extra if net not in nets]
-        first = [net for net in QUIET + TIMER if net in nets]
+        first = unique([net for net in RISER_ORDER if net in nets])
         nets = first + [net for net in nets if net not in first]
         x = x0
         for net in nets:
@@ -319,7 +340,7 @@ def gate_pad(cell, bar, edge):
 
 def draw_row(cell, wiring, row, x, y):
     """One row of islands on baseline y, its S/D channel below and its gate channel above."""
-    sd_nets = unique([net for item in row for net in item["sd"]])
+    sd_nets = unique([net for item in row for net in item["sd"] if net not in LOCAL])
     sd_nets = [net for net in sd_nets if net in SUPPLIES] + [net for net in sd_nets if net not in SUPPLIES]
     sd_tracks, top = wiring.channel(sd_nets, y)
     baseline = top + 0.4
@@ -361,7 +382,8 @@ def draw_row(cell, wiring, row, x, y):
 
     # join the strips down to their tracks, and run each supply track the length of the row
     for net, strip in strips:
-        wiring.strip(sd_tracks[net], strip)
+        if net not in LOCAL:
+            wiring.strip(sd_tracks[net], strip)
     for net in SUPPLIES:
         if net in sd_tracks:
             sd_tracks[net]["xs"] += [row_x0, row_x1]
@@ -385,7 +407,11 @@ def draw_ring(cell, wiring, rows, x0, y0, kind, thick):
     y = y0 + RING_W + 0.4
     records, between = [], []
     for index, row in enumerate(rows):
-        records.append(draw_row(cell, wiring, row, x0 + RING_W + RING_GAP, y))
+        # start a row with a port at the left edge, and end every other row at the riser side
+        x = x0 + RING_W + RING_GAP
+        if not any(net in PORTS for item in row for net in item["sd"] + item["gates"]):
+            x += width - ring_width([row])
+        records.append(draw_row(cell, wiring, row, x, y))
         y = records[-1]["top"] + 0.6
 
         # add a tap across the ring between its rows, which keeps every diffusion within 15 um of one
@@ -431,27 +457,33 @@ def draw_assist(library):
                                  "p", True)
 
     # place the pMOS rows in one n-well
-    p_box, p_rows, p_between = draw_ring(cell, wiring, thin_p, right - ring_width(thin_p), t_box[3] + WELL_CLEARANCE,
-                                 "n", False)
+    p_box, p_rows, _ = draw_ring(cell, wiring, thin_p, right - ring_width(thin_p), t_box[3] + WELL_CLEARANCE, "n",
+                                 False)
     device_x1 = right + 0.33
 
     # give every shared net a riser beside the rings
     riser_x1 = wiring.assign_risers(device_x1 + 1.5, ARRIVALS)
 
-    # place the timer resistors, XRD2 nearest the risers, then XRD1 and XRE, their feet in the gap above the
-    # thin ring so that rdel and READY arrive beside the logic rows
+    # place the timer resistors, XRD2 nearest the risers, then XRD1, their feet in the gap above the thin ring
+    # so that rdel and READY arrive beside the logic rows
     ready_y = n_box[3] + 0.9
     body_y = ready_y + 1.0 + 2.08
     columns = [riser_x1 + 1.5 + index * RES_PITCH for index in range(3)]
     rd2_low, rd2_high = res_high_po(cell, columns[0], body_y, RD_W, RD_L)
     rd1_low, rd1_high = res_high_po(cell, columns[1], body_y, RD_W, RD_L)
-    re_low, re_high = res_high_po(cell, columns[2], body_y, RE_W, RE_L)
     rect(cell, "rpm", columns[0] - 0.8, body_y - 2.28, columns[2] + 0.8, body_y + RD_L + 2.28)
     rect(cell, "psdm", columns[0] - 0.5, body_y - 2.19, columns[2] + 0.5, body_y + RD_L + 2.19)
 
-    # join rd1 at the top and READY at the foot of XRD1 and XRE
+    # place XRE in the third column, down the empty side of the thin ring, with EN_INT at its foot and its re head
+    # level with the gap between the thick and pMOS rings
+    re_y = (t_box[3] + p_box[1]) / 2
+    re_body_y = max(RE_FOOT_Y, re_y - RE_L)
+    re_low, re_high = res_high_po(cell, columns[2], re_body_y, RE_W, RE_L)
+    rect(cell, "rpm", columns[2] - 0.8, re_body_y - 2.28, columns[2] + 0.8, re_body_y + RE_L + 2.28)
+    rect(cell, "psdm", columns[2] - 0.5, re_body_y - 2.19, columns[2] + 0.5, re_body_y + RE_L + 2.19)
+
+    # join rd1 at the top
     rect(cell, "met1", rd2_high[0], rd2_high[1], rd1_high[2], rd2_high[3])
-    rect(cell, "met1", rd1_low[0], rd1_low[1], re_low[2], rd1_low[3])
 
     # bring READY up from below the heads into the foot of XRD1
     box = lift(cell, rd1_low, "met3")
@@ -463,12 +495,17 @@ def draw_assist(library):
     rdel_y = (rd2_low[1] + rd2_low[3]) / 2
     arrive(cell, wiring, "rdel", columns[0], rdel_y)
 
-    # bring re from the head of XRE up to the first free band above it
+    # bring re from the head of XRE to the gap between the thick and pMOS rings on met2, which joins the head's
+    # own met2 without a second via2 beside its stack
     re_head = lift(cell, re_high, "met4")
-    bands = [(t_box[3] + p_box[1]) / 2] + p_between
-    re_y = min(y for y in bands if y > re_head[3] + 1.0)
-    rect(cell, "met3", re_head[0], re_head[1], re_head[2], re_y + 0.35)
-    arrive(cell, wiring, "re", columns[2], re_y)
+    re_riser = wiring.reach("re", re_y)
+    rect(cell, "met2", re_riser - 0.3, re_y - 0.25, columns[2] + 0.3, re_y + 0.25)
+    cuts(cell, "via2", re_riser - 0.1, re_y - 0.1, re_riser + 0.1, re_y + 0.1)
+    rect(cell, "met2", re_head[0], min(re_head[1], re_y - 0.25), re_head[2], max(re_head[3], re_y + 0.25))
+
+    # label EN_INT on the foot of XRE
+    en_foot = lift(cell, re_low, "met3")
+    label(cell, "EN_INT", "met3", columns[2], (en_foot[1] + en_foot[3]) / 2)
 
     # place XCD beside the resistors and XCE above it
     cd_x, cd_y = columns[2] + 1.5 + MIM_GAP, body_y + 0.5
@@ -495,6 +532,11 @@ def draw_assist(library):
     rect(cell, "met4", 0, 0, cd_plate[2], TRUNK_H)
     cuts(cell, "via3", plate_x0 + 0.1, 0.1, cd_plate[2] - 0.1, TRUNK_H - 0.1, pitch=0.41)
 
+    # run the keeper's gate track out to the left margin
+    ties = [track for track in wiring.tracks if track["net"] == TIE_HIGH]
+    for track in ties:
+        track["xs"].append(TIE_X)
+
     # draw the tracks and risers, each riser labelled with its net, which also labels READY
     wiring.finish(PORTS)
 
@@ -511,10 +553,19 @@ def draw_assist(library):
     vdd_port = (1.0, (vdd_sheet[1] + vdd_sheet[3]) / 2)
     label(cell, "VDD", "met4", *vdd_port)
 
+    # climb from the keeper's gate track to the VDD sheet on met3
+    tie_top = p_box[1] + 1.0
+    for track in ties:
+        middle = (track["y0"] + track["y1"]) / 2
+        cuts(cell, "via2", TIE_X - 0.1, middle - 0.1, TIE_X + 0.1, middle + 0.1)
+        rect(cell, "met3", TIE_X - 0.25, middle - 0.35, TIE_X + 0.25, tie_top + 0.35)
+        cuts(cell, "via3", TIE_X - 0.1, tie_top - 0.1, TIE_X + 0.1, tie_top + 0.1)
+
     # record each supply path from its port to the far end of a row's supply track
     # The cuts stand all along the track, so half its length bounds the spread along it.
     straps = Straps("hoisink_assist")
-    paths = [("VSS", "the pull-down mirror", n_rows[0]), ("VSS", "the comparator bias and tail", n_rows[1]),
+    paths = [("VSS", "the pull-down mirror and keeper", n_rows[0]),
+             ("VSS", "the comparator bias and tail", n_rows[1]),
              ("VSS", "the input pair dummies", n_rows[2]), ("VSS", "the nMOS logic", n_rows[3]),
              ("VDD", "the pMOS logic", p_rows[0]), ("VDD", "the lvt loads and second stage", p_rows[1]),
              ("VDD", "the bias pMOS", p_rows[2])]

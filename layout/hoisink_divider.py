@@ -44,6 +44,11 @@ MPD_L = DIVIDER["XMPD"]["l"]
 # assist sense sizes
 MSA_W = DIVIDER["XMSA"]["w"]
 MSA_L = DIVIDER["XMSA"]["l"]
+MPA_W = DIVIDER["XMPA"]["w"]
+MPA_L = DIVIDER["XMPA"]["l"]
+RPA_COUNT = len(units_of("XRPA"))
+RPA_W = DIVIDER["XRPA_1"]["w"]
+RPA_L = DIVIDER["XRPA_1"]["l"]
 RA_COUNT = len(units_of("XRA"))
 RB_COUNT = len(units_of("XRB"))
 SENSE_W = DIVIDER["XRA_1"]["w"]
@@ -51,6 +56,8 @@ RA_L = DIVIDER["XRA_1"]["l"]
 RB_L = DIVIDER["XRB_1"]["l"]
 CFA_W = DIVIDER["XCFA"]["w"]
 CFA_L = DIVIDER["XCFA"]["l"]
+CFL_W = DIVIDER["XCFL"]["w"]
+CFL_L = DIVIDER["XCFL"]["l"]
 
 # interleave of R1 and R2, each order starting at its upper end
 DIVIDER_PATTERN = "R1 R1 R2 R1 R2 R1 R2 R1 R2 R1 R1".split()
@@ -69,6 +76,17 @@ VSS_HEIGHT = 10.0
 VLO_HEIGHT = 10.0
 VHI_WIDTH = 8.0
 PAD = 2.4
+
+# pull-up groups, their VHI feeds, the two gate spines and the sa lane
+GROUP_GAP = 2 * PITCH
+FEED_DROP = 4.0
+FEED_WIDTH = 6.0
+SPINE = 1.0
+SPINE_GAP = 1.0
+LANE = 0.6
+
+# capm to capm space on a shared bottom plate, as in the decap array
+MIM_GAP = 2.0
 
 # ring rules, as in the stage
 RING_W = 0.41
@@ -167,25 +185,35 @@ def draw_divider(library):
     cell = gdstk.Cell("hoisink_divider")
     straps = Straps("hoisink_divider")
 
-    # stack the rows on a common height set by the pull-up, the longest unit
-    rpu_y = VSS_HEIGHT + 1.5 + HEAD
-    vlo_y0 = snap(rpu_y + RPU_L + HEAD + 2.0)
+    # stack the rows on a common height set by the pull-ups, the longest units
+    pull_y = VSS_HEIGHT + 1.5 + HEAD
+    vlo_y0 = snap(pull_y + max(RPU_L, RPA_L) + HEAD + 2.0)
     vlo_y1 = vlo_y0 + VLO_HEIGHT
     vhi_y0 = VSS_HEIGHT + 2.0
 
-    # place the pull-up beside the VHI rail, VHI at its upper left end and SWG at its lower right end
-    rpu_x = VHI_WIDTH + 3.0
-    rpu = resistor_row(cell, rpu_x, rpu_y, RPU_W, [RPU_L] * RPU_COUNT)
+    # place the sense pull-up beside the VHI rail, VHI at its upper left end and SWA at its lower right end
+    rpa = resistor_row(cell, VHI_WIDTH + 3.0, pull_y, RPA_W, [RPA_L] * RPA_COUNT)
+    wire_chain(cell, rpa, list(range(RPA_COUNT)), "high", None)
+
+    # place the switch pull-up beyond it the same way, SWG at its lower right end
+    rpu = resistor_row(cell, rpa[-1]["x"] + GROUP_GAP, pull_y, RPU_W, [RPU_L] * RPU_COUNT)
     wire_chain(cell, rpu, list(range(RPU_COUNT)), "high", None)
     rpu_x1 = rpu[-1]["x"] + RPU_W / 2 + 0.2
 
-    # place the switch column: MPD low, MSW, then RST with MSA beside its upper end
+    # place the switch column: MPD low with MPA beside it, MSW, then RST with MSA beside its upper end
     column_x0 = rpu_x1 + 2.0
     mpd_ring = [column_x0 + 0.5, VSS_HEIGHT + 5.0]
     mpd = mos_row(cell, "nfet_g5v0d10v5", MPD_W, MPD_L, 1, mpd_ring[0] + RING_W + RING_GAP,
                   mpd_ring[1] + RING_W + RING_GAP, bar="top")
     mpd_ring += [mpd["diff"][2] + RING_GAP + RING_W, mpd["diff"][3] + BAR_REACH + 0.5 + RING_W]
     tap_ring(cell, *mpd_ring, "p", thick=True, width=RING_W)
+
+    # raise MPA so that the MPD drain lead passes under its ring
+    mpa_ring = [mpd_ring[2] + 1.2, mpd["diff"][3] + 0.5]
+    mpa = mos_row(cell, "nfet_g5v0d10v5", MPA_W, MPA_L, 1, mpa_ring[0] + RING_W + RING_GAP,
+                  mpa_ring[1] + RING_W + RING_GAP, bar="top")
+    mpa_ring += [mpa["diff"][2] + RING_GAP + RING_W, mpa["diff"][3] + BAR_REACH + 0.5 + RING_W]
+    tap_ring(cell, *mpa_ring, "p", thick=True, width=RING_W)
 
     rst_top = vlo_y0 - 2.5
     rst_y = rst_top - HEAD - RST_L
@@ -209,12 +237,15 @@ def draw_divider(library):
     msa_ring += [msa["diff"][2] + RING_GAP + RING_W, msa_top]
     tap_ring(cell, *msa_ring, "n", thick=True, width=RING_W)
 
-    spine_x0 = max(msa_ring[2], msw_ring[2], mpd_ring[2]) + 0.33 + 1.0
-    spine_x1 = spine_x0 + 1.0
+    # keep the SWA spine on the left so that the SWG leads pass under it on met2
+    swa_x0 = max(msa_ring[2], msw_ring[2], mpd_ring[2], mpa_ring[2]) + 0.33 + 1.0
+    swa_x1 = swa_x0 + SPINE
+    swg_x0 = swa_x1 + SPINE_GAP
+    swg_x1 = swg_x0 + SPINE
 
     # place R3 with VLO at its upper right end and VHI at its lower left end
     r3_y = vlo_y0 - 2.5 - HEAD - R3_L
-    r3 = resistor_row(cell, spine_x1 + 2.5, r3_y, R3_W, [R3_L] * R3_COUNT)
+    r3 = resistor_row(cell, swg_x1 + 2.5, r3_y, R3_W, [R3_L] * R3_COUNT)
     wire_chain(cell, r3, list(reversed(range(R3_COUNT))), "high", None)
     r3_x1 = r3[-1]["x"] + R3_W / 2 + 0.2
 
@@ -277,21 +308,38 @@ def draw_divider(library):
         share = (x1 - x0) / rail_x1
         return [("via2", max(1, int(vss_cuts["via2"] * share))), ("via1", max(1, int(vss_cuts["via1"] * share)))]
 
-    # join the pull-up to the VHI rail through a pad left of its upper head
-    head = rpu[0]["high"]
+    # join the sense pull-up to the VHI rail through a pad left of its upper head
+    head = rpa[0]["high"]
     pad = (VHI_WIDTH - 2.0, head[1], head[2], head[3])
     rect(cell, "met1", *pad)
     counts = stack(cell, (pad[0], pad[1], head[0] - 0.4, pad[3]), "met1", "met3")
-    straps.add("VHI to pull-up", [("met3", abs(vhi_port[1] - pad[3]), VHI_WIDTH), ("via2", counts["via2"]),
-                                  ("via1", counts["via1"]), ("met1", head[0] - VHI_WIDTH, pad[3] - pad[1])])
+    straps.add("VHI to sense pull-up", [("met3", abs(vhi_port[1] - pad[3]), VHI_WIDTH), ("via2", counts["via2"]),
+                                        ("via1", counts["via1"]), ("met1", head[0] - VHI_WIDTH, pad[3] - pad[1])])
 
-    # take SWG from the lower right head of the pull-up to the spine on met2
+    # feed the switch pull-up from the rail on a met3 bar over the sense pull-up, landing in the gap between them
+    head = rpu[0]["high"]
+    landing = (rpa[-1]["high"][2] + 0.5, head[1] - FEED_DROP, head[0] - 0.4, head[3])
+    rect(cell, "met1", landing[0], head[1], head[2], head[3])
+    counts = stack(cell, landing, "met1", "met3")
+    rect(cell, "met3", VHI_WIDTH - 1.0, landing[1], landing[0], landing[3])
+    straps.add("VHI to pull-up", [("met3", abs(vhi_port[1] - landing[3]), VHI_WIDTH),
+                                  ("met3", landing[0] - VHI_WIDTH, landing[3] - landing[1]),
+                                  ("via2", counts["via2"]), ("via1", counts["via1"]),
+                                  ("met1", head[0] - landing[0], head[3] - head[1])])
+
+    # take SWG from the lower right head of the switch pull-up to its spine on met2
     head = rpu[-1]["low"]
     pad = rect(cell, "met1", head[0], head[1], head[2] + 1.6, head[3])
     stack(cell, (head[2] + 0.3, head[1], pad[2], head[3]), "met1", "met2")
-    rect(cell, "met2", head[2] + 0.3, head[1], spine_x1, head[3])
-    stack(cell, (spine_x0, head[1], spine_x1, head[3]), "met2", "met3")
+    rect(cell, "met2", head[2] + 0.3, head[1], swg_x1, head[3])
+    stack(cell, (swg_x0, head[1], swg_x1, head[3]), "met2", "met3")
     spine_y0 = head[1]
+
+    # take SWA from the lower right head of the sense pull-up to its spine on met3, over the SWG lead
+    head = rpa[-1]["low"]
+    pad = rect(cell, "met1", head[0], head[1], head[2] + 1.6, head[3])
+    stack(cell, (head[2] + 0.3, head[1], pad[2], head[3]), "met1", "met3")
+    rect(cell, "met3", head[2] + 0.3, head[1], swa_x1, head[3])
 
     # tie the MPD source and ring down to the VSS rail
     source = mpd["sd"][0]
@@ -302,15 +350,34 @@ def draw_divider(library):
                + [("met1", mpd_ring[1] - VSS_HEIGHT + RING_W, mpd_ring[2] - mpd_ring[0]),
                   ("met1", mpd["diff"][1] - mpd_ring[1], source + 0.145 - mpd_ring[0])])
 
-    # take the MPD drain to the spine and READY to the left edge
+    # take the MPD drain to the SWG spine and READY to the left edge
     drain = mpd["sd"][1]
     drain_y = (mpd["diff"][1], mpd["diff"][3] - 0.4)
-    rect(cell, "met2", drain - 0.2, drain_y[0], spine_x1, drain_y[1])
+    rect(cell, "met2", drain - 0.2, drain_y[0], swg_x1, drain_y[1])
     cuts(cell, "via1", drain - 0.075, drain_y[0] + 0.1, drain + 0.075, drain_y[1] - 0.1)
-    stack(cell, (spine_x0, drain_y[0], spine_x1, drain_y[1]), "met2", "met3")
+    stack(cell, (swg_x0, drain_y[0], swg_x1, drain_y[1]), "met2", "met3")
     bar = mpd["bars"][0]
     stack(cell, bar, "met1", "met2")
     ready = rect(cell, "met2", 0, bar[1], bar[2], bar[3])
+
+    # tie the MPA source and ring down to the VSS rail
+    source = mpa["sd"][0]
+    rect(cell, "met1", mpa_ring[0], mpa_ring[1], source + 0.145, mpa["diff"][1] + 0.1)
+    rect(cell, "met1", mpa_ring[0], VSS_HEIGHT - 0.5, mpa_ring[2], mpa_ring[1] + RING_W)
+    straps.add("VSS to MPA source", [("met3", abs(vss_port[0] - mpa_ring[0]), VSS_HEIGHT)]
+               + vss_landing(mpa_ring[0], mpa_ring[2])
+               + [("met1", mpa_ring[1] - VSS_HEIGHT + RING_W, mpa_ring[2] - mpa_ring[0]),
+                  ("met1", mpa["diff"][1] - mpa_ring[1], source + 0.145 - mpa_ring[0])])
+
+    # take the MPA drain to the SWA spine and EN_INT to the left edge, above READY
+    drain = mpa["sd"][1]
+    drain_y = (mpa["diff"][1], mpa["diff"][3] - 0.4)
+    rect(cell, "met2", drain - 0.2, drain_y[0], swa_x1, drain_y[1])
+    cuts(cell, "via1", drain - 0.075, drain_y[0] + 0.1, drain + 0.075, drain_y[1] - 0.1)
+    stack(cell, (swa_x0, drain_y[0], swa_x1, drain_y[1]), "met2", "met3")
+    bar = mpa["bars"][0]
+    stack(cell, bar, "met1", "met2")
+    enable = rect(cell, "met2", 0, bar[1], bar[2], bar[3])
 
     # join the MSW sources to VHI through a met2 comb fed from the rail on met3
     left, drain, right = msw["sd"]
@@ -325,9 +392,10 @@ def draw_divider(library):
     feed = (msw_ring[0] - 3.0, msw_top - 2.0, msw_ring[0] + 1.0, comb[3])
     counts = stack(cell, feed, "met2", "met3")
     rect(cell, "met3", VHI_WIDTH - 1.0, feed[1], feed[2], feed[3])
+    rect(cell, "met3", VHI_WIDTH - 1.0, feed[3] - FEED_WIDTH, feed[0], feed[3])
     strip_cuts = 2 * int((diff[3] - diff[1] - 0.2 - 0.15) / 0.32 + 1)
     straps.add("VHI to MSW source", [("met3", abs(vhi_port[1] - feed[3]), VHI_WIDTH),
-                                     ("met3", feed[0] - VHI_WIDTH, feed[3] - feed[1]), ("via2", counts["via2"]),
+                                     ("met3", feed[0] - VHI_WIDTH, FEED_WIDTH), ("via2", counts["via2"]),
                                      ("met2", msw_finger / 3, 2 * 1.1), ("via1", strip_cuts)])
 
     # lift NS from the MSW drain to the lower head of RST on met3
@@ -336,12 +404,13 @@ def draw_divider(library):
     stack(cell, rst_low, "met1", "met3")
     rect(cell, "met3", drain - 0.3, diff[1] + 0.1, drain + 0.3, rst_low[1] + 0.5)
 
-    # take the MSW gate to the spine
+    # take the MSW gate to the SWG spine, which ends there
     bar = msw["bars"][0]
     gate = (bar[2] - 0.5, bar[1], bar[2], bar[3])
     stack(cell, gate, "met1", "met2")
-    rect(cell, "met2", gate[0], gate[1], spine_x1, gate[3])
-    stack(cell, (spine_x0, gate[1] - 0.2, spine_x1, gate[3] + 0.2), "met2", "met3")
+    rect(cell, "met2", gate[0], gate[1], swg_x1, gate[3])
+    stack(cell, (swg_x0, gate[1] - 0.2, swg_x1, gate[3] + 0.2), "met2", "met3")
+    rect(cell, "met3", swg_x0, spine_y0, swg_x1, gate[3] + 0.2)
 
     # join the upper head of RST to the VLO rail
     counts = stack(cell, rst_high, "met1", "met3")
@@ -363,18 +432,13 @@ def draw_divider(library):
                                      ("met1", 2.0, msa_ring[2] - msa_ring[0]),
                                      ("met1", msa_top - diff[3], source + 0.145 - msa_ring[0])])
 
-    # take the MSA gate to the spine, which ends there
+    # take the MSA gate to the SWA spine, which ends there
     bar = msa["bars"][0]
     gate = (bar[2] - 0.5, bar[1], bar[2], bar[3])
     stack(cell, gate, "met1", "met2")
-    rect(cell, "met2", gate[0], gate[1], spine_x1, gate[3])
-    stack(cell, (spine_x0, gate[1] - 0.2, spine_x1, gate[3] + 0.2), "met2", "met3")
-    rect(cell, "met3", spine_x0, spine_y0, spine_x1, gate[3] + 0.2)
-
-    # run sa on met4 from the MSA drain to the assist row and its capacitor
-    sa_y = (vlo_y0 - 2.3, vlo_y0 - 1.1)
-    stack(cell, (sense_drain - 0.25, diff[1] + 0.1, sense_drain + 0.25, diff[3] - 0.1), "met1", "met4")
-    rect(cell, "met4", sense_drain - 0.25, diff[1] + 0.1, sense_drain + 0.25, sa_y[1])
+    rect(cell, "met2", gate[0], gate[1], swa_x1, gate[3])
+    stack(cell, (swa_x0, gate[1] - 0.2, swa_x1, gate[3] + 0.2), "met2", "met3")
+    rect(cell, "met3", swa_x0, spine_y0, swa_x1, gate[3] + 0.2)
 
     # join the upper right head of R3 to the VLO rail
     head = r3[-1]["high"]
@@ -405,11 +469,6 @@ def draw_divider(library):
     straps.add("VSS to RB", [("met3", abs(vss_port[0] - x), VSS_HEIGHT)] + vss_landing(riser[0], riser[2])
                + [("met1", head[1] - VSS_HEIGHT, 1.3)])
 
-    # feed sa into the start of RA
-    head = sense_units[RA_ORDER[0]]["low"]
-    stack(cell, head, "met1", "met4")
-    rect(cell, "met4", head[0], head[1], head[2], sa_y[1])
-
     # place CFA over the upper end of the assist row, FBA on its bottom plate
     top_far = sense_tracks["high"]["far"]
     cfa_x = sense_units[RA_ORDER[-1]]["x"] - 0.5
@@ -418,9 +477,29 @@ def draw_divider(library):
     head = sense_units[RB_ORDER[0]]["high"]
     stack(cell, head, "met1", "met3")
     fba_lead = rect(cell, "met3", head[0], head[1], head[2], cfa_y)
-    centre = cfa_x + CFA_W / 2
-    rect(cell, "met4", centre - 1.0, cfa_y + CFA_L / 2, centre + 1.0, sa_y[1])
-    rect(cell, "met4", sense_drain - 0.25, sa_y[0], centre + 1.0, sa_y[1])
+
+    # place CFL above CFA on the same FBA plate, so that FBA gains no lead
+    cfl_x = cfa_x + (CFA_W - CFL_W) / 2
+    cfl_y = cfa_y + CFA_L + MIM_GAP
+    mim_unit(cell, cfl_x, cfl_y, CFL_W, CFL_L)
+    rect(cell, "met3", cfl_x - 0.2, cfa_y + CFA_L, cfl_x + CFL_W + 0.2, cfl_y)
+
+    # join the CFL top plate straight up to the VLO rail
+    centre = cfl_x + CFL_W / 2
+    rect(cell, "met4", centre - 1.0, cfl_y + CFL_L / 2, centre + 1.0, vlo_y0)
+
+    # run sa on met4 down from the MSA drain and across to the CFA top plate at its middle
+    # The lane runs just above the assist row, not along the top of the cell, to keep sa short.
+    sa_y = (cfa_y + CFA_L / 2 - LANE / 2, cfa_y + CFA_L / 2 + LANE / 2)
+    diff = msa["diff"]
+    stack(cell, (sense_drain - 0.25, diff[1] + 0.1, sense_drain + 0.25, diff[3] - 0.1), "met1", "met4")
+    rect(cell, "met4", sense_drain - 0.25, sa_y[0], sense_drain + 0.25, diff[3] - 0.1)
+    rect(cell, "met4", sense_drain - 0.25, sa_y[0], cfa_x + 1.0, sa_y[1])
+
+    # feed sa into the start of RA
+    head = sense_units[RA_ORDER[0]]["low"]
+    stack(cell, head, "met1", "met4")
+    rect(cell, "met4", head[0], head[1], head[2], sa_y[1])
 
     # join the upper head of the first R1 unit to the VLO rail
     head = divider_units[R1_ORDER[0]]["high"]
@@ -453,6 +532,7 @@ def draw_divider(library):
     label(cell, "VLO", "met3", *vlo_port)
     label(cell, "VHI", "met3", *vhi_port)
     label(cell, "READY", "met2", 0.3, (ready[1] + ready[3]) / 2)
+    label(cell, "EN_INT", "met2", 0.3, (enable[1] + enable[3]) / 2)
     label(cell, "FB", "met3", (fb_lead[0] + fb_lead[2]) / 2, (fb_lead[1] + fb_lead[3]) / 2)
     label(cell, "FBA", "met3", (fba_lead[0] + fba_lead[2]) / 2, (fba_lead[1] + fba_lead[3]) / 2)
 

@@ -86,7 +86,7 @@ def divider_instances(count):
     for k in range(1, count + 1):
         lines += [f"* divider {k}",
                   f"Vlod{k} vlod{k} 0 DC 3.3 AC 1",
-                  f"Xdiv{k} vhi vlod{k} fbd{k} fbad{k} 0 vdd hoisink_divider", ""]
+                  f"Xdiv{k} vhi vlod{k} fbd{k} fbad{k} 0 vdd vdd hoisink_divider", ""]
     return "\n".join(lines) + "\n"
 
 
@@ -130,7 +130,7 @@ Vbase xsk3.b 0 DC 3.3 AC 1
 
 * divider with the standing source on, VLO swept
 Vlosd vlosd 0 3.3
-Xdivs vhi vlosd fbs fbas 0 vdd hoisink_divider
+Xdivs vhi vlosd fbs fbas 0 vdd vdd hoisink_divider
 """
 
 # VLO levels at which the load fixture is held, since its current falls as VLO rises

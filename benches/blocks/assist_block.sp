@@ -13,15 +13,15 @@ Rref vref_src vref 1k
 
 * copy a, VLO held 200 mV high through the window, G2 held at its standing level
 Vloa vloa 0 3.5
-Xdiva vhi vloa fba fbaa 0 ready hoisink_divider
+Xdiva vhi vloa fba fbaa 0 ready en_int hoisink_divider
 Vg2a g2a 0 2.5
-Xasa g2a fbaa vref vdd 0 nbias ready hoisink_assist
+Xasa g2a fbaa vref vdd 0 nbias ready en_int hoisink_assist
 
 * copy b, VLO swept up and down across the threshold after the window
 Vlob vlob 0 PWL(0 3.25 1u 3.25 11u 3.5 21u 3.25)
-Xdivb vhi vlob fbb fbab 0 ready hoisink_divider
+Xdivb vhi vlob fbb fbab 0 ready en_int hoisink_divider
 Vg2b g2b 0 2.5
-Xasb g2b fbab vref vdd 0 nbias ready hoisink_assist
+Xasb g2b fbab vref vdd 0 nbias ready en_int hoisink_assist
 
 .control
 set num_threads=1

@@ -159,11 +159,16 @@ benches/blocks/bias_block.sp read the NBIAS current as the drain current of XMN1
 
 The first assist layout read a window of 102.4 ns at ss_cold on its extraction, against 86.3 ns on the schematic. XB1 is a 0.5 um inverter that follows the slow RC edge of rdel, so its delay grows fast with its load, and rdel_b carried 39 fF because the logic rows sat at the far ends of their rings. The two logic rows now face each other, XB1 and its loads stand nearest the risers, and rdel_b carries 22 fF. The window reads 98.2 ns at ss_cold, inside its 150 ns row, and a larger XB1 would remove the rest.
 
-## The wake-up misses 200 ns on the extraction of the bias block and the assist
+## The wake-up missed 200 ns on the extraction of the bias block and the assist
 
-With every cell simulated from its extraction, `signoff run --release signoff/hoisink.toml` read a wake-up of 275.6 ns at tt and 254.1 ns at ff_hot, and the crossing ss_hot_high read 275.1 ns, against 59.7 ns at tt on the schematic. The OTA, divider and decap alone take tt to 140.3 ns and ff_hot to 123.1 ns, still inside 200 ns. The assist then comes on about 38 ns after READY instead of 15 ns, because FBA settles more slowly after the sense string switches on (1.16 V 12 ns after READY, against 1.215 V on the schematic), and READY itself comes 8 ns later from the drawn bias block. The late assist pulls G2 down while the loop is already taking VLO down, VLO undershoots its target by 51 mV at tt and 67 mV at ff_hot, and it climbs back into the 20 mV band only on Cc's slow tail. Runs by hand on the extracted netlists (ngspice on the decks that `signoff sim` wrote) showed the following.
-- Without the assist's pull the wake-up takes 129 ns at tt, 111 ns at ff_hot and 200.4 ns at ss_hot_high, and the schematic of every block without the pull takes 128 ns at tt. The assist is what brings tt to 60 ns on the schematic.
-- Removing the wiring capacitance of the bias block and the assist brings tt to 135 ns, so part of the delay comes from their devices and from the divider's sense string.
-- A smaller timeout capacitor (13 um instead of 22 um) gives 129, 111 and 202 ns, and a sense string at half the resistance gives 250, 222 and 247 ns. A larger CFA (8 and 11 um) trips the assist at ss_cold and makes every corner worse.
+With every cell simulated from its extraction, `signoff run --release signoff/hoisink.toml` read a wake-up of 275.6 ns at tt and 254.1 ns at ff_hot, and the crossing ss_hot_high read 275.1 ns, against 59.7 ns at tt on the schematic. The assist came on about 38 ns after READY instead of 15 ns. Its sense string switched on with READY, so FBA was still rising from VSS when the window opened (1.16 V 12 ns after READY, against 1.215 V on the schematic), and the start of the comparator's tail current kicked FBA down by a further 150 mV through the input pair's gate. READY itself came 8 ns later from the drawn bias block. By the time the assist pulled, the OTA had wound up on Cc, and VLO undershot its target by 51 mV at tt and 67 mV at ff_hot, to climb back only on Cc's slow tail. Without the assist's pull the wake-up took 129 ns at tt, 111 ns at ff_hot and 200.4 ns at ss_hot_high. A smaller timeout capacitor, a sense string at half the resistance and a larger CFA, each alone, did not fix it (hand runs with ngspice on the decks that `signoff sim` wrote).
 
-signoff/hoisink.toml therefore simulates the bias block and the assist from their schematic, and the pending list carries the miss. The assist has to start within a few ns of READY whatever the parasitics, which its comparator on a string that starts at READY cannot do, so it needs a redesign that either senses VLO before READY or cannot start late.
+The assist was then changed so that it cannot start late. The sense string switches on with EN through its own switch gate (SWA, XMPA and a 500 kOhm pull-up), so FBA settles over the bias start-up, and the window opens about 25 ns after EN from an arming delay on EN_INT, however early READY comes. The string runs at half the resistance (20 uA), so the comparator's kick on FBA recovers within a few ns, and a 2 uA keeper holds the comparator's tail near its working level before the bias starts. The tail runs at 40 uA a side to halve the comparator's delay, the pull-down reference runs from READY so that the pull-down starts at full current, and the pull-down is 100 uA at tt instead of 150 uA, because VLO then falls more slowly and lands 20 to 30 mV nearer its target when the comparator releases. FBA takes its feed-forward from two capacitors. XCFA from the top of the string is matched to the capacitance at FBA, so FBA does not overshoot when the string switches on, and XCFL from VLO makes FBA lead a falling VLO by a few ns against the comparator's delay. The hand runs on the extraction of every cell, at the three corners and seven crossings, then stayed within 133 ns.
+
+## A wider tail moved the assist's trip point
+
+Doubling the comparator's tail left the second stage's pull-down at two units against a mirror that now carried four, and the trip point rose from 52.8 to 73.5 mV at tt and to 87.6 mV at ff_hot on the schematic (assist_block bench), past the 80 mV row. Much of the good landing in the first hand runs came from that offset, which grew with temperature. XS2N is now four units. The sense switch XMSA carried twice the current at 4 um and added about 20 mV of its own drop to the trip point, so it is now 10 um wide, and the trip point reads 48.8 to 61.8 mV over the three corners.
+
+## A sense string switched on at EN overshot and tripped the assist at ss_cold
+
+With the whole feed-forward on XCFA (8 x 8 um) from the top of the string, FBA jumped to 1.93 V when the string switched on and decayed with a time constant of about 13 ns at ss and -40 C. It was still above VREF 38 ns after EN, the comparator had not released when the window opened, and the assist pulled G2 for 5 ns where VLO rests below its target. The wake-up at ss_cold took 175.1 ns on the extraction of every cell. Part of the feed-forward now comes from VLO (XCFL), which does not step when the string switches on, and the rest (XCFA, 6.3 x 6.3 um) is matched to the capacitance at FBA. ss_cold reads 126 ns in the hand run, without any assist on-time.

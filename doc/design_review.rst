@@ -130,12 +130,12 @@ The plan of hoisink was reviewed before design by readers who had no part in it,
    * - 24
      - Standing loop gain is paid in current. At zero load the loop sinks exactly the standing current, and M3 runs in weak inversion, so the sink's transconductance is I_stand/(n VT) however M1 and M2 share it. 47 % more standing current would take sink_only at ff_hot from 326 to about 500 uA, and more OTA gain would take the 8 mA margin at ss, 125 C from 50.8 to about 43 degrees.
      - misses a row
-     - The wake-up is shortened by an assist that acts only after EN rises (row 25), so the standing current and the OTA are unchanged. The assist's sense string draws 10 uA from VLO, so the standing resistor is 5.5 kOhm instead of 5.7 kOhm and the sink keeps its standing current. sinkonly and loop run at every crossing, ff_cold included.
+     - The wake-up is shortened by an assist that acts only after EN rises (row 25), so the standing current and the OTA are unchanged. The assist's sense string draws 20 uA from VLO, which the standing resistor of 5.5 kOhm covers, so the sink keeps its standing current. sinkonly and loop run at every crossing, ff_cold included.
      - sink_only (393.7 uA at ff_cold, 326.9 uA at ff_hot) and phase_margin_8ma at every crossing, ``make crossings``
    * - 25
      - A wake-up assist at VHI 4.75 V: VLO rests below its settled level there, and only the standing current lifts it, so every pC that an assist removes costs about 5 ns of wake-up at ss_cold. An assist that acts before READY, during a burst or after a short EN low would take VLO below its target.
      - misses a row
-     - hoisink_assist pulls 150 uA out of G2 while a comparator sees VLO more than 52 to 68 mV above 3.30 V, from its own string of VLO, only in a window that opens 6 ns after READY and closes 50 to 105 ns later. Its reference is cut outside the window. At VHI 4.75 V VLO rests below the trip point and the assist does not act. The trip point is not raised by the comparator's delay times VLO's slew (doc/assist.md gives the trade).
+     - hoisink_assist pulls about 100 uA out of G2 while a comparator sees VLO more than 49 to 62 mV above 3.30 V, from its own string of VLO, only in a window that opens once READY is high and about 25 ns after EN, and closes 50 to 105 ns after READY. Its sense string switches on with EN, so FBA has settled before the window opens, and its gate and switch are off outside the window. At VHI 4.75 V VLO rests below the trip point and the assist does not act. The trip point is not raised by the comparator's delay times VLO's slew (doc/assist.md gives the trade).
      - wakeup at every corner and crossing and ``make wakeup-mismatch``; rows assist_threshold, assist_window, assist_edge, assist_burst and assist_chatter; fault assist_stuck_on caught by static_zero_load
    * - 26
      - The decap drawn over the divider or the bias: its met3 bottom plate at VSS would merge with the met3 plate of XCFF (FB), which opens the loop, or of XCR (ready_raw), or need a 1.34 um hole (capm.11). FB is a 96 kOhm node, so the divider must also stand away from the PNP array.
@@ -146,11 +146,11 @@ The plan of hoisink was reviewed before design by readers who had no part in it,
      - With the blocks drawn, C-only extraction shows no strap resistance: 12 um of met1 along a 400 um decap is 4.2 Ohm, 50 mV at 12 mA. The wire loads between the blocks are still estimates.
      - bench or sign-off fault
      - Each layout script adds up the resistance of every path from its supply ports to its devices, and across the decap's plates, from the kit's sheet and cut resistances. The decap's straps are 24 um of met4 and met5, and the stage's long VLO drop was doubled on met3. The bench-side wrapper of the top level's wire loads comes with the drawn top.
-     - tests/test_straps.py, every path at most 0.83 Ohm (worst 0.695 Ohm, VSS across the decap; doc/layout.md)
+     - tests/test_straps.py, every path at most 0.83 Ohm (worst 0.717 Ohm, VHI to R3 in the divider; doc/layout.md)
    * - 28
      - Locked rows too loose to fail first: READY at 195 ns passes bias_start while the wake-up fails, bias_block.sp loaded ENB_INT with 0.2 pF against the stage's 5.7 pF, and amp_static passes an OTA at twice today's offset.
      - bench or sign-off fault
      - Project rows hold the budgets beside the locked rows: bias_ready (READY within 50 ns of EN) in signoff/hoisink_bias.toml, and amp_static_3sigma (the static VLO less 3.30 V within 37 mV at 3 sigma about the mean, 30 samples) in signoff/hoisink_amp.toml. The bias bench loads ENB_INT with the stage's hold, two 46 um MIM units in series with four to VSS.
-     - bias_ready on the drawn bias block (31.2 ns at ss_cold); amp_static_3sigma on the drawn OTA and divider (-30.0 to 25.4 mV at tt)
+     - bias_ready on the drawn bias block (31.2 ns at ss_cold); amp_static_3sigma on the drawn OTA and divider (-21.2 to 25.7 mV at tt)
 
 Two smaller points were folded in. R1 and R2 are 0.69 um wide units, and the static mismatch rows hold with 30 samples at every corner. The sleep path draws about 9 uA in active mode, which the power figure includes.

@@ -20,32 +20,32 @@ hoisink is a current-sinking linear regulator IP on SKY130. It holds VLO, the fl
 
 ## Results
 
-The table below is from `signoff run --release` of signoff/hoisink.toml and of signoff/hoisink_core.toml at commit efe7520 on 2026-12-23, before the decap, divider, OTA, bias block and assist were drawn, at the corners tt, ss_cold and ff_hot. The whole regulator is simulated with the C-only extraction of the drawn stage and sink and the schematic of the bias block, OTA, divider, decap and wake-up assist, with estimated wire loads at the top level. doc/results.md has the tables of the latest runs of every configuration, at commit 96ba840 with the stage, sink, decap, divider and OTA extracted (every row but sleep_rest met), and doc/layout.md what each extraction changes.
+The table below is from `signoff run --release signoff/hoisink.toml` and `signoff run signoff/hoisink_core.toml` on 2026-12-23, with the circuit of commit f574eb3, at the corners tt, ss_cold and ff_hot. Every block of the regulator (stage, sink, decap, divider, OTA, bias block and wake-up assist) is drawn and simulated from its C-only extraction, with estimated wire loads between the blocks at the top level, which is not drawn yet. doc/results.md has the tables of the latest runs of every configuration, and doc/layout.md what each extraction changes.
 
 | Row | Limit | Worst over the corners | Netlist | Status |
 |---|---|---|---|---|
-| Static VLO, zero load and 4 mA | 3.22 to 3.38 V | 3.297 to 3.306 V | extracted core | met |
-| Static VLO, 30 mismatch samples at tt | 3.22 to 3.38 V | 3.280 to 3.318 V | extracted core | met |
-| Regulation through a burst (settled error) | 80 mV | 6.2 mV (ff_hot) | extracted core | met |
-| Peak overshoot during a burst | 250 mV | 148 mV (ff_hot) | extracted core | met |
-| Peak undershoot during a burst | 80 mV | 15.4 mV (ff_hot) | extracted core | met |
-| Recovery to within 20 mV after each edge | 100 ns | 75.2 ns (ss_cold) | extracted core | met |
-| Current pushed out of VLO across the static window | 500 uA | 327 uA (ff_hot) | extracted core | met |
-| Active power at tt, load excluded | 4.5 mW | 1.81 mW | extracted core | met |
-| Wake-up from EN to VLO within 20 mV of its settled level | 200 ns | 59.7 ns (tt) | extracted core | met |
-| VLO error after a supply ramp | 80 mV | 2.8 mV (ss_cold) | extracted core | met |
-| Sleep current at tt | 10 uA | 9.32 uA | extracted core | met |
-| Sleep rest of VLO | 3.300 to 3.465 V | 3.291 V (ss_cold), 3.629 V (ff_hot) | extracted core | missed, out of reach |
-| Phase margin at standing and at 8 mA | 45 degrees | 68.8 degrees (tt) and 63.2 degrees (tt) | extracted core | met |
-| Rise of VLO on one edge, core alone with GATE held | 250 mV | 147 mV (ss_cold) | extracted core | met |
-| DRC (Magic and KLayout) and LVS of the stage and sink | clean | no violation, both match | drawn layout | met |
-| Model against transistors on overshoot | 25 mV | 1.1 mV (tt) | model against extracted core | met |
-| Overshoot, stretch | 150 mV | 148 mV (ff_hot) | extracted core | met, stretch |
-| VLO noise, 10 kHz to 10 MHz, from .noise | none | 263 to 352 uVrms | extracted core | stretch, printed |
-| Least rejection of VHI and VDD, 10 kHz to 10 MHz | none | 28.7 dB (VHI, ff_hot), 30.2 dB (VDD, ss_cold) | extracted core | stretch, printed |
-| Static yield from the model, 3 mismatch samples | none | 100 % | model from extracted core | stretch, printed |
+| Static VLO, zero load and 4 mA | 3.22 to 3.38 V | 3.297 to 3.306 V | extracted | met |
+| Static VLO, 30 mismatch samples at tt | 3.22 to 3.38 V | 3.276 to 3.319 V | extracted | met |
+| Regulation through a burst (settled error) | 80 mV | 7.6 mV (ff_hot) | extracted | met |
+| Peak overshoot during a burst | 250 mV | 149 mV (ff_hot) | extracted | met |
+| Peak undershoot during a burst | 80 mV | 8.2 mV (ff_hot) | extracted | met |
+| Recovery to within 20 mV after each edge | 100 ns | 87.2 ns (ss_cold) | extracted | met |
+| Current pushed out of VLO across the static window | 500 uA | 318 uA (ff_hot) | extracted | met |
+| Active power at tt, load excluded | 4.5 mW | 2.00 mW | extracted | met |
+| Wake-up from EN to VLO within 20 mV of its settled level | 200 ns | 126.4 ns (ss_cold) | extracted | met |
+| VLO error after a supply ramp | 80 mV | 2.6 mV (ff_hot) | extracted | met |
+| Sleep current at tt | 10 uA | 9.32 uA | extracted | met |
+| Sleep rest of VLO | 3.300 to 3.465 V | 3.291 V (ss_cold), 3.629 V (ff_hot) | extracted | missed, out of reach |
+| Phase margin at standing and at 8 mA | 45 degrees | 66.3 degrees (tt) and 57.0 degrees (tt) | extracted | met |
+| Rise of VLO on one edge, core alone with GATE held | 250 mV | 146 mV (ss_cold) | extracted stage, sink and decap | met |
+| DRC (Magic and KLayout) and LVS of every block | clean | no violation, every cell matches | drawn layout | met |
+| Model against transistors on overshoot | 25 mV | 1.2 mV (tt) | model against extraction | met |
+| Overshoot, stretch | 150 mV | 149 mV (ff_hot) | extracted | met, stretch |
+| VLO noise, 10 kHz to 10 MHz, from .noise | none | 263 to 352 uVrms | extracted | stretch, printed |
+| Least rejection of VHI and VDD, 10 kHz to 10 MHz | none | 28.2 dB (VHI, ff_hot), 29.3 dB (VDD, ss_cold) | extracted | stretch, printed |
+| Static yield from the model, 3 mismatch samples | none | 100 % | model from extraction | stretch, printed |
 
-The sleep rest cannot meet its window over the whole VHI range with a passive path, as doc/attempts/sleep_rest_1.md shows, and the row is recorded as out of reach. The seven corner crossings outside the locked corners (doc/crossings.md) meet every gating row, and the wake-up stays within 200 ns in ten mismatch samples at ss_cold, ff_hot and the three slowest crossings. The project's own rows of the wake-up assist (doc/assist.md) are met at every corner and crossing. signoff/pending lists every row and planted fault that is not met or not built yet.
+The sleep rest cannot meet its window over the whole VHI range with a passive path, as doc/attempts/sleep_rest_1.md shows, and the row is recorded as out of reach. At the seven corner crossings outside the locked corners (doc/crossings.md), with every block extracted, the recovery after an edge at ss_hot (116.9 ns against 100 ns) and the OTA's 60 MHz bandwidth budget are missed, both because the drawn OTA carries more capacitance on its output than its schematic, and the wake-up takes at most 137.4 ns. The project's own rows of the wake-up assist (doc/assist.md) are met at every corner and crossing. signoff/pending lists every row and planted fault that is not met or not built yet.
 
 doc/datasheet.md is the user guide: pins, operation, sleep and wake-up, the results at every corner with their plots, the crossings, mismatch, noise, layout and the design choices.
 

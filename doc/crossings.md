@@ -1,6 +1,6 @@
 # Corner crossings
 
-The locked corners pair slow devices with cold, low supplies and high passives (ss_cold) and fast devices with hot, high supplies and low passives (ff_hot). The ranges of the specification (VHI 4.75 to 5.25 V, VDD 1.71 to 1.89 V, -40 to 125 C) also allow the other pairings. sweeps/crossings.toml runs each block bench, the core bench of the drawn stage and sink, the static, loop and wake-up benches and the burst once at seven of them. The stage and sink are simulated from their C-only extraction, as in signoff/hoisink.toml. Its rows are the project's own and are not locked. CI never runs it, because it lies outside signoff/.
+The locked corners pair slow devices with cold, low supplies and high passives (ss_cold) and fast devices with hot, high supplies and low passives (ff_hot). The ranges of the specification (VHI 4.75 to 5.25 V, VDD 1.71 to 1.89 V, -40 to 125 C) also allow the other pairings. sweeps/crossings.toml runs each block bench, the core bench of the drawn stage and sink, the static, loop and wake-up benches and the burst once at seven of them. Every block is simulated from its C-only extraction, as in signoff/hoisink.toml, with estimated wire loads between the blocks. Its rows are the project's own and are not locked. CI never runs it, because it lies outside signoff/.
 
 | Crossing | Process | Temperature | VDD | VHI | Resistors and capacitors | Why these supplies |
 |---|---|---|---|---|---|---|
@@ -40,54 +40,53 @@ The block rows are the budgets of the architecture's block table. The regulator 
 
 ## Results
 
-`make crossings` ran on 2026-12-23 in the tree of commit ae148db, with the wake-up assist, the sink of 16 PNPs and R4 of about 1.3 kOhm, and took 14 minutes of wall time on four cores while other runs shared the machine. The bias block, OTA, divider, decap and assist are simulated from the schematic netlists of cells/ with the top level's estimated wire loads, and the stage and sink from their C-only extraction. The verdict was SIGNOFF PASS, with all 27 gating rows met at every crossing.
+`make crossings` ran on 2026-12-23 with the circuit of commit f574eb3, every block simulated from its C-only extraction with the top level's estimated wire loads, and took 25 minutes of wall time on four cores while other runs shared the machine. The table is build/crossings/table.md of that run, with the figures of build/crossings/values.csv.
 
 | Row | Unit | ss_cold_high | ff_hot_low | ss_hot | ff_cold | ss_rc_low | ff_rc_high | ss_hot_high |
 |---|---|---|---|---|---|---|---|---|
-| bias_start | ns | 5.283 | 7.89 | 9.373 | 4.414 | 7.818 | 5.75 | 9.373 |
-| bias_ready | ns | 13.3 | 10.88 | 15.87 | 8.065 | 13.85 | 10.37 | 15.87 |
-| bias_start_ramp | ns | -69.92 | -183.3 | -168.2 | -76.4 | -94.46 | -152.2 | -168.2 |
-| bias_ready_ramp | ns | -119.9 | -293.5 | -246.9 | -143.6 | -149.1 | -251.5 | -246.9 |
+| bias_start | ns | 6.982 | 9.723 | 11.76 | 5.759 | 10 | 7.274 | 11.76 |
+| bias_ready | ns | 23.98 | 17.21 | 24.78 | 14.41 | 23.82 | 16.6 | 24.78 |
+| bias_start_ramp | ns | -93.31 | -164.2 | -132.8 | -90.33 | -88.74 | -133.2 | -132.8 |
+| bias_ready_ramp | ns | -58.26 | -226.8 | -172.4 | -89.6 | -88.02 | -189 | -172.4 |
 | bias_ready_level | V | 1.89 | 1.71 | 1.71 | 1.89 | 1.71 | 1.89 | 1.71 |
-| bias_supply | uA | 18.86 | 32.47 | 22.72 | 25.98 | 23.84 | 24.76 | 22.72 |
-| bias_off | nA | 1.9e-14 | 1.7e-07 | 1.1e-07 | 4.9e-14 | 1.7e-14 | 1.5e-07 | 1.1e-07 |
-| bias_sleep_supply (printed) | uA | 3.6e-05 | 0.7118 | 0.02263 | 0.00026 | 2.8e-05 | 0.9985 | 0.02263 |
-| ota_supply | uA | 42.61 | 43.46 | 43.18 | 43 | 41.81 | 44.12 | 43.18 |
+| bias_supply | uA | 18.9 | 32.55 | 22.77 | 26.05 | 23.93 | 24.79 | 22.77 |
+| bias_off | nA | 2.988e-05 | 0.06866 | 0.04385 | 3.06e-05 | 2.707e-05 | 0.06934 | 0.04385 |
+| bias_sleep_supply (printed) | uA | 4.263e-05 | 0.7115 | 0.0224 | 0.0002638 | 3.377e-05 | 0.9982 | 0.0224 |
+| ota_supply | uA | 42.61 | 43.46 | 43.18 | 42.99 | 41.81 | 44.11 | 43.18 |
 | ota_gain | dB | 45.13 | 42.96 | 43.54 | 45.09 | 44.25 | 43.37 | 43.54 |
-| ota_gbw | MHz | 84.27 | 61.99 | 60.35 | 85.94 | 81.53 | 62.86 | 60.35 |
-| ota_offset (printed) | mV | 0.8448 | -0.595 | -0.03639 | 0.4138 | 0.9086 | -0.5449 | -0.03639 |
-| ota_preset (printed) | mV | 0.9534 | 9.191 | -13.69 | 13.4 | 2.744 | -5.38 | -4.085 |
-| core_edge | mV | 131.5 | 153 | 151.3 | 161.8 | 173.4 | 128.3 | 127.8 |
-| static_zero_load | V | 3.303 | 3.296 | 3.298 | 3.301 | 3.303 | 3.297 | 3.299 |
+| ota_gbw | MHz | 66.87 | 46.2 | 46.99 | 66.65 | 62.61 | 49.06 | 46.99 |
+| ota_offset (printed) | mV | 0.8443 | -0.5945 | -0.03685 | 0.4142 | 0.9081 | -0.5445 | -0.03685 |
+| ota_preset (printed) | mV | 0.9845 | 9.174 | -13.72 | 13.4 | 20.43 | -5.39 | -4.108 |
+| core_edge | mV | 131 | 152.5 | 150.8 | 160.6 | 172.3 | 127.8 | 127.2 |
+| static_zero_load | V | 3.303 | 3.296 | 3.297 | 3.301 | 3.303 | 3.296 | 3.299 |
 | static_4ma | V | 3.306 | 3.3 | 3.303 | 3.304 | 3.306 | 3.302 | 3.303 |
-| phase_margin_standing | deg | 68.96 | 69.09 | 69.89 | 65.75 | 67.49 | 70.07 | 70.8 |
-| phase_margin_8ma | deg | 62.23 | 66.25 | 55.01 | 57.72 | 61.12 | 68.09 | 55.2 |
-| wakeup | ns | 70.88 | 0 | 0 | 42.28 | 0 | 62.59 | 67.17 |
-| function (settled error) | mV | 4.436 | 7.919 | 2.527 | 1.089 | 3.243 | 13.25 | 6.598 |
-| overshoot | mV | 122 | 129 | 113.7 | 147.8 | 115.5 | 134.2 | 124.4 |
-| undershoot | mV | 9.541 | 5.352 | 1.466 | 15.32 | 7.408 | 17.42 | 16.61 |
-| recovery | ns | 39.36 | 56.57 | 69.43 | 30.46 | 59.24 | 37.76 | 35.19 |
-| sink_only | uA | 299.1 | 228.2 | 178.4 | 393.7 | 290.3 | 245.6 | 251.8 |
-| model_agreement | mV | 0.9671 | 0.4998 | 0.6236 | 2.191 | 1.515 | 1.198 | 0.1539 |
-| overshoot_stretch (150 mV) | mV | 122 | 129 | 113.7 | 147.8 | 115.5 | 134.2 | 124.4 |
-| power (printed) | mW | 1.919 | 1.724 | 1.296 | 2.538 | 1.773 | 1.834 | 1.811 |
-| assist_threshold | mV | 51.54 | 67.28 | 58.07 | 54.8 | 56.19 | 63.08 | 58.08 |
-| assist_window | ns | 86.37 | 67.06 | 107.7 | 53.28 | 58.39 | 103.2 | 107.7 |
-| assist_edge |  | 0.00015 | 0.0002 | 0.00013 | 0.00019 | 9.9e-05 | 0.00019 | 0.00019 |
+| phase_margin_standing | deg | 65.93 | 67.27 | 68.24 | 62.34 | 64.92 | 67.98 | 68.74 |
+| phase_margin_8ma | deg | 56.54 | 60.36 | 57.24 | 51.56 | 54.71 | 62.25 | 57.43 |
+| wakeup | ns | 137.4 | 0 | 0 | 41.77 | 49.76 | 102.1 | 131.8 |
+| function (settled error) | mV | 4.032 | 8.865 | 2.016 | 2.598 | 4.444 | 12.91 | 5.606 |
+| overshoot | mV | 124.5 | 132.2 | 117.4 | 156.1 | 119.8 | 136 | 126 |
+| undershoot | mV | 7.103 | 6.617 | 0.33 | 18.03 | 10.13 | 7.859 | 6.678 |
+| recovery | ns | 54.33 | 75.6 | 116.9 | 39.54 | 66.64 | 40.97 | 37.55 |
+| sink_only | uA | 290.7 | 218.8 | 170.9 | 383.1 | 279.2 | 238.4 | 244.3 |
+| model_agreement | mV | 0.232 | 0.6466 | 0.6875 | 0.8946 | 0.863 | 0.8694 | 0.1888 |
+| overshoot_stretch (150 mV) | mV | 124.5 | 132.2 | 117.4 | 156.1 | 119.8 | 136 | 126 |
+| power (printed) | mW | 2.079 | 1.956 | 1.462 | 2.759 | 1.957 | 2.028 | 1.985 |
+| assist_threshold | mV | 49.23 | 61.8 | 54.42 | 52.29 | 52.69 | 59.73 | 54.43 |
+| assist_window | ns | 102.6 | 76.19 | 121 | 62 | 74.68 | 112.8 | 121.1 |
+| assist_edge |  | 0.00203 | 0.003663 | 0.004352 | 0.002143 | 0.002872 | 0.003082 | 0.004434 |
 | assist_burst | ns | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | assist_chatter | ns | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 
-Negative ramp times mean that the bias and READY were up before VDD reached 1.6 V. The bias block, the OTA, the divider and the assist work at every crossing. The wake-up takes at most 70.9 ns (ss_cold_high), and 0 ns where VHI is 4.75 V and VLO rests within 20 mV of its settled level. Of the other rows, the OTA's GBW at ss_hot (60.4 MHz against 60 MHz), the 8 mA phase margin at ss_hot (55.0 degrees against 45), the undershoot at ff_rc_high and ss_hot_high (17.4 and 16.6 mV, near the 20 mV band beyond which the recovery lengthens) and sink_only at ff_cold (394 uA against 500 uA) have the least margin. The 150 mV overshoot stretch is met at every crossing (147.8 mV at ff_cold). ota_preset is measured against the block bench's own M3 current of 21 uA, not against each crossing's standing current. The model's distance from the transistors is at most 2.2 mV (ff_cold, doc/model.md).
+Negative ramp times mean that the bias and READY were up before VDD reached 1.6 V. The bias block, the OTA, the divider and the assist work at every crossing. The wake-up takes at most 137.4 ns (ss_cold_high), and 0 ns where VHI is 4.75 V and VLO rests within 20 mV of its settled level at ss_hot and ff_hot_low.
 
-With ten mismatch samples each (`make wakeup-mismatch`, same tree, extracted core), the wake-up took:
+Two gating rows are missed, and signoff/pending lists both.
 
-| Corner | Wake-up, ten samples | Over 200 ns |
-|---|---|---|
-| ss_cold | 0 to 135 ns | 0 |
-| ff_hot | 39 to 118 ns | 0 |
-| ss_cold_high | 58 to 148 ns | 0 |
-| ss_hot_high | 60 to 186 ns | 0 |
-| ff_rc_high | 54 to 179 ns | 0 |
+- recovery at ss_hot reads 116.9 ns against 100 ns. With the OTA alone taken from its schematic and every other block extracted, the same burst deck recovers in 82.2 ns (a run by hand with ngspice on the deck that `make crossings` wrote), so most of the loss is the drawn OTA's bandwidth. The schematic crossings read 69.4 ns there.
+- ota_gbw, the OTA's budget row, reads 46.2 to 49.1 MHz at the hot crossings against 60 MHz, because the drawn OTA carries about 40 fF more on OUT (doc/layout.md).
+
+The 150 mV overshoot stretch is missed at ff_cold (156.1 mV), which the schematic met with 147.8 mV. It is a stretch goal, and the 250 mV row is met everywhere. The 8 mA phase margin is lowest at ff_cold (51.6 degrees against 45).
+
+MISMATCH_SECTION
 
 ## Misses found and mended
 

@@ -33,9 +33,9 @@ Each rising edge lifts VLO by 106 to 148 mV, and VLO is back within 20 mV of its
 
 With EN low, the bias block stops, M3's switch opens, the standing source opens, and the OTA's output is held at a replica of M3's standing gate voltage. The divider and R3 then rest VLO at 0.693 of VHI, which is 3.464 V at 5.0 V. The sleep current from both supplies is 9.32 uA at tt, where the specification states its 10 uA limit. It is 8.10 uA at ss_cold and 13.1 uA at ff_hot, where VHI at 5.25 V and low-resistance passives raise the current of the sleep path and of the preset's feed (`signoff sim signoff/hoisink.toml sleep`, extracted core). The preset's feed adds about 0.55 uA of this. At ff_hot 2.4 uA comes from VDD, and 1.2 uA of it is leakage of the wake-up assist's devices in sleep (11.96 uA with the assist left out of the netlist, same bench).
 
-When EN rises, the bias starts within about 15 ns, READY closes the standing source, and the fall of ENB_INT kicks G2 close to its standing level through a third of its hold capacitance. In sleep the OTA's output is held at a replica of M3's standing gate voltage, fed from VHI so that it follows M3's standing current, and whatever error is left in that preset settles through Cc over a few microseconds. Where VHI is high the sleep path rests VLO and G2 well above their targets (3.64 V at 5.25 V), and the loop alone would take over 200 ns at slow, hot silicon to pull them down. There the wake-up assist (doc/assist.md) acts: 6 ns after READY rises it opens a window of 50 to 105 ns, and while a comparator sees VLO more than about 55 mV above 3.30 V it pulls 150 uA out of G2, so the sink takes VLO down at full strength. VLO comes to rest within about 20 mV of its settled level, and the loop settles the rest. Below about VHI 4.83 V VLO rests under the trip point and the assist does not act. The assist acts neither during a burst nor after a short EN low, which benches/enchatter.sp and the wake-up bench's load edge 200 ns after EN check at every corner.
+When EN rises, the bias starts within about 15 ns, READY closes the standing source, and the fall of ENB_INT kicks G2 close to its standing level through a third of its hold capacitance. In sleep the OTA's output is held at a replica of M3's standing gate voltage, fed from VHI so that it follows M3's standing current, and whatever error is left in that preset settles through Cc over a few microseconds. Where VHI is high the sleep path rests VLO and G2 well above their targets (3.64 V at 5.25 V), and the loop alone would take over 200 ns at slow, hot silicon to pull them down. There the wake-up assist (doc/assist.md) acts. Its sense string switches on with EN, its window opens once READY is high and about 25 ns have passed since EN, and while a comparator sees VLO more than 49 to 62 mV above 3.30 V it pulls about 100 uA out of G2, so the sink takes VLO down at full strength. VLO comes to rest within about 20 mV of its settled level, and the loop settles the rest. Below about VHI 4.83 V VLO rests under the trip point and the assist does not act. The assist acts neither during a burst nor after a short EN low, which benches/enchatter.sp and the wake-up bench's load edge 200 ns after EN check at every corner.
 
-VLO is within 20 mV of its settled level, judged against VLO 7.8 us after EN, 59.7 ns after EN at tt and 40.0 ns at ff_hot (`signoff run`, extracted core). At ss_cold VHI is 4.75 V and VLO already rests within 20 mV, so the row reads 0 ns. At the seven crossings the wake-up takes at most 70.9 ns (ss_cold_high, `make crossings`). With ten mismatch samples it takes up to 135 ns at ss_cold, 118 ns at ff_hot, 148 ns at ss_cold_high, 179 ns at ff_rc_high and 186 ns at ss_hot_high (`make wakeup-mismatch`, extracted core). The longest samples are those where the comparator's offset and the OTA's offset together leave VLO a little below or well above its settled level when the assist stops, and the loop then settles the rest at its standing bandwidth. If your application wakes hoisink with slow silicon hot and VHI near 5.25 V, allow 200 ns before the first burst.
+VLO is within 20 mV of its settled level, judged against VLO 7.8 us after EN, 73.2 ns after EN at tt, 126.4 ns at ss_cold and 50.7 ns at ff_hot (`signoff run --release signoff/hoisink.toml`, every block extracted). At ss_cold VHI is 4.75 V, VLO rests 11 mV below its settled level, the assist does not act, and the loop lifts VLO on its own. At the seven crossings it takes at most 137.4 ns (ss_cold_high, `make crossings`). MISMATCH_SENTENCE If your application wakes hoisink with slow silicon and VHI near 4.75 V or 5.25 V, allow 200 ns before the first burst.
 
 ![Wake-up from sleep at tt](wakeup_tt.png)
 
@@ -45,29 +45,29 @@ EN must fall only between bursts. With EN falling between two rising edges of a 
 
 ## Results
 
-The figures below are from `signoff run --release signoff/hoisink.toml` and `signoff run --release signoff/hoisink_core.toml` at commit efe7520 on 2026-12-23. "Extracted core" means the C-only extraction of the drawn stage and sink with the schematic of the bias block, OTA, divider, decap and assist and estimated wire loads at the top level. doc/results.md holds the full tables.
+The figures below are from `signoff run --release signoff/hoisink.toml` and `signoff run signoff/hoisink_core.toml` on 2026-12-23, with the circuit of commit f574eb3. "Extracted" means the C-only extraction of every drawn block (stage, sink, decap, divider, OTA, bias block and assist), with estimated wire loads between the blocks at the top level, which is not drawn yet. doc/results.md holds the full tables.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
-| static VLO, zero load | 3.22 to 3.38 V | 3.301 V | 3.303 V | 3.297 V | extracted core |
-| static VLO, 4 mA sink | 3.22 to 3.38 V | 3.304 V | 3.306 V | 3.300 V | extracted core |
-| settled error through a burst | 80 mV | 3.6 mV | 4.5 mV | 6.2 mV | extracted core |
-| overshoot in a burst | 250 mV | 128 mV | 106 mV | 148 mV | extracted core |
-| undershoot in a burst | 80 mV | 6.0 mV | 5.7 mV | 15.4 mV | extracted core |
-| recovery after each edge | 100 ns | 41.7 ns | 75.2 ns | 24.7 ns | extracted core |
-| current pushed out of VLO, DC | 500 uA | 275 uA | 217 uA | 327 uA | extracted core |
-| wake-up from EN | 200 ns | 59.7 ns | 0 ns | 40.0 ns | extracted core |
-| VLO error after a supply ramp | 80 mV | 0.8 mV | 2.8 mV | 2.5 mV | extracted core |
-| phase margin at standing | 45 degrees | 68.8 | 69.0 | 69.1 | extracted core |
-| phase margin at 8 mA | 45 degrees | 63.2 | 64.3 | 65.8 | extracted core |
-| active power, load excluded | 4.5 mW | 1.81 mW | | | extracted core |
-| sleep current | 10 uA | 9.32 uA | | | extracted core |
-| sleep rest of VLO | 3.300 to 3.465 V | 3.464 V | 3.291 V | 3.629 V | extracted core |
-| rise of VLO on one edge, core alone | 250 mV | 143 mV | 147 mV | 129 mV | extracted layout |
-| model against transistors, overshoot | 25 mV | 1.1 mV | 0.2 mV | 0.8 mV | model and extracted core |
-| VLO noise, 10 kHz to 10 MHz | none | 305 uVrms | 263 uVrms | 352 uVrms | extracted core |
-| least rejection of VHI, 10 kHz to 10 MHz | none | 29.8 dB | 30.3 dB | 28.7 dB | extracted core |
-| least rejection of VDD, 10 kHz to 10 MHz | none | 41.3 dB | 30.2 dB | 44.7 dB | extracted core |
+| static VLO, zero load | 3.22 to 3.38 V | 3.300 V | 3.303 V | 3.297 V | extracted |
+| static VLO, 4 mA sink | 3.22 to 3.38 V | 3.304 V | 3.306 V | 3.300 V | extracted |
+| settled error through a burst | 80 mV | 6.0 mV | 4.5 mV | 7.6 mV | extracted |
+| overshoot in a burst | 250 mV | 130 mV | 111 mV | 149 mV | extracted |
+| undershoot in a burst | 80 mV | 8.0 mV | 7.9 mV | 8.2 mV | extracted |
+| recovery after each edge | 100 ns | 60.2 ns | 87.2 ns | 27.2 ns | extracted |
+| current pushed out of VLO, DC | 500 uA | 266 uA | 209 uA | 318 uA | extracted |
+| wake-up from EN | 200 ns | 73.2 ns | 126.4 ns | 50.7 ns | extracted |
+| VLO error after a supply ramp | 80 mV | 0.5 mV | 2.1 mV | 2.6 mV | extracted |
+| phase margin at standing | 45 degrees | 66.3 | 66.6 | 66.7 | extracted |
+| phase margin at 8 mA | 45 degrees | 57.0 | 58.5 | 59.3 | extracted |
+| active power, load excluded | 4.5 mW | 2.00 mW | | | extracted |
+| sleep current | 10 uA | 9.32 uA | | | extracted |
+| sleep rest of VLO | 3.300 to 3.465 V | 3.464 V | 3.291 V | 3.629 V | extracted |
+| rise of VLO on one edge, core alone | 250 mV | 143 mV | 146 mV | 128 mV | extracted stage, sink and decap |
+| model against transistors, overshoot | 25 mV | 1.2 mV | 0.0 mV | 0.8 mV | model and extracted |
+| VLO noise, 10 kHz to 10 MHz | none | 305 uVrms | 263 uVrms | 352 uVrms | extracted |
+| least rejection of VHI, 10 kHz to 10 MHz | none | 29.3 dB | 29.7 dB | 28.2 dB | extracted |
+| least rejection of VDD, 10 kHz to 10 MHz | none | 38.0 dB | 29.3 dB | 40.1 dB | extracted |
 
 Every binding row is met at every corner except the sleep rest, which no passive path can meet (see below), and the overshoot meets the 150 mV stretch goal at every corner. At ss_cold VHI is 4.75 V, VLO rests within 20 mV of its settled level in sleep, and the wake-up row reads 0 ns. The assist's own rows (doc/assist.md) are met at every corner: its trip point lies 51.5 to 67.7 mV above 3.30 V, its window closes 64 to 92 ns after EN, and it is never on during a burst, after a short EN low or at a load edge 200 ns after EN.
 
@@ -159,11 +159,11 @@ The yield bench runs three mismatch samples at tt, each with 12 OTA and 24 divid
 
 ## Corner crossings
 
-Beyond the three signed-off corners, `make crossings` runs the block benches, the core bench, the static, loop, wake-up, sink-only, EN-chatter and model benches and the burst at seven crossings of process, supply, temperature and passives, on the extracted core (doc/crossings.md). Every gating row is met at every crossing, and the overshoot meets the 150 mV stretch goal there too (147.8 mV at ff_cold). The thinnest margins are the 8 mA phase margin at ss, 125 C (55.0 degrees against 45), the OTA's GBW there (60.4 MHz against its 60 MHz budget), the undershoot at ff_rc_high (17.4 mV, near the 20 mV band beyond which the recovery lengthens), and sink_only at ff_cold (394 uA against 500 uA). The wake-up takes at most 70.9 ns at the crossings, and 186 ns in the slowest of ten mismatch samples at ss_hot_high.
+Beyond the three signed-off corners, `make crossings` runs the block benches, the core bench, the static, loop, wake-up, sink-only, EN-chatter and model benches and the burst at seven crossings of process, supply, temperature and passives, with every block extracted (doc/crossings.md). Two gating rows are missed there, and signoff/pending lists them. The recovery after an edge at ss_hot takes 116.9 ns against 100 ns, most of it lost to the drawn OTA's bandwidth (82.2 ns with the OTA's schematic), and the OTA's unity-gain frequency reads 46.2 to 49.1 MHz at the hot crossings against its 60 MHz budget. The overshoot misses the 150 mV stretch goal at ff_cold (156.1 mV) and meets the 250 mV row everywhere. The thinnest other margins are the 8 mA phase margin at ff_cold (51.6 degrees against 45), the undershoot at ff_cold (18.0 mV, near the 20 mV band beyond which the recovery lengthens) and sink_only at ff_cold (383 uA against 500 uA). The wake-up takes at most 137.4 ns at the crossings.
 
 ## Layout
 
-Every block is drawn by a gdstk script in layout/ (`make layout`) and passes Magic's full DRC, the kit's KLayout deck and LVS in the sign-off of its configuration. The cells are the stage (174.2 x 122.5 um, most of it the 26 pF G2 hold), the sink (50.2 x 51.1 um), the decap (478.4 x 402.4 um), the divider (124.2 x 127.7 um), the OTA (119.5 x 430.9 um, its height set by the ten 425 um preset resistors), the bias block (62.6 x 91.9 um) and the assist (80.3 x 135.7 um). The top level that joins them into one macro is not drawn yet, so no macro size, pin placement or LEF view is given. The figures of this datasheet simulate the stage, sink, decap, divider and OTA from their extraction and the bias block and assist from their schematic, because on the extraction of those two the wake-up takes up to 276 ns (doc/failures.md). doc/layout.md gives the placement and matching of each cell, the resistance of its supply straps (at most 0.695 Ohm from any supply port to its devices, 8.3 mV at 12 mA) and what each extraction changes against its schematic. doc/stage_sink.md describes the core.
+Every block is drawn by a gdstk script in layout/ (`make layout`) and passes Magic's full DRC, the kit's KLayout deck and LVS in the sign-off of its configuration. The cells are the stage (174.2 x 122.5 um, most of it the 26 pF G2 hold), the sink (50.2 x 51.1 um), the decap (478.4 x 402.4 um), the divider (139.4 x 127.7 um), the OTA (119.5 x 430.9 um, its height set by the ten 425 um preset resistors), the bias block (62.6 x 91.9 um) and the assist (79.8 x 138.1 um). The top level that joins them into one macro is not drawn yet, so no macro size, pin placement or LEF view is given. The figures of this datasheet simulate every block from its extraction, with estimated wire loads between the blocks. doc/layout.md gives the placement and matching of each cell, the resistance of its supply straps (at most 0.717 Ohm from any supply port to its devices, 8.6 mV at 12 mA) and what each extraction changes against its schematic. doc/stage_sink.md describes the core.
 
 ![hoisink_sink layout](layout_sink.png)
 
@@ -198,8 +198,8 @@ Every block is drawn by a gdstk script in layout/ (`make layout`) and passes Mag
 | Sleep ratio 0.693 | It rests VLO inside the window at tt and only about 10 mV below target at VHI 4.75 V, where the loop alone must lift VLO after EN and each millivolt of dip costs about 5 ns. At VHI 5.25 V the assist removes the higher rest. |
 | OUT preset in sleep from a replica fed by about 1 uA from VHI | OUT leaves sleep near M3's standing gate voltage, so the OTA need not slew at wake-up. The feed follows VHI and the resistor corner as M3's standing current does, and the replica's area keeps the mismatch sigma of the preset near 7 mV, because Cc takes microseconds to remove a preset error. |
 | MIM top plates joined by a cross of met4 | A full met4 plate over each unit is extracted as 0.85 pF of false load on G2. |
-| Wake-up assist on G2, armed by READY and ended by a timeout | At VHI 5.25 V VLO and G2 sleep about 330 mV above their targets, and the loop moves G2 only through M3 in proportion to the error, so the last 100 mV settled at the standing bandwidth (214 ns at ss, 125 C). More standing current or OTA gain would cost sink_only or the 8 mA margin. A pull-down of 150 uA on G2 in a 50 to 105 ns window after READY brings G2 down, and the sink follows at full strength (doc/assist.md). |
-| Assist sense from its own string of VLO | The OTA's input pair kicks FB about 130 mV low when the bias starts, which would blind a comparator on FB for 30 ns. The string draws 10 uA while awake, and the standing source carries 10 uA more to leave the sink its standing current. |
+| Wake-up assist on G2, armed from EN and ended by a timeout | At VHI 5.25 V VLO and G2 sleep about 330 mV above their targets, and the loop moves G2 only through M3 in proportion to the error, so the last 100 mV settled at the standing bandwidth (214 ns at ss, 125 C). More standing current or OTA gain would cost sink_only or the 8 mA margin. A pull-down of about 100 uA on G2, in a window that opens once READY is high and about 25 ns after EN, brings G2 down, and the sink follows at full strength (doc/assist.md). Armed by READY alone, on the extraction it started late and the wake-up took up to 276 ns (doc/failures.md). |
+| Assist sense from its own string of VLO, on from EN | The OTA's input pair kicks FB about 130 mV low when the bias starts, which would blind a comparator on FB for 30 ns. The string switches on with EN, so FBA has settled when the window opens, and draws 20 uA while awake. Its feed-forward is split between a MIM from the top of the string, matched to FBA's capacitance so that FBA does not overshoot at switch-on, and a MIM from VLO that makes FBA lead a falling VLO. |
 
 ## Out of reach: the sleep rest
 
@@ -207,4 +207,4 @@ In sleep the passive path rests VLO at a fixed share k of VHI, because R1, R2 an
 
 ## What is not built
 
-The OTA, bias block, divider, decap and wake-up assist are not drawn, so they are simulated from their schematics with estimated wire loads. In sleep G2 floats between the M1 diode and junction leakages, which at -40 C are picoamps, and the wake-up at VHI 4.75 V depends on where G2 sleeps (doc/failures.md). A hold of G2 in sleep that does not rest on leakage is not built. hoisink has no synthesised logic, because EN is buffered by transistor-level inverters, so no logic bench or logic flow applies. A higher-voltage variant on the 10.5 V drain-extended devices is later work. signoff/pending lists every open row.
+The top level that joins the seven drawn blocks into one macro is not drawn, so the wires between the blocks are estimated loads. In sleep G2 floats between the M1 diode and junction leakages, which at -40 C are picoamps, and the wake-up at VHI 4.75 V depends on where G2 sleeps (doc/failures.md). A hold of G2 in sleep that does not rest on leakage is not built. hoisink has no synthesised logic, because EN is buffered by transistor-level inverters, so no logic bench or logic flow applies. A higher-voltage variant on the 10.5 V drain-extended devices is later work. signoff/pending lists every open row.

@@ -172,3 +172,7 @@ Doubling the comparator's tail left the second stage's pull-down at two units ag
 ## A sense string switched on at EN overshot and tripped the assist at ss_cold
 
 With the whole feed-forward on XCFA (8 x 8 um) from the top of the string, FBA jumped to 1.93 V when the string switched on and decayed with a time constant of about 13 ns at ss and -40 C. It was still above VREF 38 ns after EN, the comparator had not released when the window opened, and the assist pulled G2 for 5 ns where VLO rests below its target. The wake-up at ss_cold took 175.1 ns on the extraction of every cell. Part of the feed-forward now comes from VLO (XCFL), which does not step when the string switches on, and the rest (XCFA, 6.3 x 6.3 um) is matched to the capacitance at FBA. ss_cold reads 126 ns in the hand run, without any assist on-time.
+
+## The drawn OTA slowed the recovery at ss_hot
+
+With every block extracted, `make crossings` read a recovery after an edge of 116.9 ns at ss_hot (VHI 4.75 V, 125 C), against 69.4 ns with the schematic of every block but the stage and sink, and against the 100 ns row. A run by hand of the same burst deck with the OTA alone from its schematic read 82.2 ns, so most of the loss is the drawn OTA's unity-gain frequency (47.0 MHz at ss_hot against 60.4 MHz on the schematic), which the extra capacitance on OUT takes. No fix has been tried yet. The row is on the pending list, with the OTA's bandwidth budget.

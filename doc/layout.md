@@ -7,10 +7,10 @@ Every block of hoisink is drawn by its own gdstk script in layout/, which `make 
 | hoisink_stage | layout/hoisink_core.py | 174.2 x 122.5 | doc/stage_sink.md |
 | hoisink_sink | layout/hoisink_core.py | 50.2 x 51.1 | doc/stage_sink.md |
 | hoisink_decap | layout/hoisink_decap.py | 478.4 x 402.4 | 165 units of 30 x 30 um in 11 rows of 15. One met3 sheet joins the bottom plates (VSS), the top-plate crosses are joined on met4 and fed from met5 columns (VLO). Both straps, 24 um wide, run along the lower edge, which is the edge that faces the sink. |
-| hoisink_divider | layout/hoisink_divider.py | 124.2 x 127.7 | R1 and R2 in one row of eleven units, R1 R1 R2 R1 R2 R1 R2 R1 R2 R1 R1, with a dummy at each end. The sense string of the assist is a row of its own, with CFA at its FBA end. R3, XRST and the pull-up stand in their own rows, and MSW, MPD and MSA each in a thick-oxide ring. |
+| hoisink_divider | layout/hoisink_divider.py | 139.4 x 127.7 | R1 and R2 in one row of eleven units, R1 R1 R2 R1 R2 R1 R2 R1 R2 R1 R1, with a dummy at each end. The sense string of the assist is a row of its own, with XCFA and XCFL stacked at its FBA end. R3, XRST and the two pull-ups stand in their own rows, and MSW, MPD, MPA and MSA each in a thick-oxide ring. SWG and SWA run on separate met3 spines, and SWA has no coupling to FBA. |
 | hoisink_ota | layout/hoisink_ota.py | 119.5 x 430.9 | The input pair is an ABBA quad with a lone dummy at each end, the load diodes and output mirrors are interdigitated in one n-well, XNC and XNO are interdigitated, and the thick-oxide replicas sit in a ring of their own. The ten 425 um preset units set the cell's height. |
 | hoisink_bias | layout/hoisink_bias.py | 62.6 x 91.9 | XMN1 stands in the centre of XMN2A to XMN2D, with a dummy at each end, and XMP1 and XMP2 are interdigitated. |
-| hoisink_assist | layout/hoisink_assist.py | 80.3 x 135.7 | The comparator pair is an ABBA row with dummies, its lvt loads are interdigitated, and the thick-oxide G2 switch XNS has its own ring. |
+| hoisink_assist | layout/hoisink_assist.py | 79.8 x 138.1 | The comparator pair is an ABBA row with dummies, its lvt loads are interdigitated, the eight tail fingers share one diffusion with the halves of XS2N at its ends, and the thick-oxide G2 switch XNS has its own ring. The keeper stands at the riser end of the pull-down row, and XRE is one straight 80 um unit beside the nMOS ring. |
 
 Each cell passes Magic's full DRC, the kit's KLayout deck and LVS in the sign-off of its configuration (signoff/hoisink_core.toml, hoisink_amp.toml, hoisink_bias.toml and hoisink_assist.toml). The long resistors are straight units with no bend, so Magic extracts them at their drawn length. Thin-oxide and thick-oxide devices never share a ring, and every substrate tap is VSS.
 
@@ -20,13 +20,13 @@ Extraction is C-only, so no simulation shows the resistance of a strap. Each scr
 
 | Cell | Paths | Worst path | Ohm |
 |---|---|---|---|
+| hoisink_divider | 12 | VHI to R3 | 0.717 |
 | hoisink_decap | 2 | VSS to the farthest unit | 0.695 |
 | hoisink_bias | 6 | VSS to R1 and XCR | 0.658 |
-| hoisink_divider | 10 | VSS to R2 | 0.641 |
 | hoisink_sink | 2 | VSS to the collector mesh | 0.586 |
 | hoisink_ota | 7 | VDD to the loads and output mirrors | 0.507 |
 | hoisink_stage | 3 | VLO to the M1 and M2 sources | 0.422 |
-| hoisink_assist | 7 | VSS to the nMOS logic | 0.364 |
+| hoisink_assist | 7 | VSS to the nMOS logic | 0.368 |
 
 ## Extraction against the schematic
 
@@ -37,11 +37,12 @@ The block benches were run on each extraction and on its schematic (`signoff sim
 | OTA unity-gain frequency, Cc removed (MHz) | 72.7 / 82.3 / 62.7 | 56.6 / 65.2 / 46.8 |
 | decap at 1 MHz, tt (pF) | 300.0 | 307.8 |
 | READY after EN, bias block alone (ns) | 11.4 / 17.8 / 8.7 | 18.9 / 31.2 / 14.2 |
-| assist window (ns) | 71.9 / 86.3 / 61.2 | 78.1 / 98.2 / 66.3 |
-| assist trip point above 3.30 V (mV) | 56.0 / 51.5 / 67.7 | 55.9 / 51.7 / 68.1 |
+| assist window from READY, assist drawn, bias and divider schematic (ns) | 67.2 / 79.3 / 57.8 | 72.7 / 90.2 / 62.3 |
+| assist trip point above 3.30 V, same (mV) | 52.8 / 48.8 / 61.8 | 53.0 / 49.3 / 62.1 |
+| assist trip point above 3.30 V, divider drawn, bias and assist schematic (mV) | 52.8 / 48.8 / 61.8 | 52.7 / 48.8 / 61.8 |
 
 The OTA loses a fifth of its bandwidth to about 40 fF more on OUT, 20 fF of it wiring. The decap reads 2.6 % high, mostly because Magic counts the met4 and met5 over each plate against the met3 bottom plate, which the top plate shields in silicon. READY and the assist window are slower because their nodes charge on a few microamps, and each carries 20 to 60 fF of wiring. The divider's ratio is unchanged to every printed digit, and its FB node gains 3.4 fF to VLO and 4.3 fF to VSS.
 
 ## Layout fault
 
-tests/faults/divider_link_wrong_end.patch draws the link from the last R1 unit to the first R2 unit at the wrong heads, so FB joins the middle of the R1 string. signoff/hoisink_amp.toml rebuilds the divider with it and expects LVS to fail, and it does. tests/faults/m4_drain_untied.patch does the same for the sink's mirror in signoff/hoisink_core.toml.
+tests/faults/divider_link_wrong_end.patch draws the link from the last R1 unit to the first R2 unit at the wrong heads, so FB joins the middle of the R1 string. signoff/hoisink_amp.toml rebuilds the divider with it and expects LVS to fail, and it does. tests/faults/m4_drain_untied.patch does the same for the sink's mirror in signoff/hoisink_core.toml. tests/faults/assist_stuck_on.patch wires the input of the assist's gate driver to the wrong net in the netlist and in layout/hoisink_assist.py alike, so LVS passes on the redrawn cell and the static_zero_load row of signoff/hoisink.toml must catch it on the extraction.

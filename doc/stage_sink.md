@@ -32,7 +32,7 @@ M3 works in weak inversion at standing, so a small rise of OUT raises the sink s
 | divider | R1, R2 | 7 + 4 units of res_high_po 0.69/79.3 | 1.200/3.300 ratio from one unit |
 | divider | R3 | 5 units of res_high_po 0.69/77.3 | sleep ratio 0.693, R1 + R2 + R3 of about 600 kOhm |
 | divider | XCFF | cap_mim_m3_1 7/7, 0.1 pF | zero near 6 MHz |
-| divider | XRST, XMSW | res_high_po 2.85/47.4, pfet_g5v0d10v5 W=20 | 5.5 kOhm standing source behind a switch, 10 uA of it for the assist sense string |
+| divider | XRST, XMSW | res_high_po 2.85/47.4, pfet_g5v0d10v5 W=20 | 5.5 kOhm standing source behind a switch |
 | divider | XMSA, XRA_1 to XRA_9, XRB_1 to XRB_5, XCFA | pfet_g5v0d10v5 W=4, res_high_po 0.69/50 and 0.69/50.6, MIM 5 x 5 | the wake-up assist's own string of VLO, on with the standing source, FBA at VREF about 55 mV above 3.30 V (doc/assist.md) |
 | divider | XMPD, XRPU | nfet_g5v0d10v5 W=2, 5 x res_high_po 0.35/100 | switch gate pulled down by READY, up to VHI by 500 kOhm |
 | decap | XC1 | 165 x cap_mim_m3_1 30/30 | 300 pF at tt |

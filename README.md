@@ -45,7 +45,7 @@ The table below is from `signoff run --release signoff/hoisink.toml` and `signof
 | Least rejection of VHI and VDD, 10 kHz to 10 MHz | none | 28.2 dB (VHI, ff_hot), 29.3 dB (VDD, ss_cold) | extracted | stretch, printed |
 | Static yield from the model, 3 mismatch samples | none | 100 % | model from extraction | stretch, printed |
 
-The sleep rest cannot meet its window over the whole VHI range with a passive path, as doc/attempts/sleep_rest_1.md shows, and the row is recorded as out of reach. At the seven corner crossings outside the locked corners (doc/crossings.md), with every block extracted, the recovery after an edge at ss_hot (116.9 ns against 100 ns) and the OTA's 60 MHz bandwidth budget are missed, both because the drawn OTA carries more capacitance on its output than its schematic, and the wake-up takes at most 137.4 ns. The project's own rows of the wake-up assist (doc/assist.md) are met at every corner and crossing. signoff/pending lists every row and planted fault that is not met or not built yet.
+The sleep rest cannot meet its window over the whole VHI range with a passive path, as doc/attempts/sleep_rest_1.md shows, and the row is recorded as out of reach. At the seven corner crossings outside the locked corners (doc/crossings.md), with every block extracted, the recovery after an edge at ss_hot (116.9 ns against 100 ns) and the OTA's 60 MHz bandwidth budget are missed, both because the drawn OTA carries more capacitance on its output than its schematic, and the wake-up takes at most 137.4 ns. With ten mismatch samples at each of five corners, one sample at ss_cold (239 ns) and one at ff_rc_high (528 ns) miss the 200 ns wake-up. The project's own rows of the wake-up assist (doc/assist.md) are met at every corner and crossing. signoff/pending lists every row and planted fault that is not met or not built yet.
 
 doc/datasheet.md is the user guide: pins, operation, sleep and wake-up, the results at every corner with their plots, the crossings, mismatch, noise, layout and the design choices.
 
@@ -67,7 +67,7 @@ Run the tests and `signoff run` on every configuration (this is the command that
 
 `make check` first builds the gm/ID and delay tables of `make tables` into build/gmid and draws every block into build/gds (`make layout`), which the sign-off of every configuration needs. The whole of .ci/run took 668 s on 8 cores on 2026-12-23, in a clean clone of commit 96ba840 with an empty HOME.
 
-Longer runs stay outside CI, and their results are recorded: `make crossings` runs the block benches, the core, static, loop, wake-up, sink-only, EN-chatter and model benches and the burst at seven corner crossings (doc/crossings.md, about 10 minutes), `make wakeup-mismatch` runs the wake-up with ten mismatch samples at ss_cold, ff_hot and the three slowest crossings, `make plot-psrr`, `make long-burst` and `make vhi-late` give the supply rejection, bursts of up to 2 us and VHI rising after EN at the three corners, `make en-midburst` runs a burst with EN falling in its middle, `make load-char` characterises the load fixture, and `make layout-png` draws the layout pictures of doc/.
+Longer runs stay outside CI, and their results are recorded: `make crossings` runs the block benches, the core, static, loop, wake-up, sink-only, EN-chatter and model benches and the burst at seven corner crossings (doc/crossings.md, about 25 minutes on four cores), `make wakeup-mismatch` runs the wake-up with ten mismatch samples at ss_cold, ff_hot and the three slowest crossings, `make plot-psrr`, `make long-burst` and `make vhi-late` give the supply rejection, bursts of up to 2 us and VHI rising after EN at the three corners, `make en-midburst` runs a burst with EN falling in its middle, `make load-char` characterises the load fixture, and `make layout-png` draws the layout pictures of doc/.
 
 ## Where things are
 

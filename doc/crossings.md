@@ -86,7 +86,17 @@ Two gating rows are missed, and signoff/pending lists both.
 
 The 150 mV overshoot stretch is missed at ff_cold (156.1 mV), which the schematic met with 147.8 mV. It is a stretch goal, and the 250 mV row is met everywhere. The 8 mA phase margin is lowest at ff_cold (51.6 degrees against 45).
 
-MISMATCH_SECTION
+With ten mismatch samples each (`make wakeup-mismatch`, same circuit, every block extracted), the wake-up took:
+
+| Corner | Wake-up, ten samples | Over 200 ns |
+|---|---|---|
+| ss_cold | 0 to 239 ns | 1 |
+| ff_hot | 48 to 79 ns | 0 |
+| ss_cold_high | 78 to 166 ns | 0 |
+| ss_hot_high | 79 to 189 ns | 0 |
+| ff_rc_high | 77 to 528 ns | 1 |
+
+Two of the fifty samples miss 200 ns, and signoff/pending lists them. At ss_cold the assist does not act, and VLO, resting 11 mV below its settled level, is lifted by the loop alone. Where the OTA's offset puts the settled level higher, the lift is longer, and sample 3 takes 239 ns. Nominal ss_cold itself takes 126.4 ns on the extraction of every block, against 0 ns with the bias block, divider and assist from their schematic, because VLO dips further after EN. At ff_rc_high the loop alone already takes VLO down fast before the window opens, the assist stops at about 3.36 V, and in sample 3 VLO then creeps to 20.3 mV below its settled level on Cc's slow tail, 0.3 mV outside the band, for about 300 ns. A shorter arming delay (40 um instead of 80 um of XRE) took that sample to 633 ns and nominal ss_hot_high to 187 ns in hand runs on the same decks, so it was not kept.
 
 ## Misses found and mended
 

@@ -35,7 +35,7 @@ With EN low, the bias block stops, M3's switch opens, the standing source opens,
 
 When EN rises, the bias starts within about 15 ns, READY closes the standing source, and the fall of ENB_INT kicks G2 close to its standing level through a third of its hold capacitance. In sleep the OTA's output is held at a replica of M3's standing gate voltage, fed from VHI so that it follows M3's standing current, and whatever error is left in that preset settles through Cc over a few microseconds. Where VHI is high the sleep path rests VLO and G2 well above their targets (3.64 V at 5.25 V), and the loop alone would take over 200 ns at slow, hot silicon to pull them down. There the wake-up assist (doc/assist.md) acts. Its sense string switches on with EN, its window opens once READY is high and about 25 ns have passed since EN, and while a comparator sees VLO more than 49 to 62 mV above 3.30 V it pulls about 100 uA out of G2, so the sink takes VLO down at full strength. VLO comes to rest within about 20 mV of its settled level, and the loop settles the rest. Below about VHI 4.83 V VLO rests under the trip point and the assist does not act. The assist acts neither during a burst nor after a short EN low, which benches/enchatter.sp and the wake-up bench's load edge 200 ns after EN check at every corner.
 
-VLO is within 20 mV of its settled level, judged against VLO 7.8 us after EN, 73.2 ns after EN at tt, 126.4 ns at ss_cold and 50.7 ns at ff_hot (`signoff run --release signoff/hoisink.toml`, every block extracted). At ss_cold VHI is 4.75 V, VLO rests 11 mV below its settled level, the assist does not act, and the loop lifts VLO on its own. At the seven crossings it takes at most 137.4 ns (ss_cold_high, `make crossings`). MISMATCH_SENTENCE If your application wakes hoisink with slow silicon and VHI near 4.75 V or 5.25 V, allow 200 ns before the first burst.
+VLO is within 20 mV of its settled level, judged against VLO 7.8 us after EN, 73.2 ns after EN at tt, 126.4 ns at ss_cold and 50.7 ns at ff_hot (`signoff run --release signoff/hoisink.toml`, every block extracted). At ss_cold VHI is 4.75 V, VLO rests 11 mV below its settled level, the assist does not act, and the loop lifts VLO on its own. At the seven crossings it takes at most 137.4 ns (ss_cold_high, `make crossings`). With ten mismatch samples it takes 0 to 239 ns at ss_cold, 48 to 79 ns at ff_hot, 78 to 166 ns at ss_cold_high, 79 to 189 ns at ss_hot_high and 77 to 528 ns at ff_rc_high (`make wakeup-mismatch`, every block extracted), so one sample at ss_cold and one at ff_rc_high miss 200 ns (doc/crossings.md). If your application wakes hoisink with slow silicon, or with fast silicon hot and VHI near 5.25 V, allow 200 ns before the first burst, and note that two of the fifty mismatch samples run so far miss it.
 
 ![Wake-up from sleep at tt](wakeup_tt.png)
 
@@ -85,7 +85,7 @@ The static rows run 30 mismatch samples at tt with fixed seeds, each sample draw
 
 The static budget allows the OTA 22 mV at VLO in 3 sigma. The OTA measures more: the yield bench reads its input offset sigma at 3.3 to 3.8 mV, which is 27 to 31 mV at VLO in 3 sigma. That takes 9 mV of the budget's reserve, and the divider, whose ratio sigma reads 335 to 419 ppm (about 4.1 mV at VLO in 3 sigma against its 15 mV share), gives back 11 mV. The static rows above include both.
 
-The wake-up was run with ten mismatch samples at ss_cold, ff_hot and the three slowest crossings (`make wakeup-mismatch`, extracted core). It stays within 200 ns in every sample: 0 to 135 ns at ss_cold, 39 to 118 ns at ff_hot, 58 to 148 ns at ss_cold_high, 60 to 186 ns at ss_hot_high and 54 to 179 ns at ff_rc_high. The assist's trip point spreads with a sigma of 10.9 mV at VLO in 30 samples at ss_hot (doc/assist.md).
+The wake-up was run with ten mismatch samples at ss_cold, ff_hot and the three slowest crossings (`make wakeup-mismatch`, every block extracted). Two of the fifty samples miss 200 ns: 239 ns at ss_cold, where the loop alone lifts VLO, and 528 ns at ff_rc_high, where VLO creeps 0.3 mV outside the 20 mV band on Cc's slow tail after the assist stops. doc/crossings.md gives every range. The assist's trip point spread under mismatch was not measured again after its tail was doubled.
 
 ## Noise
 

@@ -176,3 +176,7 @@ With the whole feed-forward on XCFA (8 x 8 um) from the top of the string, FBA j
 ## The drawn OTA slowed the recovery at ss_hot
 
 With every block extracted, `make crossings` read a recovery after an edge of 116.9 ns at ss_hot (VHI 4.75 V, 125 C), against 69.4 ns with the schematic of every block but the stage and sink, and against the 100 ns row. A run by hand of the same burst deck with the OTA alone from its schematic read 82.2 ns, so most of the loss is the drawn OTA's unity-gain frequency (47.0 MHz at ss_hot against 60.4 MHz on the schematic), which the extra capacitance on OUT takes. No fix has been tried yet. The row is on the pending list, with the OTA's bandwidth budget.
+
+## Two mismatch samples of the wake-up miss 200 ns on the drawn blocks
+
+`make wakeup-mismatch` with every block extracted read 239 ns in one of ten samples at ss_cold and 528 ns in one of ten at ff_rc_high, where the schematic blocks had stayed within 186 ns. At ss_cold the assist does not act, and the loop alone lifts VLO from its rest 11 mV below the settled level, which takes longer where the OTA's offset puts the settled level higher. At ff_rc_high VLO creeps to 20.3 mV below its settled level on Cc's slow tail after the assist stops, and stays 0.3 mV outside the band for about 300 ns. A shorter arming delay made both that sample and nominal ss_hot_high slower in hand runs. No other fix has been tried, and both samples are on the pending list.

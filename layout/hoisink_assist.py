@@ -6,8 +6,8 @@ import sys
 
 import gdstk
 
-from primitives import (MOS, Straps, cuts, label, mim_unit, mos_row, netlist_sizes, rect, res_high_po, tap_ring,
-                        via_stack, write_cells)
+from primitives import (Straps, Tracks, arrive, cuts, draw_row, label, lift, mim_unit, netlist_sizes, rect, res_high_po,
+                        row_length, row_tap, spacing_after, tap_ring, vdd_sheet, vss_sheet, write_cells)
 
 CELLS_DIR = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "cells")
 ASSIST = netlist_sizes(os.path.join(CELLS_DIR, "hoisink_assist.spice"), "hoisink_assist")
@@ -221,183 +221,11 @@ def device_rows():
 
 
 def gap_after(row, index):
-    """Space after an island: a dummy stands at the diffusion spacing from its own device."""
-    if index + 1 < len(row):
-        left, right = row[index], row[index + 1]
-        if (left.get("dummy") or right.get("dummy")) and left["w"] == right["w"] and left["l"] == right["l"]:
-            return DUMMY_GAP
-    return ISLAND_GAP
-
-
-def island_length(item):
-    count = len(item["gates"])
-    return (count + 1) * 0.29 + count * item["l"]
-
-
-def row_length(row):
-    return sum(island_length(item) for item in row) + sum(gap_after(row, index) for index in range(len(row) - 1))
+    return spacing_after(row, index, DUMMY_GAP, ISLAND_GAP)
 
 
 def ring_width(rows):
-    return 2 * (RING_W + RING_GAP) + max(row_length(row) for row in rows)
-
-
-def unique(nets):
-    return [net for index, net in enumerate(nets) if net not in nets[:index] and net != RING]
-
-
-class Wiring:
-    """Horizontal met2 tracks in channels between rows and one met3 riser per net beside the rings."""
-
-    def __init__(self, cell):
-        self.cell = cell
-        self.tracks = []
-        self.risers = {}
-
-    def channel(self, nets, y0):
-        """Stack one track per net upwards from y0, supplies wide; returns the tracks and the top."""
-        tracks = {}
-        y = y0
-        for index, net in enumerate(nets):
-            if index and (net in QUIET or nets[index - 1] in QUIET):
-                y += QUIET_GAP
-            width = SUPPLY_W if net in SUPPLIES else TRACK_W
-            track = {"net": net, "y0": y, "y1": y + width, "xs": []}
-            self.tracks.append(track)
-            tracks[net] = track
-            y += width + TRACK_GAP
-        return tracks, y - TRACK_GAP
-
-    def strip(self, track, strip):
-        centre = (strip[0] + strip[2]) / 2
-        rect(self.cell, "met1", centre - 0.145, track["y0"], centre + 0.145, strip[1] + 0.1)
-        cuts(self.cell, "via1", centre - 0.075, track["y0"] + 0.1, centre + 0.075, track["y1"] - 0.1, pitch=0.33)
-        track["xs"].append(centre)
-
-    def stub(self, track, bar):
-        centre = (bar[0] + bar[2]) / 2
-        rect(self.cell, "met1", centre - 0.15, bar[1], centre + 0.15, track["y1"])
-        cuts(self.cell, "via1", centre - 0.075, track["y0"] + 0.1, centre + 0.075, track["y1"] - 0.1, pitch=0.33)
-        track["xs"].append(centre)
-
-    def assign_risers(self, x0, extra):
-        """Give a riser to each net on two tracks or more and to each in extra, quiet nets first; returns the
-        risers' right edge."""
-        counts = {}
-        for track in self.tracks:
-            counts[track["net"]] = counts.get(track["net"], 0) + 1
-        nets = [net for net in unique([track["net"] for track in self.tracks])
-                if net not in SUPPLIES and (counts[net] > 1 or net in extra)]
-        nets += [net for net in extra if net not in nets]
-        first = unique([net for net in RISER_ORDER if net in nets])
-        nets = first + [net for net in nets if net not in first]
-        x = x0
-        for net in nets:
-            self.risers[net] = {"x": x + RISER_W / 2, "ys": []}
-            x += RISER_PITCH + (QUIET_GAP if net in QUIET else 0.0)
-        return x
-
-    def reach(self, net, y):
-        """Mark a height that the riser of net must reach."""
-        self.risers[net]["ys"].append(y)
-        return self.risers[net]["x"]
-
-    def finish(self, edge_nets):
-        """Draw every track, its riser via, the supply stacks and the risers."""
-        done_edges = set()
-        for track in self.tracks:
-            net, y0, y1 = track["net"], track["y0"], track["y1"]
-            xs = list(track["xs"])
-            if net in self.risers:
-                xr = self.reach(net, (y0 + y1) / 2)
-                xs.append(xr)
-                cuts(self.cell, "via2", xr - 0.1, (y0 + y1) / 2 - 0.1, xr + 0.1, (y0 + y1) / 2 + 0.1)
-            if net in edge_nets and net not in done_edges:
-                xs.append(0.0)
-                done_edges.add(net)
-                label(self.cell, net, "met2", 0.3, (y0 + y1) / 2)
-            x0, x1 = min(xs) - 0.3, max(xs) + 0.3
-            track["x0"], track["x1"] = max(x0, 0.0), x1
-            rect(self.cell, "met2", track["x0"], y0, x1, y1)
-            if net in SUPPLIES:
-                rect(self.cell, "met3", x0, y0, x1, y1)
-                track["via2"] = cuts(self.cell, "via2", x0 + 0.1, y0 + 0.1, x1 - 0.1, y1 - 0.1, pitch=0.41)
-                track["via3"] = cuts(self.cell, "via3", x0 + 0.1, y0 + 0.1, x1 - 0.1, y1 - 0.1, pitch=0.41)
-        for net, riser in self.risers.items():
-            x = riser["x"]
-            rect(self.cell, "met3", x - RISER_W / 2, min(riser["ys"]) - 0.35, x + RISER_W / 2, max(riser["ys"]) + 0.35)
-            label(self.cell, net, "met3", x, (min(riser["ys"]) + max(riser["ys"])) / 2)
-
-
-def gate_pad(cell, bar, edge):
-    """Widen the gate contact of a short finger to hold its licon and mcon."""
-    centre = (bar[0] + bar[2]) / 2
-    rect(cell, "poly", centre - 0.165, edge + 0.12, centre + 0.165, edge + 0.56)
-    rect(cell, "li", centre - 0.165, edge + 0.255, centre + 0.165, edge + 0.425)
-    rect(cell, "npc", centre - 0.2, edge + 0.155, centre + 0.2, edge + 0.525)
-    return rect(cell, "met1", centre - 0.165, edge + 0.18, centre + 0.165, edge + 0.5)
-
-
-def draw_row(cell, wiring, row, x, y):
-    """One row of islands on baseline y, its S/D channel below and its gate channel above."""
-    sd_nets = unique([net for item in row for net in item["sd"] if net not in LOCAL])
-    sd_nets = [net for net in sd_nets if net in SUPPLIES] + [net for net in sd_nets if net not in SUPPLIES]
-    sd_tracks, top = wiring.channel(sd_nets, y)
-    baseline = top + 0.4
-
-    # place the islands and collect their strips and bars
-    strips, bars, ties = [], [], []
-    row_x0 = x
-    tallest = baseline
-    for index, item in enumerate(row):
-        gates = item["gates"]
-        groups, first = [], 0
-        for end in range(1, len(gates) + 1):
-            if end == len(gates) or gates[end] != gates[first]:
-                groups.append((first, end - 1, gates[first]))
-                first = end
-        drawn = mos_row(cell, item["kind"], item["w"], item["l"], len(gates), x, baseline,
-                        groups=[(start, last) for start, last, _ in groups])
-        edge = drawn["diff"][3]
-        for (start, last, net), bar in zip(groups, drawn["bars"]):
-            if item["l"] < 0.3:
-                bar = gate_pad(cell, bar, edge)
-            if net != RING:
-                bars.append((net, bar))
-            elif start == 0 and item.get("outer") != "right":
-                ties.append((bar, drawn["strips"][0]))
-            else:
-                ties.append((bar, drawn["strips"][last + 1]))
-        strips += list(zip(item["sd"], drawn["strips"]))
-        tallest = max(tallest, edge)
-        x = drawn["diff"][2] + gap_after(row, index)
-
-    # merge the implants across the islands, which would otherwise leave slivers beside a dummy
-    rules = MOS[row[0]["kind"]]
-    row_x1 = x - gap_after(row, len(row) - 1)
-    rect(cell, "nsdm" if rules["type"] == "n" else "psdm", row_x0 - 0.125, baseline - 0.125, row_x1 + 0.125,
-         tallest + 0.125)
-    if rules["thick"] and rules["type"] == "n":
-        rect(cell, "hvntm", row_x0 - 0.185, baseline - 0.185, row_x1 + 0.185, tallest + 0.185)
-
-    # join the strips down to their tracks, and run each supply track the length of the row
-    for net, strip in strips:
-        if net not in LOCAL:
-            wiring.strip(sd_tracks[net], strip)
-    for net in SUPPLIES:
-        if net in sd_tracks:
-            sd_tracks[net]["xs"] += [row_x0, row_x1]
-
-    # tie each dummy gate to its outer source
-    for bar, strip in ties:
-        rect(cell, "met1", strip[0], strip[3] - 0.1, strip[2], bar[3])
-        rect(cell, "met1", min(strip[0], bar[0]), bar[1], max(strip[2], bar[2]), bar[3])
-
-    # stack the gate tracks above the tallest bar and join the bars up
-    gate_tracks, top = wiring.channel(unique([net for net, _ in bars]), tallest + BAR_TOP + 0.4)
-    for net, bar in bars:
-        wiring.stub(gate_tracks[net], bar)
-    return {"baseline": baseline, "edge": tallest, "top": top, "sd": sd_tracks}
+    return 2 * (RING_W + RING_GAP) + max(row_length(row, gap_after) for row in rows)
 
 
 def draw_ring(cell, wiring, rows, x0, y0, kind, thick):
@@ -411,14 +239,12 @@ def draw_ring(cell, wiring, rows, x0, y0, kind, thick):
         x = x0 + RING_W + RING_GAP
         if not any(net in PORTS for item in row for net in item["sd"] + item["gates"]):
             x += width - ring_width([row])
-        records.append(draw_row(cell, wiring, row, x, y))
+        records.append(draw_row(cell, wiring, row, x, y, gap_after, RING, BAR_TOP, LOCAL))
         y = records[-1]["top"] + 0.6
 
         # add a tap across the ring between its rows, which keeps every diffusion within 15 um of one
         if index + 1 < len(rows):
-            tap = rect(cell, "tap", x0, y, x0 + width, y + RING_W)
-            rect(cell, "nsdm" if kind == "n" else "psdm", tap[0], tap[1] - 0.125, tap[2], tap[3] + 0.125)
-            via_stack(cell, (tap[0] + RING_W + 0.3, tap[1], tap[2] - RING_W - 0.3, tap[3]), "tap", "met4")
+            row_tap(cell, x0, y, width, RING_W, kind)
             between.append(y + RING_W / 2)
             y += RING_W + 0.6
     box = (x0, y0, x0 + width, y - 0.2 + RING_W)
@@ -426,26 +252,9 @@ def draw_ring(cell, wiring, rows, x0, y0, kind, thick):
     return box, records, between
 
 
-def lift(cell, head, top):
-    """Widen a narrow resistor head and stack it up to top."""
-    centre = (head[0] + head[2]) / 2
-    box = (centre - 0.3, head[1], centre + 0.3, head[3])
-    rect(cell, "met1", *box)
-    via_stack(cell, box, "met1", top)
-    return box
-
-
-def arrive(cell, wiring, net, x, y):
-    """Run a met2 arrival from the riser of net out to x at height y, and up to met3 at both ends."""
-    xr = wiring.reach(net, y)
-    rect(cell, "met2", min(x, xr) - 0.3, y - 0.25, max(x, xr) + 0.3, y + 0.25)
-    cuts(cell, "via2", xr - 0.1, y - 0.1, xr + 0.1, y + 0.1)
-    cuts(cell, "via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-
-
 def draw_assist(library):
     cell = gdstk.Cell("hoisink_assist")
-    wiring = Wiring(cell)
+    wiring = Tracks(cell, SUPPLIES, QUIET, QUIET_GAP, TRACK_W, SUPPLY_W, TRACK_GAP, RISER_W, RISER_PITCH)
     thin_n, thick_n, thin_p = device_rows()
     right = EDGE_X + max(ring_width(rows) for rows in (thin_n, thick_n, thin_p))
 
@@ -462,7 +271,7 @@ def draw_assist(library):
     device_x1 = right + 0.33
 
     # give every shared net a riser beside the rings
-    riser_x1 = wiring.assign_risers(device_x1 + 1.5, ARRIVALS)
+    _, riser_x1 = wiring.assign_risers(device_x1 + 1.5, ARRIVALS, RISER_ORDER)
 
     # place the timer resistors, XRD2 nearest the risers, then XRD1, their feet in the gap above the thin ring
     # so that rdel and READY arrive beside the logic rows
@@ -541,17 +350,10 @@ def draw_assist(library):
     wiring.finish(PORTS)
 
     # cover the nMOS rings with a VSS sheet
-    vss_sheet = rect(cell, "met4", 0, 0, device_x1, t_box[3] + 1.0)
-    for box in (n_box, t_box):
-        via_stack(cell, (box[0], box[1], box[2], box[1] + RING_W), "met1", "met4")
-    vss_port = (1.0, 1.0)
-    label(cell, "VSS", "met4", *vss_port)
+    vss = vss_sheet(cell, device_x1, t_box[3] + 1.0, (n_box, t_box), RING_W)
 
     # cover the n-well with a VDD sheet
-    vdd_sheet = rect(cell, "met4", 0, p_box[1] - 0.5, device_x1, p_box[3] + 0.5)
-    via_stack(cell, (p_box[0], p_box[3] - RING_W, p_box[2], p_box[3]), "met1", "met4")
-    vdd_port = (1.0, (vdd_sheet[1] + vdd_sheet[3]) / 2)
-    label(cell, "VDD", "met4", *vdd_port)
+    vdd = vdd_sheet(cell, device_x1, p_box, RING_W)
 
     # climb from the keeper's gate track to the VDD sheet on met3
     tie_top = p_box[1] + 1.0
@@ -562,22 +364,13 @@ def draw_assist(library):
         cuts(cell, "via3", TIE_X - 0.1, tie_top - 0.1, TIE_X + 0.1, tie_top + 0.1)
 
     # record each supply path from its port to the far end of a row's supply track
-    # The cuts stand all along the track, so half its length bounds the spread along it.
     straps = Straps("hoisink_assist")
     paths = [("VSS", "the pull-down mirror and keeper", n_rows[0]),
              ("VSS", "the comparator bias and tail", n_rows[1]),
              ("VSS", "the input pair dummies", n_rows[2]), ("VSS", "the nMOS logic", n_rows[3]),
              ("VDD", "the pMOS logic", p_rows[0]), ("VDD", "the lvt loads and second stage", p_rows[1]),
              ("VDD", "the bias pMOS", p_rows[2])]
-    for net, name, record in paths:
-        sheet, port = (vss_sheet, vss_port) if net == "VSS" else (vdd_sheet, vdd_port)
-        track = record["sd"][net]
-        straps.add(f"{net} to {name}", [
-            ("met4", abs((track["y0"] + track["y1"]) / 2 - port[1]), sheet[2] - sheet[0]),
-            ("met4", track["x1"] - port[0], sheet[3] - sheet[1]),
-            ("via3", track["via3"]),
-            ("via2", track["via2"]),
-            ("met2+met3", (track["x1"] - track["x0"]) / 2, SUPPLY_W)])
+    wiring.record_supplies(straps, paths, {"VSS": vss, "VDD": vdd})
     straps.write(FOLDER)
     return cell
 

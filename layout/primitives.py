@@ -257,6 +257,292 @@ def strip_vias(cell, centre, y0, y1):
     cuts(cell, "via1", centre - 0.075, y0 + 0.1, centre + 0.075, y1 - 0.1)
 
 
+def unique(nets, drop=None):
+    return [net for index, net in enumerate(nets) if net not in nets[:index] and net != drop]
+
+
+def island_length(item):
+    count = len(item["gates"])
+    return (count + 1) * 0.29 + count * item["l"]
+
+
+def row_length(row, gap_after):
+    return sum(island_length(item) for item in row) + sum(gap_after(row, index) for index in range(len(row) - 1))
+
+
+def spacing_after(row, index, dummy_gap, island_gap):
+    """Space after an island: a dummy stands at the diffusion spacing from its own device."""
+    if index + 1 < len(row):
+        left, right = row[index], row[index + 1]
+        if (left.get("dummy") or right.get("dummy")) and left["w"] == right["w"] and left["l"] == right["l"]:
+            return dummy_gap
+    return island_gap
+
+
+def gate_groups(gates):
+    """Runs of one gate net as (first, last, net)."""
+    groups, first = [], 0
+    for end in range(1, len(gates) + 1):
+        if end == len(gates) or gates[end] != gates[first]:
+            groups.append((first, end - 1, gates[first]))
+            first = end
+    return groups
+
+
+def gate_pad(cell, bar, edge):
+    """Widen the gate contact of a short finger to hold its licon and mcon."""
+    centre = (bar[0] + bar[2]) / 2
+    rect(cell, "poly", centre - 0.165, edge + 0.12, centre + 0.165, edge + 0.56)
+    rect(cell, "li", centre - 0.165, edge + 0.255, centre + 0.165, edge + 0.425)
+    rect(cell, "npc", centre - 0.2, edge + 0.155, centre + 0.2, edge + 0.525)
+    return rect(cell, "met1", centre - 0.165, edge + 0.18, centre + 0.165, edge + 0.5)
+
+
+def place_islands(cell, row, x, baseline, gap_after, ring):
+    """Draw a row of islands from x; returns the strips, gate bars and dummy ties, the row's right end and its
+    top. An island marked top is lifted to the row's widest finger, and a gate net of ring marks a dummy."""
+    strips, bars, ties = [], [], []
+    tallest = baseline
+    widest = max(item["w"] for item in row)
+    for index, item in enumerate(row):
+        groups = gate_groups(item["gates"])
+        lift_by = widest - item["w"] if item.get("top") else 0.0
+        drawn = mos_row(cell, item["kind"], item["w"], item["l"], len(item["gates"]), x, baseline + lift_by,
+                        groups=[(first, last) for first, last, _ in groups])
+        edge = drawn["diff"][3]
+        for (first, last, net), bar in zip(groups, drawn["bars"]):
+            if item["l"] < 0.3:
+                bar = gate_pad(cell, bar, edge)
+            if net != ring:
+                bars.append((net, bar))
+            elif first == 0 and item.get("outer") != "right":
+                ties.append((bar, drawn["strips"][0]))
+            else:
+                ties.append((bar, drawn["strips"][last + 1]))
+        strips += list(zip(item["sd"], drawn["strips"]))
+        tallest = max(tallest, edge)
+        x = drawn["diff"][2] + gap_after(row, index)
+    return strips, bars, ties, x - gap_after(row, len(row) - 1), tallest
+
+
+def draw_row(cell, wiring, row, x, y, gap_after, ring, bar_top, local=(), own_supply=False):
+    """One row of islands on baseline y, its S/D channel below and its gate channel above. The S/D nets in local
+    take no track. With own_supply only the row's own supply track is wide, and no gate track is."""
+    wide = None
+    if own_supply:
+        wide = ("VSS",) if MOS[row[0]["kind"]]["type"] == "n" else ("VDD",)
+    sd_nets = unique([net for item in row for net in item["sd"] if net not in local], ring)
+    sd_wide = wiring.supplies if wide is None else wide
+    sd_nets = [net for net in sd_nets if net in sd_wide] + [net for net in sd_nets if net not in sd_wide]
+    sd_tracks, top = wiring.channel(sd_nets, y, sd_wide)
+    baseline = top + 0.4
+
+    # place the islands, then merge their implants
+    strips, bars, ties, row_x1, tallest = place_islands(cell, row, x, baseline, gap_after, ring)
+    row_implants(cell, row[0]["kind"], x, baseline, row_x1, tallest)
+
+    # join the strips down to their tracks, and run each supply track the length of the row
+    for net, strip in strips:
+        if net not in local:
+            strip_to_track(cell, sd_tracks[net], strip)
+    for net in sd_wide:
+        if net in sd_tracks:
+            sd_tracks[net]["xs"] += [x, row_x1]
+    tie_dummies(cell, ties)
+
+    # stack the gate tracks above the tallest bar and join the bars up
+    gate_wide = () if own_supply else None
+    gate_tracks, top = wiring.channel(unique([net for net, _ in bars], ring), tallest + bar_top + 0.4, gate_wide)
+    for net, bar in bars:
+        bar_to_track(cell, gate_tracks[net], bar)
+    return {"baseline": baseline, "edge": tallest, "top": top, "sd": sd_tracks}
+
+
+def row_implants(cell, kind, x0, y0, x1, y1):
+    # merge the implants across the islands, which would otherwise leave slivers beside a dummy
+    rules = MOS[kind]
+    rect(cell, "nsdm" if rules["type"] == "n" else "psdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    if rules["thick"] and rules["type"] == "n":
+        rect(cell, "hvntm", x0 - 0.185, y0 - 0.185, x1 + 0.185, y1 + 0.185)
+
+
+def tie_dummies(cell, ties):
+    # tie each dummy gate to its outer source
+    for bar, strip in ties:
+        rect(cell, "met1", strip[0], strip[3] - 0.1, strip[2], bar[3])
+        rect(cell, "met1", min(strip[0], bar[0]), bar[1], max(strip[2], bar[2]), bar[3])
+
+
+def strip_to_track(cell, track, strip):
+    centre = (strip[0] + strip[2]) / 2
+    rect(cell, "met1", centre - 0.145, track["y0"], centre + 0.145, strip[1] + 0.1)
+    cuts(cell, "via1", centre - 0.075, track["y0"] + 0.1, centre + 0.075, track["y1"] - 0.1, pitch=0.33)
+    track["xs"].append(centre)
+
+
+def bar_to_track(cell, track, bar):
+    centre = (bar[0] + bar[2]) / 2
+    rect(cell, "met1", centre - 0.15, bar[1], centre + 0.15, track["y1"])
+    cuts(cell, "via1", centre - 0.075, track["y0"] + 0.1, centre + 0.075, track["y1"] - 0.1, pitch=0.33)
+    track["xs"].append(centre)
+
+
+def row_tap(cell, x0, y, width, ring_w, kind):
+    """A tap across a ring between two rows, stacked to met4."""
+    tap = rect(cell, "tap", x0, y, x0 + width, y + ring_w)
+    rect(cell, "nsdm" if kind == "n" else "psdm", tap[0], tap[1] - 0.125, tap[2], tap[3] + 0.125)
+    via_stack(cell, (tap[0] + ring_w + 0.3, tap[1], tap[2] - ring_w - 0.3, tap[3]), "tap", "met4")
+
+
+def draw_risers(cell, risers, width):
+    # draw each met3 riser over the heights it must reach, labelled with its net
+    for net, riser in risers.items():
+        x = riser["x"]
+        rect(cell, "met3", x - width / 2, min(riser["ys"]) - 0.35, x + width / 2, max(riser["ys"]) + 0.35)
+        label(cell, net, "met3", x, (min(riser["ys"]) + max(riser["ys"])) / 2)
+
+
+class Tracks:
+    """Horizontal met2 tracks in channels between rows and one met3 riser per net beside the rings. A supply
+    track is stacked to met4 along its whole length, or only over its own row where row_stack is set."""
+
+    def __init__(self, cell, supplies, quiet, quiet_gap, track_w, supply_w, track_gap, riser_w, riser_pitch,
+                 row_stack=False):
+        self.cell = cell
+        self.supplies, self.quiet, self.quiet_gap = supplies, quiet, quiet_gap
+        self.track_w, self.supply_w, self.track_gap = track_w, supply_w, track_gap
+        self.riser_w, self.riser_pitch = riser_w, riser_pitch
+        self.row_stack = row_stack
+        self.tracks = []
+        self.risers = {}
+
+    def channel(self, nets, y0, wide=None):
+        """Stack one track per net upwards from y0, the nets in wide (the supplies unless given) wide; returns
+        the tracks and the top."""
+        wide = self.supplies if wide is None else wide
+        tracks = {}
+        y = y0
+        for index, net in enumerate(nets):
+            if index and (net in self.quiet or nets[index - 1] in self.quiet):
+                y += self.quiet_gap
+            width = self.supply_w if net in wide else self.track_w
+            track = {"net": net, "y0": y, "y1": y + width, "xs": [], "supply": net in wide}
+            self.tracks.append(track)
+            tracks[net] = track
+            y += width + self.track_gap
+        return tracks, y - self.track_gap
+
+    def assign_risers(self, x0, extra, first, hole=0.0, shared_only=False):
+        """Give a riser to each net on two tracks or more and to each in extra, the nets of first ahead in that
+        order, with a hole after the first riser; returns the hole's left edge and the risers' right edge. With
+        shared_only a net of extra on one track follows the shared nets instead of keeping its track order."""
+        counts = {}
+        for track in self.tracks:
+            counts[track["net"]] = counts.get(track["net"], 0) + 1
+        nets = [net for net in unique([track["net"] for track in self.tracks])
+                if net not in self.supplies and (counts[net] > 1 or (net in extra and not shared_only))]
+        nets += [net for net in extra if net not in nets]
+        ahead = unique([net for net in first if net in nets])
+        nets = ahead + [net for net in nets if net not in ahead]
+        x = hole_x0 = x0
+        for index, net in enumerate(nets):
+            self.risers[net] = {"x": x + self.riser_w / 2, "ys": []}
+            x += self.riser_pitch + (self.quiet_gap if net in self.quiet else 0.0)
+            if index == 0:
+                hole_x0 = x
+                x += hole
+        return hole_x0, x
+
+    def reach(self, net, y):
+        """Mark a height that the riser of net must reach."""
+        self.risers[net]["ys"].append(y)
+        return self.risers[net]["x"]
+
+    def finish(self, edge_nets):
+        """Draw every track, its riser via, the supply stacks and the risers."""
+        done_edges = set()
+        for track in self.tracks:
+            net, y0, y1 = track["net"], track["y0"], track["y1"]
+            xs = list(track["xs"])
+            track["row"] = (min(xs) - 0.3, max(xs) + 0.3)
+            if net in self.risers:
+                xr = self.reach(net, (y0 + y1) / 2)
+                xs.append(xr)
+                cuts(self.cell, "via2", xr - 0.1, (y0 + y1) / 2 - 0.1, xr + 0.1, (y0 + y1) / 2 + 0.1)
+            if net in edge_nets and net not in done_edges:
+                xs.append(0.0)
+                done_edges.add(net)
+                label(self.cell, net, "met2", 0.3, (y0 + y1) / 2)
+            x0, x1 = min(xs) - 0.3, max(xs) + 0.3
+            track["x0"], track["x1"] = max(x0, 0.0), x1
+            rect(self.cell, "met2", track["x0"], y0, x1, y1)
+
+            # stack a supply track to its sheet
+            if track["supply"]:
+                stack_x0, stack_x1 = track["row"] if self.row_stack else (x0, x1)
+                rect(self.cell, "met3", stack_x0, y0, stack_x1, y1)
+                track["via2"] = cuts(self.cell, "via2", stack_x0 + 0.1, y0 + 0.1, stack_x1 - 0.1, y1 - 0.1, pitch=0.41)
+                track["via3"] = cuts(self.cell, "via3", stack_x0 + 0.1, y0 + 0.1, stack_x1 - 0.1, y1 - 0.1, pitch=0.41)
+        draw_risers(self.cell, self.risers, self.riser_w)
+
+    def record_supplies(self, straps, paths, sheets):
+        """Record each path from a sheet's port to the far end of a row's supply track, for paths of (net, name,
+        row record) and sheets holding the (sheet, port) of each net."""
+        for net, name, record in paths:
+            sheet, port = sheets[net]
+            track = record["sd"][net]
+            x0, x1 = track["row"] if self.row_stack else (track["x0"], track["x1"])
+            straps.add(f"{net} to {name}", supply_path(track, sheet, port, x0, x1, self.supply_w))
+
+
+def vss_sheet(cell, x1, y1, rings, ring_w):
+    """Cover the nMOS rings with a met4 VSS sheet from the origin, joined to the bottom edge of each ring;
+    returns the sheet and its port."""
+    sheet = rect(cell, "met4", 0, 0, x1, y1)
+    for box in rings:
+        via_stack(cell, (box[0], box[1], box[2], box[1] + ring_w), "met1", "met4")
+    port = (1.0, 1.0)
+    label(cell, "VSS", "met4", *port)
+    return sheet, port
+
+
+def vdd_sheet(cell, x1, well, ring_w):
+    """Cover an n-well ring with a met4 VDD sheet, joined to its top edge; returns the sheet and its port."""
+    sheet = rect(cell, "met4", 0, well[1] - 0.5, x1, well[3] + 0.5)
+    via_stack(cell, (well[0], well[3] - ring_w, well[2], well[3]), "met1", "met4")
+    port = (1.0, (sheet[1] + sheet[3]) / 2)
+    label(cell, "VDD", "met4", *port)
+    return sheet, port
+
+
+def lift(cell, head, top):
+    """Widen a narrow resistor head and stack it up to top."""
+    centre = (head[0] + head[2]) / 2
+    box = (centre - 0.3, head[1], centre + 0.3, head[3])
+    rect(cell, "met1", *box)
+    via_stack(cell, box, "met1", top)
+    return box
+
+
+def arrive(cell, wiring, net, x, y, up=True):
+    """Run a met2 arrival from the riser of net out to x at height y, and up to met3 there if asked."""
+    xr = wiring.reach(net, y)
+    rect(cell, "met2", min(x, xr) - 0.3, y - 0.25, max(x, xr) + 0.3, y + 0.25)
+    cuts(cell, "via2", xr - 0.1, y - 0.1, xr + 0.1, y + 0.1)
+    if up:
+        cuts(cell, "via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+
+
+def supply_path(track, sheet, port, x0, x1, width):
+    """Segments from a met4 sheet's port to the far end of a supply track stacked over x0 to x1. The cuts stand
+    all along the track, so half its length bounds the spread along it."""
+    return [("met4", abs((track["y0"] + track["y1"]) / 2 - port[1]), sheet[2] - sheet[0]),
+            ("met4", x1 - port[0], sheet[3] - sheet[1]),
+            ("via3", track["via3"]),
+            ("via2", track["via2"]),
+            ("met2+met3", (x1 - x0) / 2, width)]
+
+
 # sheet resistance in ohm per square and resistance per cut, from the kit's Magic technology file
 SHEET = {"li": 12.8, "met1": 0.125, "met2": 0.125, "met3": 0.047, "met4": 0.047, "met5": 0.029}
 CUT_OHM = {"mcon": 9.3, "via1": 4.5, "via2": 3.41, "via3": 3.41, "via4": 0.38}

@@ -341,43 +341,27 @@ def draw_divider(library):
     stack(cell, (head[2] + 0.3, head[1], pad[2], head[3]), "met1", "met3")
     rect(cell, "met3", head[2] + 0.3, head[1], swa_x1, head[3])
 
-    # tie the MPD source and ring down to the VSS rail
-    source = mpd["sd"][0]
-    rect(cell, "met1", mpd_ring[0], mpd_ring[1], source + 0.145, mpd["diff"][1] + 0.1)
-    rect(cell, "met1", mpd_ring[0], VSS_HEIGHT - 0.5, mpd_ring[2], mpd_ring[1] + RING_W)
-    straps.add("VSS to MPD source", [("met3", abs(vss_port[0] - mpd_ring[0]), VSS_HEIGHT)]
-               + vss_landing(mpd_ring[0], mpd_ring[2])
-               + [("met1", mpd_ring[1] - VSS_HEIGHT + RING_W, mpd_ring[2] - mpd_ring[0]),
-                  ("met1", mpd["diff"][1] - mpd_ring[1], source + 0.145 - mpd_ring[0])])
+    # tie each gate-switch pull-down to the VSS rail, its drain to its spine and its gate to the left edge
+    def pull_down(name, device, ring, spine_x0, spine_x1):
+        source = device["sd"][0]
+        rect(cell, "met1", ring[0], ring[1], source + 0.145, device["diff"][1] + 0.1)
+        rect(cell, "met1", ring[0], VSS_HEIGHT - 0.5, ring[2], ring[1] + RING_W)
+        straps.add(f"VSS to {name} source", [("met3", abs(vss_port[0] - ring[0]), VSS_HEIGHT)]
+                   + vss_landing(ring[0], ring[2])
+                   + [("met1", ring[1] - VSS_HEIGHT + RING_W, ring[2] - ring[0]),
+                      ("met1", device["diff"][1] - ring[1], source + 0.145 - ring[0])])
+        drain = device["sd"][1]
+        drain_y = (device["diff"][1], device["diff"][3] - 0.4)
+        rect(cell, "met2", drain - 0.2, drain_y[0], spine_x1, drain_y[1])
+        cuts(cell, "via1", drain - 0.075, drain_y[0] + 0.1, drain + 0.075, drain_y[1] - 0.1)
+        stack(cell, (spine_x0, drain_y[0], spine_x1, drain_y[1]), "met2", "met3")
+        bar = device["bars"][0]
+        stack(cell, bar, "met1", "met2")
+        return rect(cell, "met2", 0, bar[1], bar[2], bar[3])
 
-    # take the MPD drain to the SWG spine and READY to the left edge
-    drain = mpd["sd"][1]
-    drain_y = (mpd["diff"][1], mpd["diff"][3] - 0.4)
-    rect(cell, "met2", drain - 0.2, drain_y[0], swg_x1, drain_y[1])
-    cuts(cell, "via1", drain - 0.075, drain_y[0] + 0.1, drain + 0.075, drain_y[1] - 0.1)
-    stack(cell, (swg_x0, drain_y[0], swg_x1, drain_y[1]), "met2", "met3")
-    bar = mpd["bars"][0]
-    stack(cell, bar, "met1", "met2")
-    ready = rect(cell, "met2", 0, bar[1], bar[2], bar[3])
-
-    # tie the MPA source and ring down to the VSS rail
-    source = mpa["sd"][0]
-    rect(cell, "met1", mpa_ring[0], mpa_ring[1], source + 0.145, mpa["diff"][1] + 0.1)
-    rect(cell, "met1", mpa_ring[0], VSS_HEIGHT - 0.5, mpa_ring[2], mpa_ring[1] + RING_W)
-    straps.add("VSS to MPA source", [("met3", abs(vss_port[0] - mpa_ring[0]), VSS_HEIGHT)]
-               + vss_landing(mpa_ring[0], mpa_ring[2])
-               + [("met1", mpa_ring[1] - VSS_HEIGHT + RING_W, mpa_ring[2] - mpa_ring[0]),
-                  ("met1", mpa["diff"][1] - mpa_ring[1], source + 0.145 - mpa_ring[0])])
-
-    # take the MPA drain to the SWA spine and EN_INT to the left edge, above READY
-    drain = mpa["sd"][1]
-    drain_y = (mpa["diff"][1], mpa["diff"][3] - 0.4)
-    rect(cell, "met2", drain - 0.2, drain_y[0], swa_x1, drain_y[1])
-    cuts(cell, "via1", drain - 0.075, drain_y[0] + 0.1, drain + 0.075, drain_y[1] - 0.1)
-    stack(cell, (swa_x0, drain_y[0], swa_x1, drain_y[1]), "met2", "met3")
-    bar = mpa["bars"][0]
-    stack(cell, bar, "met1", "met2")
-    enable = rect(cell, "met2", 0, bar[1], bar[2], bar[3])
+    # MPD pulls SWG down from READY, MPA pulls SWA down from EN_INT above it
+    ready = pull_down("MPD", mpd, mpd_ring, swg_x0, swg_x1)
+    enable = pull_down("MPA", mpa, mpa_ring, swa_x0, swa_x1)
 
     # join the MSW sources to VHI through a met2 comb fed from the rail on met3
     left, drain, right = msw["sd"]

@@ -10,7 +10,7 @@ XQC ncmp qref VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps
 XNC ncmp ncmp VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * comparator tail
-* eight units, 40 uA a side, which keeps the delay near 3 ns on the extracted layout and so the distance that VLO lands past the threshold
+* eight units, 40 uA a side, which shortens the delay on the extracted layout and so the distance that VLO lands past the threshold
 * it runs whenever the bias does, so it has settled before READY rises
 XCT ctail ncmp VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 * tail keeper, about 2 uA whenever FBA is up, so that the tail node waits near its working level for the bias

@@ -18,7 +18,7 @@ The sense string switches on with EN, through its own switch gate SWA in the div
 
 The comparator compares FBA with VREF. FBA comes from a string of 14 res_high_po units from VLO to VSS in the divider, 20 uA while awake, so the charge kick that the OTA's input pair puts on FB when its tail current starts never reaches it. Its own kick, when the comparator's tail current starts, recovers within a few ns on the string's 38 kOhm, and a keeper of about 2 uA holds the tail node near its working level before the bias starts. FBA takes its feed-forward from two MIMs. XCFA, across the upper units, is matched to the capacitance at FBA, so FBA does not overshoot when the string switches on, and XCFL from VLO makes FBA lead a falling VLO by a few ns against the comparator's delay. The comparator trips at VLO 49 to 62 mV above 3.30 V over the three corners on a slow sweep, with no hysteresis. Its spread under mismatch was measured before the tail was doubled, with a sigma of 10.9 mV at VLO in 30 samples at ss_hot, and was not measured again. The settled VLO has its own spread from the OTA's offset, 27 to 31 mV at 3 sigma. The comparator runs whenever the bias does, from a local copy of NBIAS, at 40 uA a side, so its switching stays off the node that the OTA shares.
 
-The comparator's delay and the charge that M1 must still return to G2 after the pull-down stops carry VLO past the trip point, by more where VLO falls faster. A pull-down of 100 uA at tt keeps that fall slow enough that, on the extraction of every block VLO then lands within the 20 mV band at tt and ff_hot, and the wake-up takes 73.2 ns at tt and 50.7 ns at ff_hot (`signoff run --release signoff/hoisink.toml`). A pull-down of 150 uA carried VLO 20 to 30 mV further in hand runs on an earlier extraction of the assist (doc/failures.md).
+The comparator's delay and the charge that M1 must still return to G2 after the pull-down stops carry VLO past the trip point, by more where VLO falls faster. A pull-down of 100 uA at tt keeps that fall slow enough that, on the extraction of every block, VLO lands within the 20 mV band at tt and ff_hot, and the wake-up takes 73.2 ns at tt and 50.7 ns at ff_hot (`signoff run --release signoff/hoisink.toml`). A pull-down of 150 uA carried VLO 20 to 30 mV further in hand runs on an earlier extraction of the assist (doc/failures.md).
 
 Where VLO rests below the trip point, at VHI below about 4.83 V, the assist does not act, and the wake-up is the loop's own (126.4 ns at ss_cold). The sleep path rests VLO at 0.693 of VHI, which puts it 10 mV below the target at 4.75 V.
 

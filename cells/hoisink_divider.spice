@@ -39,7 +39,7 @@ XRPU_5 rpu__4 SWG VSS sky130_fd_pr__res_high_po w=0.35 l=100
 * its own string keeps the OTA's charge kick on FB at wake-up out of the comparator
 * it switches on with EN, not READY, so that FBA has settled over the bias start-up before the assist's window opens
 * 5 of 14 units put FBA at VREF when VLO stands about 55 mV above 3.30 V
-XMSA sa SWA VLO VLO sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; wide, so that its drop at 20 uA moves the threshold by under 10 mV
+XMSA sa SWA VLO VLO sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; wide, because at 4 um its drop at 20 uA raised the threshold by about 20 mV
 XMPA SWA EN_INT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; pulls the sense switch's gate to VSS from EN
 XRPA_1 VHI rpa__1 VSS sky130_fd_pr__res_high_po w=0.35 l=100  ; 500k pull-up holds the sense switch off, 10 uA while awake
 XRPA_2 rpa__1 rpa__2 VSS sky130_fd_pr__res_high_po w=0.35 l=100

@@ -163,7 +163,7 @@ The first assist layout read a window of 102.4 ns at ss_cold on its extraction, 
 
 With every cell simulated from its extraction, `signoff run --release signoff/hoisink.toml` read a wake-up of 275.6 ns at tt and 254.1 ns at ff_hot, and the crossing ss_hot_high read 275.1 ns, against 59.7 ns at tt on the schematic. The assist came on about 38 ns after READY instead of 15 ns. Its sense string switched on with READY, so FBA was still rising from VSS when the window opened (1.16 V 12 ns after READY, against 1.215 V on the schematic), and the start of the comparator's tail current kicked FBA down by a further 150 mV through the input pair's gate. READY itself came 8 ns later from the drawn bias block. By the time the assist pulled, the OTA had wound up on Cc, and VLO undershot its target by 51 mV at tt and 67 mV at ff_hot, to climb back only on Cc's slow tail. Without the assist's pull the wake-up took 129 ns at tt, 111 ns at ff_hot and 200.4 ns at ss_hot_high. A smaller timeout capacitor, a sense string at half the resistance and a larger CFA, each alone, did not fix it (hand runs with ngspice on the decks that `signoff sim` wrote).
 
-The assist was then changed so that it cannot start late. The sense string switches on with EN through its own switch gate (SWA, XMPA and a 500 kOhm pull-up), so FBA settles over the bias start-up, and the window opens about 25 ns after EN from an arming delay on EN_INT, however early READY comes. The string runs at half the resistance (20 uA), so the comparator's kick on FBA recovers within a few ns, and a 2 uA keeper holds the comparator's tail near its working level before the bias starts. The tail runs at 40 uA a side to halve the comparator's delay, the pull-down reference runs from READY so that the pull-down starts at full current, and the pull-down is 100 uA at tt instead of 150 uA, because VLO then falls more slowly and lands 20 to 30 mV nearer its target when the comparator releases. FBA takes its feed-forward from two capacitors. XCFA from the top of the string is matched to the capacitance at FBA, so FBA does not overshoot when the string switches on, and XCFL from VLO makes FBA lead a falling VLO by a few ns against the comparator's delay. The hand runs on the extraction of every cell, at the three corners and seven crossings, then stayed within 133 ns.
+The assist was then changed so that it cannot start late. The sense string switches on with EN through its own switch gate (SWA, XMPA and a 500 kOhm pull-up), so FBA settles over the bias start-up, and the window opens about 25 ns after EN from an arming delay on EN_INT, however early READY comes. The string runs at half the resistance (20 uA), so the comparator's kick on FBA recovers within a few ns, and a 2 uA keeper holds the comparator's tail near its working level before the bias starts. The tail runs at 40 uA a side to halve the comparator's delay, the pull-down reference runs from READY so that the pull-down starts at full current, and the pull-down is 100 uA at tt instead of 150 uA, because VLO then falls more slowly and lands 20 to 30 mV nearer its target when the comparator releases. FBA takes its feed-forward from two capacitors. XCFA from the top of the string is matched to the capacitance at FBA, so FBA does not overshoot when the string switches on, and XCFL from VLO makes FBA lead a falling VLO by a few ns against the comparator's delay. With every block redrawn and extracted, `signoff run --release signoff/hoisink.toml` reads 73.2 ns at tt, 126.4 ns at ss_cold and 50.7 ns at ff_hot, and `make crossings` at most 137.4 ns.
 
 ## A wider tail moved the assist's trip point
 

@@ -7,7 +7,7 @@ Xota VDD VSS FB_OTA VREF out NBIAS enb_int VHI hoisink_ota
 Xstage VLO out DRIVE_STAGE VSS en_int enb_int g2 hoisink_stage
 Xsink VLO DRIVE_SINK VSS hoisink_sink
 Xdivider VHI VLO FB_DIV fba VSS READY en_int hoisink_divider
-Xassist g2 fba VREF VDD VSS NBIAS READY en_int hoisink_assist
+Xassist g2 fba VREF VDD VSS NBIAS READY en_int VLO hoisink_assist
 Xdecap VLO VSS hoisink_decap
 Cw_out out VSS 30f
 Cw_fb FB_OTA VSS 20f

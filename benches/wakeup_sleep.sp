@@ -30,37 +30,42 @@ Xinv2 en_b 0 0 vdd vdd en sky130_fd_sc_hd__inv_2
 Xdut vhi vlo vdd 0 vref en hoisink
 
 * four level shifters, quiet with their latches reset
-Xload vhi vlo vdd 0 0 0 0 0 hoisink_load
+* Their latches are bistable, and a plain operating point, which ignores .ic, has left them at their metastable
+* point, where the drivers lift VLO by 70 mV. The plain operating points therefore feed them from VHI through
+* 1 GOhm, and the transient, whose operating point applies .ic, through 1 mOhm.
+.param r_load=1e-3
+Rload vhi vhi_load {r_load}
+Xload vhi_load vlo vdd 0 0 0 0 0 hoisink_load
 .ic v(xload.xls1.qb)={vhi} v(xload.xls2.qb)={vhi} v(xload.xls3.qb)={vhi} v(xload.xls4.qb)={vhi}
-* guide the plain operating points too, which ignore .ic, away from a latch left half set
-.nodeset v(xload.xls1.qb)={vhi} v(xload.xls2.qb)={vhi} v(xload.xls3.qb)={vhi} v(xload.xls4.qb)={vhi}
 .ic v(xdut.g2)={g2_start}
 
 .control
 set num_threads=1
 echo "gmin = $&gmin S"
 
-* awake operating point, the reference level
+* awake and sleeping operating points, the load fixture unpowered
 * every reset reloads the netlist's options, so gmin is set again after each one
-* kept in a variable, because the vectors of this plot are out of reach in the next
-alterparam en_awake=1
-reset
-option gmin=$&gmin
-op
-let vlo_awake = v(vlo)
-let ready_awake = v(xdut.ready) / v(vdd)
-set vlo_awake = $&vlo_awake
-echo "awake operating point: VLO $&vlo_awake V, READY $&ready_awake of VDD"
-if ready_awake < 0.9
-  echo "error: the bias has not started in the awake operating point"
-  quit 1
+* the awake level is kept in a variable, because the vectors of one plot are out of reach in the next
+alterparam r_load=1e9
+foreach awake 1 0
+  alterparam en_awake=$awake
+  reset
+  option gmin=$&gmin
+  op
+
+  if $awake > 0.5
+    let vlo_awake = v(vlo)
+    let ready_awake = v(xdut.ready) / v(vdd)
+    set vlo_awake = $&vlo_awake
+    echo "awake operating point: VLO $&vlo_awake V, READY $&ready_awake of VDD"
+    if ready_awake < 0.9
+      echo "error: the bias has not started in the awake operating point"
+      quit 1
+    end
+  end
 end
 
-* sleeping operating point, then G2 where the run starts it
-alterparam en_awake=0
-reset
-option gmin=$&gmin
-op
+* G2 where the run starts it, from the sleeping operating point
 let vlo_sleep = v(vlo)
 let g2_sleep = v(xdut.g2)
 if g2_at_vlo > 0.5
@@ -69,8 +74,13 @@ else
   let g2_ic = g2_sleep
 end
 let g2_gap_op = vlo_sleep - g2_sleep
+if vlo_sleep < 0.6 * v(vhi)
+  echo "error: the sleeping operating point lies below the sleep path's rest"
+  quit 1
+end
 echo "sleeping operating point: VLO $&vlo_sleep V, G2 $&g2_gap_op V below it, started at $&g2_ic V"
 alterparam g2_start=$&g2_ic
+alterparam r_load=1e-3
 reset
 option gmin=$&gmin
 

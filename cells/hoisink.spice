@@ -8,7 +8,7 @@ Xota VDD VSS fb VREF out nbias enb_int VHI hoisink_ota
 Xstage VLO out drive VSS en_int enb_int g2 hoisink_stage
 Xsink VLO drive VSS hoisink_sink
 Xdivider VHI VLO fb fba VSS ready en_int hoisink_divider
-Xassist g2 fba VREF VDD VSS nbias ready en_int hoisink_assist
+Xassist g2 fba VREF VDD VSS nbias ready en_int VLO hoisink_assist
 Xdecap VLO VSS hoisink_decap
 
 * estimated wire loads between the blocks, until the top level is drawn

@@ -21,7 +21,8 @@ XCG2_2 G2 VSS sky130_fd_pr__cap_mim_m3_1 w=46 l=46
 XCG2_3 G2 VSS sky130_fd_pr__cap_mim_m3_1 w=46 l=46
 XCG2_4 G2 VSS sky130_fd_pr__cap_mim_m3_1 w=46 l=46
 * a third of the hold capacitance returns to ENB_INT instead of VSS
-* its fall at wake-up kicks G2 down by about 0.55 V, near its standing level, which M3 alone would take 250 ns to reach
+* its fall at wake-up kicks G2 down from VLO, where it sleeps, by about 0.55 V, which stops short of its standing
+* level at every corner, and the assist's floor pull-down brings it the rest of the way
 XCG2_5 G2 ENB_INT sky130_fd_pr__cap_mim_m3_1 w=46 l=46
 XCG2_6 G2 ENB_INT sky130_fd_pr__cap_mim_m3_1 w=46 l=46
 

@@ -7,7 +7,7 @@ import sys
 import gdstk
 
 from primitives import (Straps, Tracks, arrive, cuts, draw_row, label, lift, mim_unit, netlist_sizes, rect, res_high_po,
-                        row_length, row_tap, spacing_after, tap_ring, vdd_sheet, vss_sheet, write_cells)
+                        row_length, row_tap, spacing_after, tap_ring, vdd_sheet, via_stack, vss_sheet, write_cells)
 
 CELLS_DIR = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "cells")
 ASSIST = netlist_sizes(os.path.join(CELLS_DIR, "hoisink_assist.spice"), "hoisink_assist")
@@ -38,6 +38,7 @@ RD_W, RD_L = same_size(["XRD1", "XRD2"])
 RE_W, RE_L = ASSIST["XRE"]["w"], ASSIST["XRE"]["l"]
 CD_W, CD_L = ASSIST["XCD"]["w"], ASSIST["XCD"]["l"]
 CE_W, CE_L = ASSIST["XCE"]["w"], ASSIST["XCE"]["l"]
+EN_PULL_W, EN_PULL_L = same_size(["XHIP", "XFU"])
 
 # pair and load units, mirror-symmetric about the centre
 PAIR_PATTERN = "ABBA"
@@ -58,17 +59,27 @@ EDGE_X = 5.0
 HVI_CLEARANCE = 3.2
 WELL_CLEARANCE = 3.0
 
+# floor block right of XRE and under XCD: its distance from XRE's centre, the gap between its thick p-tap ring and
+# its VLO well, and the height of the VSS band that feeds it from the VSS sheet under the risers' lower ends
+FLOOR_GAP = 2.3
+FLOOR_WELL_GAP = 2.0
+FEED_H = 4.0
+
 # the comparator's mirror nodes keep this extra distance from other tracks, and so does rdel_b, because its
 # inverter follows a slow input and its delay grows with the load (39 fF of wiring added 13 ns at ss_cold)
 QUIET = ("ca", "cb", "rdel_b")
 QUIET_GAP = 0.5
 
 # riser order from the rings outwards: the mirror nodes, ctail, the window's rdel_b and rdel, the comparator's
-# output chain, then the other timer nodes, whose slow edges the logic must follow with little delay
+# output chain, then the other timer nodes, whose slow edges the logic must follow with little delay, the bias
+# lines, on_b and READY, and last the nets that reach the floor block
 # Two long risers side by side couple by about 0.1 fF/um (out2 beside rdel took 5 fF on each), so the short
-# risers of ctail, pns and NBIAS stand between the long ones.
+# risers of ctail, pns and NBIAS stand between the long ones. The nets of the floor block alone stand outermost,
+# so that its tracks stay short, with G2 between the latch's hg and hg_b, and fr beside fd, clear of the nets that
+# switch at EN.
 RISER_ORDER = ("ca", "cb", "ctail", "rdel_b", "rdel", "pns", "on", "above", "out2", "NBIAS",
-               "re", "re_b", "armed", "win_b", "win")
+               "re", "re_b", "armed", "win_b", "win", "nl", "an", "pref", "qref", "ncmp", "on_b", "READY",
+               "floor_b", "hen_b", "floor", "fp", "EN_INT", "hg", "G2", "hg_b", "fd", "fr")
 
 # resistor columns, MIM placement and the VSS trunk under them
 RES_PITCH = 2.2
@@ -84,9 +95,12 @@ RING = "ring"
 TIE_HIGH = "tie_high"
 TIE_X = 1.5
 LOCAL = ("kk",)
-SUPPLIES = ("VSS", "VDD")
+SUPPLIES = ("VSS", "VDD", "VLO")
 PORTS = ("G2", "FBA", "VREF", "NBIAS")
-ARRIVALS = ("READY", "rdel", "re")
+ARRIVALS = ("READY", "rdel", "re", "EN_INT")
+
+# nets of the floor block, whose rings are drawn once the risers stand
+FLOOR_NETS = ("G2", "fp", "fd", "fr", "hg", "hg_b")
 
 
 def island(kind, device, sd_nets, gate_nets, size=None):
@@ -178,7 +192,12 @@ def device_rows():
 
     # nMOS logic, the rdel_b inverter and its load at the end nearest the risers, the comparator's output
     # inverter and the switch driver just before them
-    n_logic = [logic("nfet_01v8", "XEP", "pns", "VSS", "READY"),
+    # The hold gate's inverter and the floor window stand at the far end, so that the timer and window nodes keep
+    # their short tracks; only XFGN2, on rdel_b, stands beside XWN2.
+    n_logic = [logic("nfet_01v8", "XHIN", "hen_b", "VSS", "EN_INT"),
+               island("nfet_01v8", "XFGN1", ["floor_b", "fg"], ["EN_INT"]),
+               logic("nfet_01v8", "XFIN", "floor", "VSS", "floor_b"),
+               logic("nfet_01v8", "XEP", "pns", "VSS", "READY"),
                logic("nfet_01v8", "XWIN", "win", "VSS", "win_b"),
                logic("nfet_01v8", "XGN1", "on_b", "gn", "win"),
                logic("nfet_01v8", "XGN2", "gn", "VSS", "above"),
@@ -188,6 +207,7 @@ def device_rows():
                logic("nfet_01v8", "XWN1", "win_b", "wn", "READY"),
                logic("nfet_01v8", "XO1N", "above", "VSS", "out2"),
                logic("nfet_01v8", "XDN", "on", "VSS", "on_b"),
+               logic("nfet_01v8", "XFGN2", "fg", "VSS", "rdel_b"),
                logic("nfet_01v8", "XWN2", "wn", "wm", "rdel_b"),
                logic("nfet_01v8", "XB1N", "rdel_b", "VSS", "rdel")]
 
@@ -200,12 +220,16 @@ def device_rows():
     load_row = [load_island(),
                 island("pfet_01v8_lvt", "XS2P", ["VDD"] + ["out2", "VDD"] * (second_nf // 2), ["cb"] * second_nf)]
 
-    # bias pMOS: XQD and XQC, XPD and XPO
+    # bias pMOS: XQD and XQC, the floor reference XFS beside them on qref, XPD and XPO
     bias_p = [island("pfet_01v8", None, ["qref", "VDD", "ncmp"], ["qref", "qref"], upper),
+              logic("pfet_01v8", "XFS", "fd", "VDD", "qref"),
               island("pfet_01v8", None, ["pref", "VDD", "nl"], ["pref", "pref"], upper)]
 
-    # pMOS logic and the sleep hold XAU, in the order of the nMOS logic below
-    p_logic = [logic("pfet_01v8", "XAU", "an", "VDD", "READY"),
+    # pMOS logic and the sleep hold XAU, in the order of the nMOS logic below, XFU sharing XHIP's source
+    p_logic = [island("pfet_01v8", None, ["hen_b", "VDD", "fp"], ["EN_INT", "EN_INT"], (EN_PULL_W, EN_PULL_L)),
+               logic("pfet_01v8", "XFGP1", "floor_b", "VDD", "EN_INT"),
+               logic("pfet_01v8", "XFIP", "floor", "VDD", "floor_b"),
+               logic("pfet_01v8", "XAU", "an", "VDD", "READY"),
                logic("pfet_01v8", "XWIP", "win", "VDD", "win_b"),
                logic("pfet_01v8", "XGP1", "on_b", "VDD", "win"),
                logic("pfet_01v8", "XGP2", "on_b", "VDD", "above"),
@@ -215,9 +239,33 @@ def device_rows():
                logic("pfet_01v8", "XWP1", "win_b", "VDD", "READY"),
                logic("pfet_01v8", "XO1P", "above", "VDD", "out2"),
                logic("pfet_01v8", "XDP", "on", "VDD", "on_b"),
+               logic("pfet_01v8", "XFGP2", "floor_b", "VDD", "rdel_b"),
                logic("pfet_01v8", "XWP2", "win_b", "VDD", "rdel_b"),
                logic("pfet_01v8", "XB1P", "rdel_b", "VDD", "rdel")]
     return [pull_row, bias_row, pair_row, n_logic], [switch], [p_logic, load_row, bias_p]
+
+
+def floor_rows():
+    """The floor block's rings, bottom first, a row each: the floor mirror, the thick switches and the VLO well."""
+    # replica mirror XFN and XFD on fr, then XFM and the floor pull-down XFP on fd
+    floor_nf = finger("XFP")[2]
+    mirror = [logic("nfet_01v8", "XFN", "fr", "VSS", "fr"),
+              logic("nfet_01v8", "XFD", "fd", "VSS", "fr"),
+              logic("nfet_01v8", "XFM", "fd", "VSS", "fd"),
+              island("nfet_01v8", "XFP", ["VSS"] + ["fp", "VSS"] * (floor_nf // 2), ["fd"] * floor_nf)]
+
+    # hold gate pull-downs XHN1 and XHN2 either side of the floor switch, and in the well the sleep hold and the
+    # replica between XHP1 and XHP2, so that no track of hg runs beside one of hg_b
+    switch_nf = finger("XFW")[2]
+    switches = [logic("nfet_g5v0d10v5", "XHN1", "hg_b", "VSS", "EN_INT"),
+                island("nfet_g5v0d10v5", "XFW", ["fp"] + ["G2", "fp"] * (switch_nf // 2), ["floor"] * switch_nf),
+                logic("nfet_g5v0d10v5", "XHN2", "hg", "VSS", "hen_b")]
+    replica_nf = finger("XFR")[2]
+    well = [logic("pfet_g5v0d10v5", "XHP1", "hg_b", "VLO", "hg"),
+            logic("pfet_g5v0d10v5", "XHS", "G2", "VLO", "hg"),
+            island("pfet_g5v0d10v5", "XFR", ["VLO"] + ["fr", "VLO"] * (replica_nf // 2), ["G2"] * replica_nf),
+            logic("pfet_g5v0d10v5", "XHP2", "hg", "VLO", "hg_b")]
+    return [mirror], [switches], [well]
 
 
 def gap_after(row, index):
@@ -228,17 +276,20 @@ def ring_width(rows):
     return 2 * (RING_W + RING_GAP) + max(row_length(row, gap_after) for row in rows)
 
 
-def draw_ring(cell, wiring, rows, x0, y0, kind, thick):
+def draw_ring(cell, wiring, rows, x0, y0, kind, thick, risers_left=False):
     """Rows stacked in one tap ring whose lower left corner is (x0, y0); returns the ring, the row records
-    and the centres of the tap strips between rows."""
+    and the centres of the tap strips between rows. With risers_left every row starts at the left edge."""
     width = ring_width(rows)
+    ported = [any(net in PORTS for item in row for net in item["sd"] + item["gates"]) for row in rows]
+    port_rows = [row for row, port in zip(rows, ported) if port]
     y = y0 + RING_W + 0.4
     records, between = [], []
     for index, row in enumerate(rows):
-        # start a row with a port at the left edge, and end every other row at the riser side
+        # start the rows with a port at one edge, where the longest of them ends at the riser side, and end every
+        # other row at the riser side, so that a longer row elsewhere in the ring lengthens no riser track
         x = x0 + RING_W + RING_GAP
-        if not any(net in PORTS for item in row for net in item["sd"] + item["gates"]):
-            x += width - ring_width([row])
+        if not risers_left:
+            x += width - ring_width(port_rows if ported[index] else [row])
         records.append(draw_row(cell, wiring, row, x, y, gap_after, RING, BAR_TOP, LOCAL))
         y = records[-1]["top"] + 0.6
 
@@ -270,8 +321,8 @@ def draw_assist(library):
                                  False)
     device_x1 = right + 0.33
 
-    # give every shared net a riser beside the rings
-    _, riser_x1 = wiring.assign_risers(device_x1 + 1.5, ARRIVALS, RISER_ORDER)
+    # give every shared net a riser beside the rings, and each net of the floor block one ahead of its rings
+    _, riser_x1 = wiring.assign_risers(device_x1 + 1.5, ARRIVALS + FLOOR_NETS, RISER_ORDER)
 
     # place the timer resistors, XRD2 nearest the risers, then XRD1, their feet in the gap above the thin ring
     # so that rdel and READY arrive beside the logic rows
@@ -312,9 +363,11 @@ def draw_assist(library):
     cuts(cell, "via2", re_riser - 0.1, re_y - 0.1, re_riser + 0.1, re_y + 0.1)
     rect(cell, "met2", re_head[0], min(re_head[1], re_y - 0.25), re_head[2], max(re_head[3], re_y + 0.25))
 
-    # label EN_INT on the foot of XRE
+    # label EN_INT on the foot of XRE and join its riser there
     en_foot = lift(cell, re_low, "met3")
-    label(cell, "EN_INT", "met3", columns[2], (en_foot[1] + en_foot[3]) / 2)
+    en_y = (en_foot[1] + en_foot[3]) / 2
+    label(cell, "EN_INT", "met3", columns[2], en_y)
+    arrive(cell, wiring, "EN_INT", columns[2], en_y, up=False)
 
     # place XCD beside the resistors and XCE above it
     cd_x, cd_y = columns[2] + 1.5 + MIM_GAP, body_y + 0.5
@@ -333,6 +386,18 @@ def draw_assist(library):
     rect(cell, "met4", re_head[0], re_head[1], re_head[2], ce_lead_y + 1.0)
     rect(cell, "met4", re_head[0], ce_lead_y, ce_centre + 1.0, ce_lead_y + 1.0)
     rect(cell, "met4", ce_centre - 1.0, ce_lead_y, ce_centre + 1.0, ce_y + 1.0)
+
+    # place the floor block right of XRE and under XCD, the floor mirror lowest and the VLO well on top, every row
+    # starting at the side of its risers
+    mirror, switches, well = floor_rows()
+    floor_x0 = columns[2] + FLOOR_GAP
+    f_box, f_rows, _ = draw_ring(cell, wiring, mirror, floor_x0, RING_Y, "p", False, risers_left=True)
+    s_box, s_rows, _ = draw_ring(cell, wiring, switches, floor_x0, f_box[3] + HVI_CLEARANCE, "p", True,
+                                 risers_left=True)
+    w_box, w_rows, _ = draw_ring(cell, wiring, well, floor_x0, s_box[3] + FLOOR_WELL_GAP, "n", True,
+                                 risers_left=True)
+    if w_box[3] + 0.5 + 0.3 > min(rdel_head[1], cd_y - 0.2):
+        sys.exit(f"hoisink_assist: the floor block reaches {w_box[3]:.2f} um, into XCD or the rdel lead")
 
     # join both bottom plates down the right side onto the VSS trunk
     plate_x0 = cd_plate[2] - 2.0
@@ -355,6 +420,19 @@ def draw_assist(library):
     # cover the n-well with a VDD sheet
     vdd = vdd_sheet(cell, device_x1, p_box, RING_W)
 
+    # cover the floor block's p-tap rings with a VSS sheet, fed from the VSS sheet along a band under the risers
+    floor_x1 = max(f_box[2], s_box[2])
+    rect(cell, "met4", device_x1, 0, floor_x0, FEED_H)
+    floor_vss = rect(cell, "met4", floor_x0, 0, floor_x1, s_box[3] + 0.5)
+    for box in (f_box, s_box):
+        via_stack(cell, (box[0], box[1], box[2], box[1] + RING_W), "met1", "met4")
+
+    # cover the VLO well with a VLO sheet, joined to its top edge, and label the port on it
+    vlo_sheet = rect(cell, "met4", w_box[0], w_box[1] - 0.5, w_box[2], w_box[3] + 0.5)
+    via_stack(cell, (w_box[0], w_box[3] - RING_W, w_box[2], w_box[3]), "met1", "met4")
+    vlo_port = (w_box[0] + 1.0, (vlo_sheet[1] + vlo_sheet[3]) / 2)
+    label(cell, "VLO", "met4", *vlo_port)
+
     # climb from the keeper's gate track to the VDD sheet on met3
     tie_top = p_box[1] + 1.0
     for track in ties:
@@ -371,6 +449,15 @@ def draw_assist(library):
              ("VDD", "the pMOS logic", p_rows[0]), ("VDD", "the lvt loads and second stage", p_rows[1]),
              ("VDD", "the bias pMOS", p_rows[2])]
     wiring.record_supplies(straps, paths, {"VSS": vss, "VDD": vdd})
+
+    # record the floor block's VSS paths from the port along the VSS sheet and the band, then on its own sheet
+    floor_paths = [("VSS", "the floor mirror", f_rows[0]), ("VSS", "the hold pull-downs and floor switch", s_rows[0])]
+    sheet, port = vss
+    for net, name, _ in floor_paths:
+        straps.add(f"{net} to {name}", [("met4", device_x1 - port[0], sheet[3] - sheet[1]),
+                                        ("met4", floor_x0 - device_x1, FEED_H)])
+    wiring.record_supplies(straps, floor_paths, {"VSS": (floor_vss, (floor_x0, FEED_H / 2))})
+    wiring.record_supplies(straps, [("VLO", "the sleep hold and replica", w_rows[0])], {"VLO": (vlo_sheet, vlo_port)})
     straps.write(FOLDER)
     return cell
 

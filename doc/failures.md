@@ -123,9 +123,17 @@ The G2 pull-down's switch XNS leaked enough at ff and 125 C, with its source flo
 
 The comparator's switching during a burst coupled into NBIAS, which the OTA's tail shares, and the recovery at ss_hot grew from 90.7 to 94.8 ns, 5 ns from its 100 ns row. The comparator now runs from a local copy of NBIAS. Gating it with the window instead left a start-up glitch that turned the assist on for 2 ns at ff_hot_low, where VLO rests below its target, and the wake-up there took 98 ns. The comparator therefore runs whenever the bias does, and the window opens about 6 ns after READY.
 
-## The wake-up at VHI 4.75 V rests on G2's sleep level
+## G2 slept where leakage or gmin put it
 
-At ss_cold VLO rests 25 mV below its settled level, and the wake-up is the time the loop takes to lift it into the 20 mV band. The fall of ENB_INT kicks G2 close to its standing level, and a few millivolts more or less on G2 in sleep make VLO dip first, each millivolt of dip costing about 5 ns. In sleep at -40 C G2 floats between the M1 diode and junction leakages of picoamps, which in ngspice are the gmin conductances of the junctions on G2. The assist's switch added one such junction, G2 slept 10 mV lower, and the wake-up at ss_cold grew from 116 to 143 ns, and to 212 ns in one of ten mismatch samples. The sleep path now rests VLO at 0.693 of VHI instead of 0.690, 3.291 V at 4.75 V, so VLO need not rise as far (0 to 149 ns in ten samples at ss_cold). With gmin lowered to 1e-15 S the wake-up bench's load edge 200 ns after EN rose by more than 250 mV at ss_cold, so the G2 sleep level at cold is an open point of the design and not only of the simulator. A hold of G2 in sleep that does not depend on leakage is not built, and the datasheet lists it.
+In sleep MEN cuts M3 off, and the 26 pF hold on G2 was left to M1's subthreshold current and the junction leakage on G2. ngspice puts gmin (1 pS) across every junction, and at -40 C that current outweighs the kit's own leakage, so the operating point set G2 0.58 V below VLO at ss_cold, where the ENB_INT kick of about 0.55 V landed it near its standing level. benches/wakeup_sleep.sp starts from the long-sleep state instead. With gmin at 1e-14 S G2 slept 0.43 V below VLO and the wake-up at ss_cold took 223.3 ns, at tt with VDD 1.71 V and VHI 4.75 V (gmin 1e-15 S, where the kit's leakage sets G2) 204.1 ns, and from G2 at VLO 338.0 ns at ss_cold and 257.7 ns at tt with both supplies low. A G2 left high keeps M2 below its working current while the standing source lifts VLO, and M3 alone takes G2 down at its standing current. An earlier keeper of four series nfet_g5v0d10v5 drew several microamps and took VLO to 2.4 V in sleep, and a keeper through M1 is multiplied by the mirror into the sink, so any current that could hold G2 below VLO in sleep lowers the sleep rest.
+
+G2 now sleeps at VLO, held there by a pMOS of about 120 kOhm in the assist, so M1 and M2 carry nothing in sleep. The kick from VLO stops short of the standing level at every corner, and the assist's floor pull-down takes G2 the rest of the way until a replica of M2 reports about 10 uA (doc/assist.md). Hand runs on the way there, with the other blocks extracted:
+- A floor that sensed M2's current on DRIVE acted late, because DRIVE must first charge the mirror's gates from 0 V, and G2 overshot its standing level by 40 to 100 mV at 125 C.
+- A reference of 0.4 uA through a 119-times mirror left the pull-down at 44 uA at ss_cold, and G2 barely moved.
+- A window that opened with the arming delay instead of EN took 410 ns at ff_hot_low, and the standing source lifted VLO before the pull-down started.
+- A replica of a fifth of M2 draws its own standing current from VLO past the mirror, and the overshoot at ff_hot rose from 148.5 to 150.2 mV. A thick switch that cut the replica outside the window had too little gate drive from 1.71 V at ss and -40 C, so the replica read low, the floor pulled G2 too far, and the wake-up at ss_cold took 250 to 325 ns. The replica is a tenth of M2.
+
+benches/wakeup_sleep.sp also failed on its own. Its two plain operating points ignore .ic and once left the load fixture's latches at their metastable point, where the drivers lifted VLO by 70 mV, and neither .nodeset nor source stepping held at every corner. The fixture is now fed through 1 GOhm for those two points and through 1 mOhm for the transient, whose operating point applies .ic.
 
 ## The assist's trip point is a trade between two slow tails
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of hoisink was reviewed before design by readers who had no part in it, and a second reading of the plan and the specification added three cases. A review of the drawn core and the model added rows 15 to 19. Row 20 is the resizing of the stage and sink after the corner crossings, and a review of that change by a reader who had no part in it added rows 21 and 22. A second such review, of a change to the wake-up, added row 23. Rows 24 and 25 are the third table of design-review.md on the margins at every operating point, and rows 26 to 28 the same table's findings on the layout of the whole regulator. This table keeps each finding, the fix taken, and the bench or run that covers it. Results are from ``signoff run`` of every configuration at tt, ss_cold and ff_hot, with every cell extracted since rows 26 to 28 (see doc/results.md for the runs).
+The plan of hoisink was reviewed before design by readers who had no part in it, and a second reading of the plan and the specification added three cases. A review of the drawn core and the model added rows 15 to 19. Row 20 is the resizing of the stage and sink after the corner crossings, and a review of that change by a reader who had no part in it added rows 21 and 22. A second such review, of a change to the wake-up, added row 23. Rows 24 and 25 are the third table of design-review.md on the margins at every operating point, and rows 26 to 28 the same table's findings on the layout of the whole regulator. Row 29 came from a wake-up bench that starts from the long-sleep state. This table keeps each finding, the fix taken, and the bench or run that covers it. Results are from ``signoff run`` of every configuration at tt, ss_cold and ff_hot, with every cell extracted since rows 26 to 28 (see doc/results.md for the runs).
 
 .. list-table::
    :header-rows: 1
@@ -146,11 +146,16 @@ The plan of hoisink was reviewed before design by readers who had no part in it,
      - With the blocks drawn, C-only extraction shows no strap resistance: 12 um of met1 along a 400 um decap is 4.2 Ohm, 50 mV at 12 mA. The wire loads between the blocks are still estimates.
      - bench or sign-off fault
      - Each layout script adds up the resistance of every path from its supply ports to its devices, and across the decap's plates, from the kit's sheet and cut resistances. The decap's straps are 24 um of met4 and met5, and the stage's long VLO drop was doubled on met3. The bench-side wrapper of the top level's wire loads comes with the drawn top.
-     - tests/test_straps.py, every path at most 0.83 Ohm (worst 0.717 Ohm, VHI to R3 in the divider; doc/layout.md)
+     - tests/test_straps.py, every path at most 0.83 Ohm (worst 0.736 Ohm, VSS to the floor switch in the assist; doc/layout.md)
    * - 28
      - Locked rows too loose to fail first: READY at 195 ns passes bias_start while the wake-up fails, bias_block.sp loaded ENB_INT with 0.2 pF against the stage's 5.7 pF, and amp_static passes an OTA at twice today's offset.
      - bench or sign-off fault
      - Project rows hold the budgets beside the locked rows: bias_ready (READY within 50 ns of EN) in signoff/hoisink_bias.toml, and amp_static_3sigma (the static VLO less 3.30 V within 37 mV at 3 sigma about the mean, 30 samples) in signoff/hoisink_amp.toml. The bias bench loads ENB_INT with the stage's hold, two 46 um MIM units in series with four to VSS.
      - bias_ready on the drawn bias block (31.2 ns at ss_cold); amp_static_3sigma on the drawn OTA and divider (-21.2 to 25.7 mV at tt)
+   * - 29
+     - Leakage or gmin set G2 in a long sleep, too high after the kick (223 to 338 ns).
+     - misses a row
+     - G2 sleeps at VLO, and the assist pulls it to a floor set by an M2 replica.
+     - wakeup_sleep rows
 
 Two smaller points were folded in. R1 and R2 are 0.69 um wide units, and the static mismatch rows hold with 30 samples at every corner. The sleep path draws about 9 uA in active mode, which the power figure includes.

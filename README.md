@@ -1,6 +1,6 @@
 # hoisink
 
-hoisink is a current-sinking linear regulator IP on SKY130. It holds VLO, the floating low rail of four pulse-triggered level shifters, at 3.30 V from a 5 V rail, and absorbs the charge that they dump into VLO on every rising edge. It only sinks. A switched standing source of about 300 uA feeds VLO from VHI, and the loop sinks that current plus the load's through a 1:8 NMOS mirror that fires an array of substrate PNPs. A 300 pF MIM capacitor holds VLO until the loop responds, and a local path through the held gate G2 of M2 fires the mirror within nanoseconds of an edge. EN puts the regulator to sleep, where a passive divider rests VLO near its target, and after EN a wake-up assist pulls G2 down while VLO still stands well above it.
+hoisink is a current-sinking linear regulator IP on SKY130. It holds VLO, the floating low rail of four pulse-triggered level shifters, at 3.30 V from a 5 V rail, and absorbs the charge that they dump into VLO on every rising edge. It only sinks. A switched standing source of about 300 uA feeds VLO from VHI, and the loop sinks that current plus the load's through a 1:8 NMOS mirror that fires an array of substrate PNPs. A 300 pF MIM capacitor holds VLO until the loop responds, and a local path through the held gate G2 of M2 fires the mirror within nanoseconds of an edge. EN puts the regulator to sleep, where a passive divider rests VLO near its target and a weak pMOS holds G2 at VLO. After EN a wake-up assist pulls G2 down until a replica of M2 reports a third of its standing current, and further while VLO still stands well above its target.
 
 ```
  VHI ──┬──────────────────────────────────┐
@@ -11,7 +11,7 @@ hoisink is a current-sinking linear regulator IP on SKY130. It holds VLO, the fl
           │FB        │ G2 ─ M2   │        (pnp_05v5, collector = substrate)
           │          │      └─ DRIVE ── M4 : M5 (x8) ── B
         R2 to VSS   M3 ─ 420 Ohm ─ EN switch ── VSS
-          │          └─ G2 ── hoisink_assist (comparator on its own VLO string, window after READY)
+          │          └─ G2 ── hoisink_assist (sleep hold at VLO, M2 floor from EN, comparator on its own VLO string)
           │          │
  VREF ─ hoisink_ota ─ OUT (Rz, Cc, clamps, sleep preset)
           │
@@ -20,32 +20,33 @@ hoisink is a current-sinking linear regulator IP on SKY130. It holds VLO, the fl
 
 ## Results
 
-The table below is from `signoff run --release signoff/hoisink.toml` and `signoff run signoff/hoisink_core.toml` on 2026-12-23, with the circuit of commit f574eb3, at the corners tt, ss_cold and ff_hot. Every block of the regulator (stage, sink, decap, divider, OTA, bias block and wake-up assist) is drawn and simulated from its C-only extraction, with estimated wire loads between the blocks at the top level, which is not drawn yet. doc/results.md has the tables of the latest runs of every configuration, and doc/layout.md what each extraction changes.
+The table below is from `signoff run --release signoff/hoisink.toml` on 2026-12-24 with the circuit of commit 6ebc40f, and from `signoff run signoff/hoisink_core.toml` on 2026-12-23 at commit f574eb3, whose cells are unchanged since, at the corners tt, ss_cold and ff_hot. Every block of the regulator (stage, sink, decap, divider, OTA, bias block and wake-up assist) is drawn and simulated from its C-only extraction, with estimated wire loads between the blocks at the top level, which is not drawn yet. doc/results.md has the tables of the latest runs of every configuration, and doc/layout.md what each extraction changes.
 
 | Row | Limit | Worst over the corners | Netlist | Status |
 |---|---|---|---|---|
 | Static VLO, zero load and 4 mA | 3.22 to 3.38 V | 3.297 to 3.306 V | extracted | met |
 | Static VLO, 30 mismatch samples at tt | 3.22 to 3.38 V | 3.276 to 3.319 V | extracted | met |
-| Regulation through a burst (settled error) | 80 mV | 7.6 mV (ff_hot) | extracted | met |
-| Peak overshoot during a burst | 250 mV | 149 mV (ff_hot) | extracted | met |
-| Peak undershoot during a burst | 80 mV | 8.2 mV (ff_hot) | extracted | met |
-| Recovery to within 20 mV after each edge | 100 ns | 87.2 ns (ss_cold) | extracted | met |
-| Current pushed out of VLO across the static window | 500 uA | 318 uA (ff_hot) | extracted | met |
-| Active power at tt, load excluded | 4.5 mW | 2.00 mW | extracted | met |
-| Wake-up from EN to VLO within 20 mV of its settled level | 200 ns | 126.4 ns (ss_cold) | extracted | met |
+| Regulation through a burst (settled error) | 80 mV | 7.7 mV (ff_hot) | extracted | met |
+| Peak overshoot during a burst | 250 mV | 149.7 mV (ff_hot) | extracted | met |
+| Peak undershoot during a burst | 80 mV | 8.1 mV (tt) | extracted | met |
+| Recovery to within 20 mV after each edge | 100 ns | 87.4 ns (ss_cold) | extracted | met |
+| Current pushed out of VLO across the static window | 500 uA | 317 uA (ff_hot) | extracted | met |
+| Active power at tt, load excluded | 4.5 mW | 2.01 mW | extracted | met |
+| Wake-up from EN to VLO within 20 mV of its settled level | 200 ns | 73.8 ns (tt) | extracted | met |
+| Wake-up after a long sleep: gmin 1e-14 S at ss_cold, gmin 1e-15 S at tt with both supplies low, and G2 started at VLO | 200 ns | 0 ns | extracted, EN through two kit inverters | met |
 | VLO error after a supply ramp | 80 mV | 2.6 mV (ff_hot) | extracted | met |
 | Sleep current at tt | 10 uA | 9.32 uA | extracted | met |
-| Sleep rest of VLO | 3.300 to 3.465 V | 3.291 V (ss_cold), 3.629 V (ff_hot) | extracted | missed, out of reach |
-| Phase margin at standing and at 8 mA | 45 degrees | 66.3 degrees (tt) and 57.0 degrees (tt) | extracted | met |
+| Sleep rest of VLO | 3.300 to 3.465 V | 3.291 V (ss_cold), 3.636 V (ff_hot) | extracted | missed, out of reach |
+| Phase margin at standing and at 8 mA | 45 degrees | 66.3 degrees (tt) and 57.1 degrees (tt) | extracted | met |
 | Rise of VLO on one edge, core alone with GATE held | 250 mV | 146 mV (ss_cold) | extracted stage, sink and decap | met |
 | DRC (Magic and KLayout) and LVS of every block | clean | no violation, every cell matches | drawn layout | met |
-| Model against transistors on overshoot | 25 mV | 1.2 mV (tt) | model against extraction | met |
-| Overshoot, stretch | 150 mV | 149 mV (ff_hot) | extracted | met, stretch |
-| VLO noise, 10 kHz to 10 MHz, from .noise | none | 263 to 352 uVrms | extracted | stretch, printed |
-| Least rejection of VHI and VDD, 10 kHz to 10 MHz | none | 28.2 dB (VHI, ff_hot), 29.3 dB (VDD, ss_cold) | extracted | stretch, printed |
+| Model against transistors on overshoot | 25 mV | 1.9 mV (tt) | model against extraction | met |
+| Overshoot, stretch | 150 mV | 149.7 mV (ff_hot) | extracted | met, stretch |
+| VLO noise, 10 kHz to 10 MHz, from .noise | none | 262 to 351 uVrms | extracted | stretch, printed |
+| Least rejection of VHI and VDD, 10 kHz to 10 MHz | none | 28.2 dB (VHI, ff_hot), 29.4 dB (VDD, ss_cold) | extracted | stretch, printed |
 | Static yield from the model, 3 mismatch samples | none | 100 % | model from extraction | stretch, printed |
 
-The sleep rest cannot meet its window over the whole VHI range with a passive path, as doc/attempts/sleep_rest_1.md shows, and the row is recorded as out of reach. At the seven corner crossings outside the locked corners (doc/crossings.md), with every block extracted, the recovery after an edge at ss_hot (116.9 ns against 100 ns) and the OTA's 60 MHz bandwidth budget are missed, both because the drawn OTA carries more capacitance on its output than its schematic, and the wake-up takes at most 137.4 ns. With ten mismatch samples at each of five corners, one sample at ss_cold (239 ns) and one at ff_rc_high (528 ns) miss the 200 ns wake-up. The project's own rows of the wake-up assist (doc/assist.md) are met at every corner and crossing. signoff/pending lists every row and planted fault that is not met or not built yet.
+The sleep rest cannot meet its window over the whole VHI range with a passive path, as doc/attempts/sleep_rest_1.md shows, and the row is recorded as out of reach. At the seven corner crossings outside the locked corners (doc/crossings.md), with every block extracted, the recovery after an edge at ss_hot (118.2 ns against 100 ns) and the OTA's 60 MHz bandwidth budget are missed, both because the drawn OTA carries more capacitance on its output than its schematic, and the wake-up takes at most 161.1 ns. With ten mismatch samples at each of five corners, two samples at ff_hot (205.6 and 289.3 ns) and one at ff_rc_high (675.5 ns) miss the 200 ns wake-up, where VLO lands up to 21 mV below its settled level after the pull-down and creeps back on Cc's slow tail. The project's own rows of the wake-up assist (doc/assist.md) are met at every corner and crossing. signoff/pending lists every row and planted fault that is not met or not built yet.
 
 doc/datasheet.md is the user guide: pins, operation, sleep and wake-up, the results at every corner with their plots, the crossings, mismatch, noise, layout and the design choices.
 

@@ -40,7 +40,7 @@ The block rows are the budgets of the architecture's block table. The regulator 
 
 ## Results
 
-`make crossings` ran on 2026-12-23 with the circuit of commit f574eb3, every block simulated from its C-only extraction with the top level's estimated wire loads, and took 25 minutes of wall time on four cores while other runs shared the machine. The table is build/crossings/table.md of that run, with the figures of build/crossings/values.csv.
+`make crossings` ran on 2026-12-24 with the circuit of commit 6ebc40f, every block simulated from its C-only extraction with the top level's estimated wire loads, and took about 50 minutes of wall time on four cores while `make wakeup-mismatch` shared the machine. The table is build/crossings/table.md of that run, with the figures of build/crossings/values.csv.
 
 | Row | Unit | ss_cold_high | ff_hot_low | ss_hot | ff_cold | ss_rc_low | ff_rc_high | ss_hot_high |
 |---|---|---|---|---|---|---|---|---|
@@ -58,45 +58,45 @@ The block rows are the budgets of the architecture's block table. The regulator 
 | ota_offset (printed) | mV | 0.8443 | -0.5945 | -0.03685 | 0.4142 | 0.9081 | -0.5445 | -0.03685 |
 | ota_preset (printed) | mV | 0.9845 | 9.174 | -13.72 | 13.4 | 20.43 | -5.39 | -4.108 |
 | core_edge | mV | 131 | 152.5 | 150.8 | 160.6 | 172.3 | 127.8 | 127.2 |
-| static_zero_load | V | 3.303 | 3.296 | 3.297 | 3.301 | 3.303 | 3.296 | 3.299 |
+| static_zero_load | V | 3.302 | 3.296 | 3.298 | 3.301 | 3.303 | 3.296 | 3.299 |
 | static_4ma | V | 3.306 | 3.3 | 3.303 | 3.304 | 3.306 | 3.302 | 3.303 |
-| phase_margin_standing | deg | 65.93 | 67.27 | 68.24 | 62.34 | 64.92 | 67.98 | 68.74 |
-| phase_margin_8ma | deg | 56.54 | 60.36 | 57.24 | 51.56 | 54.71 | 62.25 | 57.43 |
-| wakeup | ns | 137.4 | 0 | 0 | 41.77 | 49.76 | 102.1 | 131.8 |
-| function (settled error) | mV | 4.032 | 8.865 | 2.016 | 2.598 | 4.444 | 12.91 | 5.606 |
-| overshoot | mV | 124.5 | 132.2 | 117.4 | 156.1 | 119.8 | 136 | 126 |
-| undershoot | mV | 7.103 | 6.617 | 0.33 | 18.03 | 10.13 | 7.859 | 6.678 |
-| recovery | ns | 54.33 | 75.6 | 116.9 | 39.54 | 66.64 | 40.97 | 37.55 |
-| sink_only | uA | 290.7 | 218.8 | 170.9 | 383.1 | 279.2 | 238.4 | 244.3 |
-| model_agreement | mV | 0.232 | 0.6466 | 0.6875 | 0.8946 | 0.863 | 0.8694 | 0.1888 |
-| overshoot_stretch (150 mV) | mV | 124.5 | 132.2 | 117.4 | 156.1 | 119.8 | 136 | 126 |
-| power (printed) | mW | 2.079 | 1.956 | 1.462 | 2.759 | 1.957 | 2.028 | 1.985 |
-| assist_threshold | mV | 49.23 | 61.8 | 54.42 | 52.29 | 52.69 | 59.73 | 54.43 |
-| assist_window | ns | 102.6 | 76.19 | 121 | 62 | 74.68 | 112.8 | 121.1 |
-| assist_edge |  | 0.00203 | 0.003663 | 0.004352 | 0.002143 | 0.002872 | 0.003082 | 0.004434 |
+| phase_margin_standing | deg | 65.89 | 67.24 | 68.2 | 62.33 | 64.9 | 67.97 | 68.71 |
+| phase_margin_8ma | deg | 56.56 | 60.4 | 57.31 | 51.57 | 54.73 | 62.28 | 57.5 |
+| wakeup | ns | 75.9 | 0 | 0 | 161.1 | 0 | 97.58 | 104.3 |
+| function (settled error) | mV | 3.381 | 9.046 | 2.068 | 2.812 | 4.758 | 12.61 | 5.843 |
+| overshoot | mV | 125.2 | 133 | 118.3 | 156.6 | 120.3 | 136.6 | 126.9 |
+| undershoot | mV | 7.127 | 6.777 | 0.527 | 18.17 | 10.18 | 7.651 | 6.302 |
+| recovery | ns | 54.76 | 76.41 | 118.2 | 39.86 | 66.66 | 41.15 | 37.74 |
+| sink_only | uA | 290.5 | 218.2 | 170.6 | 382.8 | 279 | 237.9 | 243.9 |
+| model_agreement | mV | 0.4839 | 1.496 | 1.61 | 1.409 | 0.3989 | 0.2198 | 1.036 |
+| overshoot_stretch (150 mV) | mV | 125.2 | 133 | 118.3 | 156.6 | 120.3 | 136.6 | 126.9 |
+| power (printed) | mW | 2.087 | 1.971 | 1.472 | 2.77 | 1.966 | 2.04 | 1.995 |
+| assist_threshold | mV | 49.24 | 61.83 | 54.45 | 52.31 | 52.72 | 59.75 | 54.46 |
+| assist_window | ns | 104.1 | 76.99 | 122.4 | 62.78 | 76.54 | 113.7 | 122.5 |
+| assist_edge |  | 0.00208 | 0.003915 | 0.004461 | 0.002191 | 0.002953 | 0.003191 | 0.004406 |
 | assist_burst | ns | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | assist_chatter | ns | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 
-Negative ramp times mean that the bias and READY were up before VDD reached 1.6 V. The bias block, the OTA, the divider and the assist work at every crossing. The wake-up takes at most 137.4 ns (ss_cold_high), and 0 ns where VHI is 4.75 V and VLO rests within 20 mV of its settled level at ss_hot and ff_hot_low.
+Negative ramp times mean that the bias and READY were up before VDD reached 1.6 V. The bias block, the OTA, the divider and the assist work at every crossing. The wake-up takes at most 161.1 ns (ff_cold), and 0 ns at the three crossings with VHI at 4.75 V, where VLO rests within 20 mV of its settled level and the floor pull-down brings G2 down without VLO leaving its band. At ff_cold it took 41.8 ns before G2 was held at VLO in sleep. G2 now starts from VLO and is pulled down from EN, so VLO falls faster and lands below its settled level, where Cc's slow tail holds it, as in the mismatch samples below.
 
 Two gating rows are missed, and signoff/pending lists both.
 
-- recovery at ss_hot reads 116.9 ns against 100 ns. With the OTA alone taken from its schematic and every other block extracted, the same burst deck recovers in 82.2 ns (a run by hand with ngspice on the deck that `make crossings` wrote), so most of the loss is the drawn OTA's bandwidth. The schematic crossings read 69.4 ns there.
+- recovery at ss_hot reads 118.2 ns against 100 ns. With the OTA alone taken from its schematic and every other block extracted, the same burst deck recovers in 82.2 ns (a run by hand with ngspice on the deck that `make crossings` wrote), so most of the loss is the drawn OTA's bandwidth. The schematic crossings read 69.4 ns there.
 - ota_gbw, the OTA's budget row, reads 46.2 to 49.1 MHz at the hot crossings against 60 MHz, because the drawn OTA carries about 40 fF more on OUT (doc/layout.md).
 
-The 150 mV overshoot stretch is missed at ff_cold (156.1 mV), which the schematic met with 147.8 mV. It is a stretch goal, and the 250 mV row is met everywhere. The 8 mA phase margin is lowest at ff_cold (51.6 degrees against 45).
+The 150 mV overshoot stretch is missed at ff_cold (156.6 mV), which the schematic met with 147.8 mV. It is a stretch goal, and the 250 mV row is met everywhere. The 8 mA phase margin is lowest at ff_cold (51.6 degrees against 45).
 
 With ten mismatch samples each (`make wakeup-mismatch`, same circuit, every block extracted), the wake-up took:
 
 | Corner | Wake-up, ten samples | Over 200 ns |
 |---|---|---|
-| ss_cold | 0 to 239 ns | 1 |
-| ff_hot | 48 to 79 ns | 0 |
-| ss_cold_high | 78 to 166 ns | 0 |
-| ss_hot_high | 79 to 189 ns | 0 |
-| ff_rc_high | 77 to 528 ns | 1 |
+| ss_cold | 0 to 146 ns | 0 |
+| ff_hot | 49 to 289 ns | 2 |
+| ss_cold_high | 68 to 84 ns | 0 |
+| ss_hot_high | 80 to 172 ns | 0 |
+| ff_rc_high | 78 to 676 ns | 1 |
 
-Two of the fifty samples miss 200 ns, and signoff/pending lists them. At ss_cold the assist does not act, and VLO, resting 11 mV below its settled level, is lifted by the loop alone. Where the OTA's offset puts the settled level higher, the lift is longer, and sample 3 takes 239 ns. Nominal ss_cold itself takes 126.4 ns on the extraction of every block, against 0 ns with the bias block, divider and assist from their schematic, because VLO dips further after EN. At ff_rc_high the loop alone already takes VLO down fast before the window opens, the assist stops at about 3.36 V, and in sample 3 VLO then creeps to 20.3 mV below its settled level on Cc's slow tail, 0.3 mV outside the band, for about 300 ns. A shorter arming delay (40 um instead of 80 um of XRE) took that sample to 633 ns and nominal ss_hot_high to 187 ns in hand runs on the same decks, so it was not kept.
+Three of the fifty samples miss 200 ns, and signoff/pending lists them: samples 1 and 3 at ff_hot (205.6 and 289.3 ns) and sample 3 at ff_rc_high (675.5 ns). In each, VLO lands 15 to 21 mV below its settled level after the pull-down and creeps back into the band on Cc's slow tail. The earlier circuit, whose G2 slept where leakage and gmin put it, missed 200 ns in sample 3 at ss_cold (239 ns) and sample 3 at ff_rc_high (528 ns), and its ff_hot sample 3 came within 0.9 mV of the band's edge. A weaker floor pull-down did not help ff_hot (doc/failures.md).
 
 ## Misses found and mended
 
@@ -118,8 +118,8 @@ The 150 mV overshoot stretch was then missed at ff_cold (154.5 mV) and ff_hot (1
 
 At ss, 125 C, VDD 1.71 V and VHI 5.25 V with high passives the sleep path rests VLO at 3.64 V, the highest rest of any crossing, while the loop has its least gain at the standing point. Before the assist, the last 100 mV settled with a time constant near 90 ns and the wake-up took 214.4 ns, with 9 of 10 mismatch samples over 200 ns (doc/attempts/wakeup_ss_hot_high_1.md to _3.md). A larger OTA Rz, more of the hold on ENB_INT, a G2 standing feed and a smaller Cc each cost another row or fell short. More standing current or OTA gain would have cost sink_only at ff_cold or the 8 mA margin at ss_hot (rows 24 and 25 of doc/design_review.rst).
 
-The wake-up assist (doc/assist.md) pulls G2 down in a window after READY while VLO stands more than about 55 mV above 3.30 V, and the sink follows at full strength. The wake-up there now takes 67.2 ns, and 60 to 186 ns in ten mismatch samples (`make wakeup-mismatch`). The assist does not act at the crossings with VHI at 4.75 V, where VLO rests below its trip point, and its on-time through a burst and after a short EN low is zero at every crossing.
+The wake-up assist (doc/assist.md) pulls G2 down in a window after READY while VLO stands more than about 55 mV above 3.30 V, and the sink follows at full strength. The wake-up there now takes 104.3 ns, and 80 to 172 ns in ten mismatch samples (`make wakeup-mismatch`). The comparator does not act at the crossings with VHI at 4.75 V, where VLO rests below its trip point, and its on-time through a burst and after a short EN low is zero at every crossing.
 
 ## What was not run
 
-The crossings load no mismatch, so the offset budget and the static rows under mismatch are judged only at the locked corners. The wake-up is run with ten mismatch samples at five corners by `make wakeup-mismatch`, and no row of the crossings holds those samples. The power-up, sleep and noise benches are not part of `make crossings`. VHI between the crossings' 4.75 and 5.25 V was run only for the wake-up, at ss_hot and ss_rc_low with VHI at 4.85, 4.9 and 4.95 V (`signoff sim sweeps/crossings.toml wakeup --corner ss_hot,ss_rc_low --at vhi=4.85,4.9,4.95`, extracted core): 79.8, 72.7 and 157.3 ns at ss_hot and 98.5, 59.8 and 56.2 ns at ss_rc_low, all without mismatch. The longest, at ss_hot and 4.95 V, is the case where VLO comes to rest about 20 mV below its settled level after the assist stops, at the edge of the band, and the loop lifts it the last millivolts at its standing bandwidth.
+The crossings load no mismatch, so the offset budget and the static rows under mismatch are judged only at the locked corners. The wake-up is run with ten mismatch samples at five corners by `make wakeup-mismatch`, and no row of the crossings holds those samples. The power-up, sleep and noise benches are not part of `make crossings`. VHI between the crossings' 4.75 and 5.25 V was run only for the wake-up, at ss_hot and ss_rc_low with VHI at 4.85, 4.9 and 4.95 V (`signoff sim sweeps/crossings.toml wakeup --corner ss_hot,ss_rc_low --at vhi=4.85,4.9,4.95`, every block extracted, commit 6ebc40f): 123.5, 88.3 and 89.9 ns at ss_hot and 81.9, 78.9 and 166.2 ns at ss_rc_low, all without mismatch.

@@ -33,11 +33,13 @@ Each rising edge lifts VLO by 106 to 148 mV, and VLO is back within 20 mV of its
 
 With EN low, the bias block stops, M3's switch opens, the standing source opens, and the OTA's output is held at a replica of M3's standing gate voltage. The divider and R3 then rest VLO at 0.693 of VHI, which is 3.464 V at 5.0 V. The sleep current from both supplies is 9.32 uA at tt, where the specification states its 10 uA limit. It is 8.10 uA at ss_cold and 13.1 uA at ff_hot, where VHI at 5.25 V and low-resistance passives raise the current of the sleep path and of the preset's feed (`signoff sim signoff/hoisink.toml sleep`, extracted core). The preset's feed adds about 0.55 uA of this. At ff_hot 2.4 uA comes from VDD, and 1.2 uA of it is leakage of the wake-up assist's devices in sleep (11.96 uA with the assist left out of the netlist, same bench).
 
-When EN rises, the bias starts within about 15 ns, READY closes the standing source, and the fall of ENB_INT kicks G2 close to its standing level through a third of its hold capacitance. In sleep the OTA's output is held at a replica of M3's standing gate voltage, fed from VHI so that it follows M3's standing current, and whatever error is left in that preset settles through Cc over a few microseconds. Where VHI is high the sleep path rests VLO and G2 well above their targets (3.64 V at 5.25 V), and the loop alone would take over 200 ns at slow, hot silicon to pull them down. There the wake-up assist (doc/assist.md) acts. Its sense string switches on with EN, its window opens once READY is high and about 25 ns have passed since EN, and while a comparator sees VLO more than 49 to 62 mV above 3.30 V it pulls about 100 uA out of G2, so the sink takes VLO down at full strength. VLO comes to rest within about 20 mV of its settled level, and the loop settles the rest. Below about VHI 4.83 V VLO rests under the trip point and the assist does not act. The assist acts neither during a burst nor after a short EN low, which benches/enchatter.sp and the wake-up bench's load edge 200 ns after EN check at every corner.
+In sleep a weak pMOS in the assist holds G2 at VLO, so M1 and M2 carry no current and G2 sleeps at the same level however long the sleep and whatever the junction leakage. When EN rises, the bias starts within about 15 ns, READY closes the standing source, and the fall of ENB_INT kicks G2 down by about 0.55 V through a third of its hold capacitance. That stops short of G2's standing level at every corner, and the assist's floor pull-down takes G2 the rest of the way, with up to 0.44 mA at tt, until a replica of a tenth of M2 reports about a third of M2's standing current. In sleep the OTA's output is held at a replica of M3's standing gate voltage, fed from VHI so that it follows M3's standing current, and whatever error is left in that preset settles through Cc over a few microseconds. Where VHI is high the sleep path rests VLO and G2 well above their targets (3.64 V at 5.25 V), and the loop alone would take over 200 ns at slow, hot silicon to pull them down. There the wake-up assist (doc/assist.md) acts. Its sense string switches on with EN, its window opens once READY is high and about 25 ns have passed since EN, and while a comparator sees VLO more than 49 to 62 mV above 3.30 V it pulls about 100 uA out of G2, so the sink takes VLO down at full strength. VLO comes to rest within about 20 mV of its settled level, and the loop settles the rest. Below about VHI 4.83 V VLO rests under the trip point and the assist does not act. The assist acts neither during a burst nor after a short EN low, which benches/enchatter.sp and the wake-up bench's load edge 200 ns after EN check at every corner.
 
-VLO is within 20 mV of its settled level, judged against VLO 7.8 us after EN, 73.2 ns after EN at tt, 126.4 ns at ss_cold and 50.7 ns at ff_hot (`signoff run --release signoff/hoisink.toml`, every block extracted). At ss_cold VHI is 4.75 V, VLO rests 11 mV below its settled level, the assist does not act, and the loop lifts VLO on its own. At the seven crossings it takes at most 137.4 ns (ss_cold_high, `make crossings`). With ten mismatch samples it takes 0 to 239 ns at ss_cold, 48 to 79 ns at ff_hot, 78 to 166 ns at ss_cold_high, 79 to 189 ns at ss_hot_high and 77 to 528 ns at ff_rc_high (`make wakeup-mismatch`, every block extracted), so one sample at ss_cold and one at ff_rc_high miss 200 ns (doc/crossings.md). If your application wakes hoisink with slow silicon, or with fast silicon hot and VHI near 5.25 V, allow 200 ns before the first burst, and note that two of the fifty mismatch samples run so far miss it.
+VLO is within 20 mV of its settled level, judged against VLO 7.8 us after EN, 73.8 ns after EN at tt, 0 ns at ss_cold and 51.2 ns at ff_hot (`signoff run --release signoff/hoisink.toml`, every block extracted). At ss_cold VHI is 4.75 V, VLO rests 11 mV below its settled level, the comparator of the assist does not act, and the floor pull-down brings G2 down without VLO leaving its band. At the seven crossings it takes at most 161.1 ns (ff_cold, `make crossings`). With ten mismatch samples it takes 0 to 146 ns at ss_cold, 49 to 289 ns at ff_hot, 68 to 84 ns at ss_cold_high, 80 to 172 ns at ss_hot_high and 78 to 676 ns at ff_rc_high (`make wakeup-mismatch`, every block extracted), so two samples at ff_hot and one at ff_rc_high miss 200 ns, where VLO lands up to 21 mV below its settled level and creeps back on Cc's slow tail (doc/failures.md). If your application wakes hoisink with fast silicon hot and VHI near 5.25 V, allow 200 ns before the first burst, and note that three of the fifty mismatch samples run so far miss it.
 
 ![Wake-up from sleep at tt](wakeup_tt.png)
+
+The plot is from an earlier run, named in its title, of the circuit before G2 was held at VLO in sleep, with only the stage and sink extracted. The plot scripts take only runs with the stage and sink extracted and the other blocks from their schematic, so it was not redrawn for the circuit above.
 
 EN must fall only between bursts. With EN falling between two rising edges of a burst (`make en-midburst`, tt, extracted stage and sink), the sink stops and the next edge lifts VLO by 291 mV to 3.59 V. The sleep path then takes 87.0 us to bring VLO back below 3.465 V, and VLO rests at 3.463 V.
 
@@ -45,31 +47,31 @@ EN must fall only between bursts. With EN falling between two rising edges of a 
 
 ## Results
 
-The figures below are from `signoff run --release signoff/hoisink.toml` and `signoff run signoff/hoisink_core.toml` on 2026-12-23, with the circuit of commit f574eb3. "Extracted" means the C-only extraction of every drawn block (stage, sink, decap, divider, OTA, bias block and assist), with estimated wire loads between the blocks at the top level, which is not drawn yet. doc/results.md holds the full tables.
+The figures below are from `signoff run --release signoff/hoisink.toml` on 2026-12-24, with the circuit of commit 6ebc40f, and the core's row from `signoff run signoff/hoisink_core.toml` on 2026-12-23 at commit f574eb3, whose stage, sink and decap are unchanged since. "Extracted" means the C-only extraction of every drawn block (stage, sink, decap, divider, OTA, bias block and assist), with estimated wire loads between the blocks at the top level, which is not drawn yet. doc/results.md holds the full tables.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
-| static VLO, zero load | 3.22 to 3.38 V | 3.300 V | 3.303 V | 3.297 V | extracted |
+| static VLO, zero load | 3.22 to 3.38 V | 3.300 V | 3.302 V | 3.297 V | extracted |
 | static VLO, 4 mA sink | 3.22 to 3.38 V | 3.304 V | 3.306 V | 3.300 V | extracted |
-| settled error through a burst | 80 mV | 6.0 mV | 4.5 mV | 7.6 mV | extracted |
-| overshoot in a burst | 250 mV | 130 mV | 111 mV | 149 mV | extracted |
-| undershoot in a burst | 80 mV | 8.0 mV | 7.9 mV | 8.2 mV | extracted |
-| recovery after each edge | 100 ns | 60.2 ns | 87.2 ns | 27.2 ns | extracted |
-| current pushed out of VLO, DC | 500 uA | 266 uA | 209 uA | 318 uA | extracted |
-| wake-up from EN | 200 ns | 73.2 ns | 126.4 ns | 50.7 ns | extracted |
+| settled error through a burst | 80 mV | 6.3 mV | 3.7 mV | 7.7 mV | extracted |
+| overshoot in a burst | 250 mV | 131.0 mV | 111.6 mV | 149.7 mV | extracted |
+| undershoot in a burst | 80 mV | 8.1 mV | 7.9 mV | 8.0 mV | extracted |
+| recovery after each edge | 100 ns | 60.7 ns | 87.4 ns | 27.5 ns | extracted |
+| current pushed out of VLO, DC | 500 uA | 266 uA | 209 uA | 317 uA | extracted |
+| wake-up from EN | 200 ns | 73.8 ns | 0 ns | 51.2 ns | extracted |
 | VLO error after a supply ramp | 80 mV | 0.5 mV | 2.1 mV | 2.6 mV | extracted |
 | phase margin at standing | 45 degrees | 66.3 | 66.6 | 66.7 | extracted |
-| phase margin at 8 mA | 45 degrees | 57.0 | 58.5 | 59.3 | extracted |
-| active power, load excluded | 4.5 mW | 2.00 mW | | | extracted |
+| phase margin at 8 mA | 45 degrees | 57.1 | 58.5 | 59.3 | extracted |
+| active power, load excluded | 4.5 mW | 2.01 mW | | | extracted |
 | sleep current | 10 uA | 9.32 uA | | | extracted |
-| sleep rest of VLO | 3.300 to 3.465 V | 3.464 V | 3.291 V | 3.629 V | extracted |
+| sleep rest of VLO | 3.300 to 3.465 V | 3.464 V | 3.291 V | 3.636 V | extracted |
 | rise of VLO on one edge, core alone | 250 mV | 143 mV | 146 mV | 128 mV | extracted stage, sink and decap |
-| model against transistors, overshoot | 25 mV | 1.2 mV | 0.0 mV | 0.8 mV | model and extracted |
-| VLO noise, 10 kHz to 10 MHz | none | 305 uVrms | 263 uVrms | 352 uVrms | extracted |
+| model against transistors, overshoot | 25 mV | 1.9 mV | 0.7 mV | 0.4 mV | model and extracted |
+| VLO noise, 10 kHz to 10 MHz | none | 305 uVrms | 262 uVrms | 351 uVrms | extracted |
 | least rejection of VHI, 10 kHz to 10 MHz | none | 29.3 dB | 29.7 dB | 28.2 dB | extracted |
-| least rejection of VDD, 10 kHz to 10 MHz | none | 38.0 dB | 29.3 dB | 40.1 dB | extracted |
+| least rejection of VDD, 10 kHz to 10 MHz | none | 38.1 dB | 29.4 dB | 40.2 dB | extracted |
 
-Every binding row is met at every corner except the sleep rest, which no passive path can meet (see below), and the overshoot meets the 150 mV stretch goal at every corner. At ss_cold VHI is 4.75 V, VLO rests within 20 mV of its settled level in sleep, and the wake-up row reads 0 ns. The assist's own rows (doc/assist.md) are met at every corner: its trip point lies 51.5 to 67.7 mV above 3.30 V, its window closes 64 to 92 ns after EN, and it is never on during a burst, after a short EN low or at a load edge 200 ns after EN.
+Every binding row is met at every corner except the sleep rest, which no passive path can meet (see below), and the overshoot meets the 150 mV stretch goal at every corner. At ss_cold VHI is 4.75 V, VLO rests within 20 mV of its settled level in sleep, and the wake-up row reads 0 ns. The wake-up from the long-sleep state (benches/wakeup_sleep.sp, EN through two kit inverters, the supplies through 0.5 Ohm and the load fixture attached) reads 0 ns at ss_cold with gmin lowered to 1e-14 S, at tt with both supplies at their low end and gmin at 1e-15 S, and with G2 started at VLO at both. The assist's own rows (doc/assist.md) are met at every corner: its trip point lies 49.3 to 62.1 mV above 3.30 V, its window closes 72 to 117 ns after EN, and it is never on during a burst, after a short EN low or at a load edge 200 ns after EN.
 
 ![Loop gain and phase at tt](loop_gain_tt.png)
 
@@ -85,7 +87,7 @@ The static rows run 30 mismatch samples at tt with fixed seeds, each sample draw
 
 The static budget allows the OTA 22 mV at VLO in 3 sigma. The OTA measures more: the yield bench reads its input offset sigma at 3.3 to 3.8 mV, which is 27 to 31 mV at VLO in 3 sigma. That takes 9 mV of the budget's reserve, and the divider, whose ratio sigma reads 335 to 419 ppm (about 4.1 mV at VLO in 3 sigma against its 15 mV share), gives back 11 mV. The static rows above include both.
 
-The wake-up was run with ten mismatch samples at ss_cold, ff_hot and the three slowest crossings (`make wakeup-mismatch`, every block extracted). Two of the fifty samples miss 200 ns: 239 ns at ss_cold, where the loop alone lifts VLO, and 528 ns at ff_rc_high, where VLO creeps 0.3 mV outside the 20 mV band on Cc's slow tail after the assist stops. doc/crossings.md gives every range. The assist's trip point spread under mismatch was not measured again after its tail was doubled.
+The wake-up was run with ten mismatch samples at ss_cold, ff_hot and the three slowest crossings (`make wakeup-mismatch`, every block extracted). Three of the fifty samples miss 200 ns: 205.6 and 289.3 ns at ff_hot and 675.5 ns at ff_rc_high, where VLO lands 15 to 21 mV below its settled level after the pull-down and creeps back on Cc's slow tail. doc/crossings.md gives every range. The assist's trip point spread under mismatch was not measured again after its tail was doubled.
 
 ## Noise
 
@@ -159,11 +161,11 @@ The yield bench runs three mismatch samples at tt, each with 12 OTA and 24 divid
 
 ## Corner crossings
 
-Beyond the three signed-off corners, `make crossings` runs the block benches, the core bench, the static, loop, wake-up, sink-only, EN-chatter and model benches and the burst at seven crossings of process, supply, temperature and passives, with every block extracted (doc/crossings.md). Two gating rows are missed there, and signoff/pending lists them. The recovery after an edge at ss_hot takes 116.9 ns against 100 ns, most of it lost to the drawn OTA's bandwidth (82.2 ns with the OTA's schematic), and the OTA's unity-gain frequency reads 46.2 to 49.1 MHz at the hot crossings against its 60 MHz budget. The overshoot misses the 150 mV stretch goal at ff_cold (156.1 mV) and meets the 250 mV row everywhere. The thinnest other margins are the 8 mA phase margin at ff_cold (51.6 degrees against 45), the undershoot at ff_cold (18.0 mV, near the 20 mV band beyond which the recovery lengthens) and sink_only at ff_cold (383 uA against 500 uA). The wake-up takes at most 137.4 ns at the crossings.
+Beyond the three signed-off corners, `make crossings` runs the block benches, the core bench, the static, loop, wake-up, sink-only, EN-chatter and model benches and the burst at seven crossings of process, supply, temperature and passives, with every block extracted (doc/crossings.md). Two gating rows are missed there, and signoff/pending lists them. The recovery after an edge at ss_hot takes 118.2 ns against 100 ns, most of it lost to the drawn OTA's bandwidth (82.2 ns with the OTA's schematic), and the OTA's unity-gain frequency reads 46.2 to 49.1 MHz at the hot crossings against its 60 MHz budget. The overshoot misses the 150 mV stretch goal at ff_cold (156.6 mV) and meets the 250 mV row everywhere. The thinnest other margins are the 8 mA phase margin at ff_cold (51.6 degrees against 45), the undershoot at ff_cold (18.2 mV, near the 20 mV band beyond which the recovery lengthens) and sink_only at ff_cold (383 uA against 500 uA). The wake-up takes at most 161.1 ns at the crossings (ff_cold).
 
 ## Layout
 
-Every block is drawn by a gdstk script in layout/ (`make layout`) and passes Magic's full DRC, the kit's KLayout deck and LVS in the sign-off of its configuration. The cells are the stage (174.2 x 122.5 um, most of it the 26 pF G2 hold), the sink (50.2 x 51.1 um), the decap (478.4 x 402.4 um), the divider (139.4 x 127.7 um), the OTA (119.5 x 430.9 um, its height set by the ten 425 um preset resistors), the bias block (62.6 x 91.9 um) and the assist (79.8 x 138.1 um). The top level that joins them into one macro is not drawn yet, so no macro size, pin placement or LEF view is given. The figures of this datasheet simulate every block from its extraction, with estimated wire loads between the blocks. doc/layout.md gives the placement and matching of each cell, the resistance of its supply straps (at most 0.717 Ohm from any supply port to its devices, 8.6 mV at 12 mA) and what each extraction changes against its schematic. doc/stage_sink.md describes the core.
+Every block is drawn by a gdstk script in layout/ (`make layout`) and passes Magic's full DRC, the kit's KLayout deck and LVS in the sign-off of its configuration. The cells are the stage (174.2 x 122.5 um, most of it the 26 pF G2 hold), the sink (50.2 x 51.1 um), the decap (478.4 x 402.4 um), the divider (139.4 x 127.7 um), the OTA (119.5 x 430.9 um, its height set by the ten 425 um preset resistors), the bias block (62.6 x 91.9 um) and the assist (95.2 x 148.5 um). The top level that joins them into one macro is not drawn yet, so no macro size, pin placement or LEF view is given. The figures of this datasheet simulate every block from its extraction, with estimated wire loads between the blocks. doc/layout.md gives the placement and matching of each cell, the resistance of its supply straps (at most 0.736 Ohm from any supply port to its devices) and what each extraction changes against its schematic. doc/stage_sink.md describes the core.
 
 ![hoisink_sink layout](layout_sink.png)
 
@@ -186,7 +188,8 @@ Every block is drawn by a gdstk script in layout/ (`make layout`) and passes Mag
 | Substrate PNP array fired by a 1:8 NMOS mirror | The PNPs sink tens of milliamps from a small base current, with their collector in the substrate, as in the high-voltage current-sinking regulator of the reference paper (Section III). |
 | Standing source of 5.5 kOhm res_high_po switched by READY | Its current follows VHI - VLO over a resistor and moves far less over the corners than a beta multiplier's. It stays off until the bias has started, so VLO does not climb before the loop can sink. |
 | G2 held by 26 pF | The local path through M2 then lasts the whole 22 ns pulse of the load. A larger hold takes the 8 mA margin of the inner loop at ss and 125 C. |
-| A third of the G2 hold capacitance to ENB_INT | Its fall at wake-up moves G2 by about 0.55 V towards its standing level, which M3 alone would need 250 ns to reach. |
+| A third of the G2 hold capacitance to ENB_INT | Its fall at wake-up moves G2 from VLO by about 0.55 V towards its standing level, which M3 alone would need 250 ns to reach. The kick stops short of the standing level even where M1's threshold is lowest, so it never leaves M2 above its standing current. |
+| G2 held at VLO in sleep, and a floor on M2's current after EN | Without a hold, G2 slept where M1's subthreshold current met the junction leakage, or in ngspice the gmin, and the fixed kick left it too high after a long sleep (223 to 338 ns of wake-up, doc/failures.md). A keeper current below VLO would be multiplied by the mirror into the sink and lower the sleep rest, so G2 sleeps at VLO, where it draws nothing. No fixed kick matches M1's threshold over the corners, so the last part of the way is pulled against a replica of M2, which tracks it. |
 | M3 in weak inversion with 420 Ohm of degeneration | Weak inversion gives a large current swing for a small OTA swing. The degeneration halves M3's gm at 8 mA and leaves the standing gm nearly unchanged, which keeps the margin at 8 mA. |
 | M1 of 120 um against M2 of 100 um | In the scratch runs of the crossings a wider M1 cut the undershoot at the fast corners, where VLO otherwise creeps back for over 100 ns, and raised the 8 mA margin. M2 still carries more than M1 at standing (28.5 against 20.6 uA at tt), because its drain sits about 1.4 V lower. A smaller M1 or a filter between M1 and G2 holds G2 better during an edge, but each cost the 8 mA margin or the recovery (doc/attempts/overshoot_stretch_1.md to _3.md). |
 | R4 of about 1.3 kOhm | The PNPs turn on once M5 carries about 0.55 mA, so VLO rises less before the local path sinks the 4 mA plateau, which keeps the overshoot under 150 mV at the fast corners, and the sink has gain at the small excess currents late in a recovery at ss and 125 C. At about 1.4 kOhm the base held the sink on after an edge at ff_hot, and the undershoot rose to 27 mV (doc/attempts/overshoot_stretch_5.md). |
@@ -195,7 +198,7 @@ Every block is drawn by a gdstk script in layout/ (`make layout`) and passes Mag
 | Rz of 75 kOhm and Cc of 20 pF at the OTA output | Full DC gain for accuracy, a flat mid-band gain above 100 kHz, and a crossover near 1.5 MHz at standing. |
 | OUT clamp and Cc clamp from replicas of M3 | The OTA stores little error during an edge, Cc cannot wind down during a long low error, and Cc starts near its level at power-up. |
 | Feed-forward capacitor of 0.1 pF across R1 | A larger one raised the loop gain at 10 to 20 MHz and cost the margin at 8 mA. |
-| Sleep ratio 0.693 | It rests VLO inside the window at tt and only about 10 mV below target at VHI 4.75 V, where the loop alone must lift VLO after EN and each millivolt of dip costs about 5 ns. At VHI 5.25 V the assist removes the higher rest. |
+| Sleep ratio 0.693 | It rests VLO inside the window at tt and only about 10 mV below target at VHI 4.75 V, where only the standing source can lift VLO after EN. At VHI 5.25 V the assist removes the higher rest. |
 | OUT preset in sleep from a replica fed by about 1 uA from VHI | OUT leaves sleep near M3's standing gate voltage, so the OTA need not slew at wake-up. The feed follows VHI and the resistor corner as M3's standing current does, and the replica's area keeps the mismatch sigma of the preset near 7 mV, because Cc takes microseconds to remove a preset error. |
 | MIM top plates joined by a cross of met4 | A full met4 plate over each unit is extracted as 0.85 pF of false load on G2. |
 | Wake-up assist on G2, armed from EN and ended by a timeout | At VHI 5.25 V VLO and G2 sleep about 330 mV above their targets, and the loop moves G2 only through M3 in proportion to the error, so the last 100 mV settled at the standing bandwidth (214 ns at ss, 125 C). More standing current or OTA gain would cost sink_only or the 8 mA margin. A pull-down of about 100 uA on G2, in a window that opens once READY is high and about 25 ns after EN, brings G2 down, and the sink follows at full strength (doc/assist.md). Armed by READY alone, on the extraction it started late and the wake-up took up to 276 ns (doc/failures.md). |
@@ -203,8 +206,8 @@ Every block is drawn by a gdstk script in layout/ (`make layout`) and passes Mag
 
 ## Out of reach: the sleep rest
 
-In sleep the passive path rests VLO at a fixed share k of VHI, because R1, R2 and R3 are one resistor type. Over VHI from 4.75 to 5.25 V the window of 3.300 to 3.465 V would need k of at least 0.695 and at most 0.660 at once, so no ratio meets it at both ends. Three attempts (k = 0.690, 0.695 and 0.660) confirmed this (doc/attempts/sleep_rest_1.md to _3.md). hoisink uses k = 0.693, which rests VLO at 3.464 V at 5.0 V, 3.291 V at 4.75 V and 3.629 V at 5.25 V. The share was 0.690 until the wake-up assist was added. The higher share brings the low end 14 mV closer to the window and takes the high end 16 mV further out, because at VHI 4.75 V only the loop lifts VLO after EN, while at 5.25 V the assist removes the higher rest. The loop pulls VLO back to 3.30 V within the wake-up time from either end. An active clamp in sleep would meet the window, but the specification asks that the passive path rest VLO.
+In sleep the passive path rests VLO at a fixed share k of VHI, because R1, R2 and R3 are one resistor type. Over VHI from 4.75 to 5.25 V the window of 3.300 to 3.465 V would need k of at least 0.695 and at most 0.660 at once, so no ratio meets it at both ends. Three attempts (k = 0.690, 0.695 and 0.660) confirmed this (doc/attempts/sleep_rest_1.md to _3.md). hoisink uses k = 0.693, which rests VLO at 3.464 V at 5.0 V, 3.291 V at 4.75 V and 3.636 V at 5.25 V (ff_hot). The share was 0.690 until the wake-up assist was added. The higher share brings the low end 14 mV closer to the window and takes the high end 16 mV further out, because at VHI 4.75 V only the loop lifts VLO after EN, while at 5.25 V the assist removes the higher rest. The loop pulls VLO back to 3.30 V within the wake-up time from either end. An active clamp in sleep would meet the window, but the specification asks that the passive path rest VLO.
 
 ## What is not built
 
-The top level that joins the seven drawn blocks into one macro is not drawn, so the wires between the blocks are estimated loads. In sleep G2 floats between the M1 diode and junction leakages, which at -40 C are picoamps, and the wake-up at VHI 4.75 V depends on where G2 sleeps (doc/failures.md). A hold of G2 in sleep that does not rest on leakage is not built. hoisink has no synthesised logic, because EN is buffered by transistor-level inverters, so no logic bench or logic flow applies. A higher-voltage variant on the 10.5 V drain-extended devices is later work. signoff/pending lists every open row.
+The top level that joins the seven drawn blocks into one macro is not drawn, so the wires between the blocks are estimated loads. hoisink has no synthesised logic, because EN is buffered by transistor-level inverters, so no logic bench or logic flow applies. A higher-voltage variant on the 10.5 V drain-extended devices is later work. signoff/pending lists every open row.

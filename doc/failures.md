@@ -188,3 +188,7 @@ With every block extracted, `make crossings` read a recovery after an edge of 11
 ## Two mismatch samples of the wake-up miss 200 ns on the drawn blocks
 
 `make wakeup-mismatch` with every block extracted read 239 ns in one of ten samples at ss_cold and 528 ns in one of ten at ff_rc_high, where the schematic blocks had stayed within 186 ns. At ss_cold the assist does not act, and the loop alone lifts VLO from its rest 11 mV below the settled level, which takes longer where the OTA's offset puts the settled level higher. At ff_rc_high VLO creeps to 20.3 mV below its settled level on Cc's slow tail after the assist stops, and stays 0.3 mV outside the band for about 300 ns. A shorter arming delay made both that sample and nominal ss_hot_high slower in hand runs. No other fix has been tried, and both samples are on the pending list.
+
+## Three mismatch samples of the wake-up miss 200 ns with G2 held at VLO in sleep
+
+With the sleep hold and the floor pull-down, `make wakeup-mismatch` reads 0 to 146 ns at ss_cold, where the floor lifts G2 no higher than it must, but 205.6 and 289.3 ns in samples 1 and 3 of ten at ff_hot and 675.5 ns in sample 3 at ff_rc_high. At ff_hot G2 now starts from VLO and is pulled down from EN, so VLO falls faster, and after the pull-down it lands 15 to 21 mV below its settled level, where Cc's slow tail holds it for hundreds of nanoseconds. The same tail took the earlier design's sample 3 to 19.1 mV below, 0.9 mV inside the band. A floor pull-down of 0.75 and 0.5 times its strength left that sample at 273 and 271 ns and took nominal ss_cold to 164 and 213 ns, so the strength stays. The three samples are on the pending list.

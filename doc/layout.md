@@ -1,6 +1,6 @@
 # Layout
 
-Every block of hoisink is drawn by its own gdstk script in layout/, which `make layout` runs into build/gds. The scripts share layout/primitives.py, which holds the kit's layer numbers and cut rules and the few primitives that every block needs: a MOS finger row, a tap ring, a via stack, a straight res_high_po body and a MIM unit. Every wire is a straight rectangle placed by its script, and every device size is read from the block's netlist in cells/ when the script starts, so a resized device is redrawn at its new size. The top level that joins the seven cells into one macro is not drawn yet, and the top's netlist still carries the estimated wire loads between the blocks (cells/hoisink.spice). signoff/hoisink.toml simulates the stage, sink, decap, divider and OTA from their extraction and the bias block and assist from their schematic, because the wake-up misses 200 ns on the extraction of those two (doc/failures.md, and the pending list).
+Every block of hoisink is drawn by its own gdstk script in layout/, which `make layout` runs into build/gds. The scripts share layout/primitives.py, which holds the kit's layer numbers and cut rules and the few primitives that every block needs: a MOS finger row, a tap ring, a via stack, a straight res_high_po body and a MIM unit. Every wire is a straight rectangle placed by its script, and every device size is read from the block's netlist in cells/ when the script starts, so a resized device is redrawn at its new size. The top level that joins the seven cells into one macro is not drawn yet, and the top's netlist still carries the estimated wire loads between the blocks (cells/hoisink.spice). signoff/hoisink.toml simulates every cell from its extraction.
 
 | Cell | Script | Size (um) | Placement and matching |
 |---|---|---|---|
@@ -10,7 +10,7 @@ Every block of hoisink is drawn by its own gdstk script in layout/, which `make 
 | hoisink_divider | layout/hoisink_divider.py | 139.4 x 127.7 | R1 and R2 in one row of eleven units, R1 R1 R2 R1 R2 R1 R2 R1 R2 R1 R1, with a dummy at each end. The sense string of the assist is a row of its own, with XCFA and XCFL stacked at its FBA end. R3, XRST and the two pull-ups stand in their own rows, and MSW, MPD, MPA and MSA each in a thick-oxide ring. SWG and SWA run on separate met3 spines, and SWA has no coupling to FBA. |
 | hoisink_ota | layout/hoisink_ota.py | 119.5 x 430.9 | The input pair is an ABBA quad with a lone dummy at each end, the load diodes and output mirrors are interdigitated in one n-well, XNC and XNO are interdigitated, and the thick-oxide replicas sit in a ring of their own. The ten 425 um preset units set the cell's height. |
 | hoisink_bias | layout/hoisink_bias.py | 62.6 x 91.9 | XMN1 stands in the centre of XMN2A to XMN2D, with a dummy at each end, and XMP1 and XMP2 are interdigitated. |
-| hoisink_assist | layout/hoisink_assist.py | 79.8 x 138.1 | The comparator pair is an ABBA row with dummies, its lvt loads are interdigitated, the eight tail fingers share one diffusion with the halves of XS2N at its ends, and the thick-oxide G2 switch XNS has its own ring. The keeper stands at the riser end of the pull-down row, and XRE is one straight 80 um unit beside the nMOS ring. |
+| hoisink_assist | layout/hoisink_assist.py | 95.2 x 148.5 | The comparator pair is an ABBA row with dummies, its lvt loads are interdigitated, the eight tail fingers share one diffusion with the halves of XS2N at its ends, and the thick-oxide G2 switch XNS has its own ring. The keeper stands at the riser end of the pull-down row, and XRE is one straight 80 um unit beside the nMOS ring. The floor mirror, the thick floor switch and hold pull-downs, and the VLO n-well of the sleep hold, level shifter and M2 replica stand in three rings of their own beside XRE and under XCD. The floor window's gates on rdel_b sit next to XWN2 and XWP2, so rdel_b carries 25.0 fF of wiring (19.0 fF before they were added). |
 
 Each cell passes Magic's full DRC, the kit's KLayout deck and LVS in the sign-off of its configuration (signoff/hoisink_core.toml, hoisink_amp.toml, hoisink_bias.toml and hoisink_assist.toml). The long resistors are straight units with no bend, so Magic extracts them at their drawn length. Thin-oxide and thick-oxide devices never share a ring, and every substrate tap is VSS.
 
@@ -20,13 +20,13 @@ Extraction is C-only, so no simulation shows the resistance of a strap. Each scr
 
 | Cell | Paths | Worst path | Ohm |
 |---|---|---|---|
+| hoisink_assist | 10 | VSS to the hold pull-downs and floor switch | 0.736 |
 | hoisink_divider | 12 | VHI to R3 | 0.717 |
 | hoisink_decap | 2 | VSS to the farthest unit | 0.695 |
 | hoisink_bias | 6 | VSS to R1 and XCR | 0.658 |
 | hoisink_sink | 2 | VSS to the collector mesh | 0.586 |
 | hoisink_ota | 7 | VDD to the loads and output mirrors | 0.507 |
 | hoisink_stage | 3 | VLO to the M1 and M2 sources | 0.422 |
-| hoisink_assist | 7 | VSS to the nMOS logic | 0.368 |
 
 ## Extraction against the schematic
 
@@ -37,8 +37,8 @@ The block benches were run on each extraction and on its schematic (`signoff sim
 | OTA unity-gain frequency, Cc removed (MHz) | 72.7 / 82.3 / 62.7 | 56.6 / 65.2 / 46.8 |
 | decap at 1 MHz, tt (pF) | 300.0 | 307.8 |
 | READY after EN, bias block alone (ns) | 11.4 / 17.8 / 8.7 | 18.9 / 31.2 / 14.2 |
-| assist window from READY, assist drawn, bias and divider schematic (ns) | 67.2 / 79.3 / 57.8 | 72.7 / 90.2 / 62.3 |
-| assist trip point above 3.30 V, same (mV) | 52.8 / 48.8 / 61.8 | 53.0 / 49.3 / 62.1 |
+| assist window from READY, assist, bias and divider all schematic or all drawn (ns) | 70.1 / 84.0 / 60.0 | 76.6 / 96.6 / 65.2 |
+| assist trip point above 3.30 V, same (mV) | 52.7 / 48.8 / 61.8 | 53.0 / 49.3 / 62.1 |
 | assist trip point above 3.30 V, divider drawn, bias and assist schematic (mV) | 52.8 / 48.8 / 61.8 | 52.7 / 48.8 / 61.8 |
 
 The OTA loses a fifth of its bandwidth to about 40 fF more on OUT, 20 fF of it wiring. The decap reads 2.6 % high, mostly because Magic counts the met4 and met5 over each plate against the met3 bottom plate, which the top plate shields in silicon. READY and the assist window are slower because their nodes charge on a few microamps, and each carries 20 to 60 fF of wiring. The divider's ratio is unchanged to every printed digit, and its FB node gains 3.4 fF to VLO and 4.3 fF to VSS.

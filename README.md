@@ -66,7 +66,7 @@ Run the tests and `signoff run` on every configuration (this is the command that
 
     python3 -m pip install -r requirements.txt && make check
 
-`make check` first builds the gm/ID and delay tables of `make tables` into build/gmid and draws every block into build/gds (`make layout`), which the sign-off of every configuration needs. The whole of .ci/run took 768 s on 8 cores on 2026-12-23, in a clean clone of commit af7d3f8 with an empty HOME, with every block of signoff/hoisink.toml extracted.
+`make check` first builds the gm/ID and delay tables of `make tables` into build/gmid and draws every block into build/gds (`make layout`), which the sign-off of every configuration needs. The whole of .ci/run took 847 s on 8 cores on 2026-12-24, in a clean clone of commit 92d62ac with an empty HOME, with every block of signoff/hoisink.toml extracted.
 
 Longer runs stay outside CI, and their results are recorded: `make crossings` runs the block benches, the core, static, loop, wake-up, sink-only, EN-chatter and model benches and the burst at seven corner crossings (doc/crossings.md, about 25 minutes on four cores), `make wakeup-mismatch` runs the wake-up with ten mismatch samples at ss_cold, ff_hot and the three slowest crossings, `make plot-psrr`, `make long-burst` and `make vhi-late` give the supply rejection, bursts of up to 2 us and VHI rising after EN at the three corners, `make en-midburst` runs a burst with EN falling in its middle, `make load-char` characterises the load fixture, and `make layout-png` draws the layout pictures of doc/.
 

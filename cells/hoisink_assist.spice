@@ -99,30 +99,30 @@ XAU an READY VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 XHS G2 hg VLO VLO sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * hold gate, hg at VSS in sleep and at VLO while awake
-XHIP hen_b EN_INT VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHIP hen_b EN_INT VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; small inverter, one gate of load
 XHIN hen_b EN_INT VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XHP1 hg_b hg VLO VLO sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; weak pull-ups, which XHN1 and XHN2 overcome from a 1.71 V gate
 XHP2 hg hg_b VLO VLO sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XHN1 hg_b EN_INT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; flips the pair within a few ns at ss and 125 C
+XHN1 hg_b EN_INT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; ten times the pull-ups' W/L, so the pair flips from 1.71 V of gate drive
 XHN2 hg hen_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * M2 floor
 * replica of M2, a tenth of it on the same gate and source
 * no larger, because its own standing current leaves the mirror, and a fifth of M2 raised the overshoot at ff_hot by 1.6 mV
 XFR fr G2 VLO VLO sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
-XFN fr fr VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; small, so that fr settles within about 2 ns on the replica's 1 uA
+XFN fr fr VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; small, so that fr stays a light node on the replica's current of about 1 uA
 * five times the replica's current against 5 uA from qref, so the pull fades out as M2 reaches about 10 uA,
-* a third of its standing current, and G2 lands 50 to 80 mV above its standing level
+* a third of its standing current, and G2 is left above its standing level
 XFD fd fr VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XFS fd qref VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; half an XQD, 5 uA at tt
-XFM fd fd VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFM fd fd VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; the unit that XFP copies
 
 * floor pull-down
-* 64 times what the reference has left over, 320 uA at tt with M2 off, which brings G2 down
-* from the kick to its floor within 40 ns at ss_cold, where the kick falls short by about 0.5 V
+* 64 times what the reference has left over, 443 uA at tt with M2 off (assist_block), so that at ss_cold,
+* where the kick falls about 0.5 V short, G2 comes down before the standing source lifts VLO out of its band
 XFP fp fd VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=8 ad=8.12 as=10.44 pd=66.32 ps=84.48
 XFW G2 floor fp VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32  ; thick-oxide switch, G2 sits up to VLO
-XFU fp EN_INT VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFU fp EN_INT VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; holds fp at VDD in sleep, as XAU does for XNS
 
 * floor window, from EN until the timeout
 XFGP1 floor_b EN_INT VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

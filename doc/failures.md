@@ -129,8 +129,8 @@ In sleep MEN cuts M3 off, and the 26 pF hold on G2 was left to M1's subthreshold
 
 G2 now sleeps at VLO, held there by a pMOS of about 120 kOhm in the assist, so M1 and M2 carry nothing in sleep. The kick from VLO stops short of the standing level at every corner, and the assist's floor pull-down takes G2 the rest of the way until a replica of M2 reports about 10 uA (doc/assist.md). Hand runs on the way there, with the other blocks extracted:
 - A floor that sensed M2's current on DRIVE acted late, because DRIVE must first charge the mirror's gates from 0 V, and G2 overshot its standing level by 40 to 100 mV at 125 C.
-- A reference of 0.4 uA through a 119-times mirror left the pull-down at 44 uA at ss_cold, and G2 barely moved.
-- A window that opened with the arming delay instead of EN took 410 ns at ff_hot_low, and the standing source lifted VLO before the pull-down started.
+- A reference of about 0.4 uA through a 119-times mirror, by its sizes about 44 uA of pull-down at ss_cold, left G2 nearly where the kick put it.
+- A window that opened with the arming delay instead of EN was slower at ss_cold and ff_hot_low in hand runs, but those ran on a version of the bench whose load latches could start half set, so their figures are not given.
 - A replica of a fifth of M2 draws its own standing current from VLO past the mirror, and the overshoot at ff_hot rose from 148.5 to 150.2 mV. A thick switch that cut the replica outside the window had too little gate drive from 1.71 V at ss and -40 C, so the replica read low, the floor pulled G2 too far, and the wake-up at ss_cold took 250 to 325 ns. The replica is a tenth of M2.
 
 benches/wakeup_sleep.sp also failed on its own. Its two plain operating points ignore .ic and once left the load fixture's latches at their metastable point, where the drivers lifted VLO by 70 mV, and neither .nodeset nor source stepping held at every corner. The fixture is now fed through 1 GOhm for those two points and through 1 mOhm for the transient, whose operating point applies .ic.

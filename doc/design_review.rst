@@ -157,5 +157,10 @@ The plan of hoisink was reviewed before design by readers who had no part in it,
      - misses a row
      - G2 sleeps at VLO, and the assist pulls it to a floor set by an M2 replica.
      - wakeup_sleep rows
+   * - 30
+     - A sleep of 0.5 to 3 us wakes VLO above the band but below the trip, and the OTA's start-up dip holds M3 off (209 to 235 ns).
+     - misses a row
+     - None yet, three attempts recorded, listed as pending.
+     - wakeup_short rows
 
 Two smaller points were folded in. R1 and R2 are 0.69 um wide units, and the static mismatch rows hold with 30 samples at every corner. The sleep path draws about 9 uA in active mode, which the power figure includes.

@@ -1,6 +1,6 @@
 # Wake-up assist
 
-`hoisink_assist` in `cells/hoisink_assist.spice` sets where G2 sleeps and brings it back after EN. In sleep a weak pMOS holds G2 at VLO, so M1 and M2 carry no current and G2 sleeps at the same level however long the sleep and whatever the leakage. When EN rises, the fall of ENB_INT kicks G2 down by about 0.55 V through a third of its hold, which stops short of its standing level at every corner, and the floor pull-down of the assist takes G2 the rest of the way until a replica of M2 reports about a third of M2's standing current. Where VHI is high, the sleep path also rests VLO well above its target, and a second pull-down, gated by a comparator on VLO, keeps G2 down until VLO is within about 55 mV of 3.30 V. Both pull-downs act only in a short window after EN.
+`hoisink_assist` in `cells/hoisink_assist.spice` sets where G2 sleeps and brings it back after EN. In sleep a weak pMOS pulls G2 to VLO, so that after about 10 us of sleep M1 and M2 carry no current and G2 rests at VLO whatever the leakage. When EN rises, the fall of ENB_INT kicks G2 down by about 0.55 V through a third of its hold, which stops short of its standing level at every corner, and the floor pull-down of the assist takes G2 the rest of the way until a replica of M2 reports about a third of M2's standing current. Where VHI is high, the sleep path also rests VLO well above its target, and a second pull-down, gated by a comparator on VLO, keeps G2 down until VLO is within about 55 mV of 3.30 V. Both pull-downs act only in a short window after EN.
 
 | Port | Direction | Notes |
 |---|---|---|
@@ -15,7 +15,7 @@
 
 ## Operation
 
-XHS, a pfet_g5v0d10v5 of 0.42 / 4 um, joins G2 to VLO while EN is low. Its gate hg comes from a level shifter in the VLO domain (XHP1, XHP2, XHN1, XHN2), which holds hg at VSS in sleep and at VLO while awake and draws no static current in either state. It is about 120 kOhm (107 kOhm at ss_cold, 143 kOhm at ff_hot, from an operating point of the schematic device), so G2 reaches VLO within about 10 us of EN falling, and it takes little of the kick in the few nanoseconds before hg rises at wake-up. After a short EN low, such as 100 ns between bursts, G2 has moved only a few percent of the way, and the kick at wake-up returns it close to its standing level.
+XHS, a pfet_g5v0d10v5 of 0.42 / 4 um, joins G2 to VLO while EN is low. Its gate hg comes from a level shifter in the VLO domain (XHP1, XHP2, XHN1, XHN2), which holds hg at VSS in sleep and at VLO while awake and draws no static current in either state. It is about 120 kOhm (107 kOhm at ss_cold, 143 kOhm at ff_hot, from an operating point of the schematic device), so G2 reaches VLO within about 10 us of EN falling, and it takes little of the kick in the few nanoseconds before hg rises at wake-up. After a short EN low, such as 100 ns between bursts, G2 has moved only a few percent of the way, and the kick at wake-up returns it close to its standing level. After 0.5 to 3 us it is part of the way, and VLO has moved from its settled level by up to 37 mV. The wake-up then misses 200 ns at ss_cold after 0.5 us and at ss, 125 C, VDD 1.71 V and VHI 5.25 V after 0.5 to 3 us (benches/wakeup_short.sp, doc/datasheet.md), because VLO wakes above the band but below the comparator's trip.
 
 The floor pull-down measures M2 through XFR, a tenth of M2 on the same gate and source. XFN and XFD mirror five times the replica's current against 5 uA from qref (at tt), and what the reference has left over runs XFM, which XFP copies 64 times into G2 through the thick switch XFW. With M2 off the pull-down is 443 uA at tt (345 uA at ss_cold, 591 uA at ff_hot, assist_block bench). It fades out as M2's current approaches about 10 uA, a third of its standing current, so G2 is left above its standing level, and the loop takes over from there. The floor window opens with EN_INT and closes at the timeout below, and XFU holds the switch's source at VDD in sleep. XFR draws about 3 uA from VLO at standing, which the sink does not see. A fifth of M2 raised the overshoot at ff_hot by 1.6 mV this way (doc/failures.md).
 
@@ -45,7 +45,7 @@ The window is longer than on the earlier drawing of the assist (72.7, 90.1 and 6
 
 By their sizes the comparator, its local bias and the pull-down reference draw about 120 uA from VDD while awake, and the sense string and its switch gate's pull-up 30 uA from VLO and VHI. The floor's reference adds about 5 uA from VDD and its replica about 3 uA from VLO. They were not measured alone. The active power row of the whole regulator reads 2.01 mW at tt. The sleep hold and its level shifter draw no static current, and the sleep current reads 9.32 uA at tt as before.
 
-The rows of the project's own that guard the assist are assist_threshold (35 to 80 mV), assist_window (closed at most 150 ns after EN), assist_edge (the gate below 0.1 of VDD during a load edge 200 ns after EN, wakeup bench), and assist_burst and assist_chatter (under 1 ns of on-time through a burst, and after a 100 ns EN low between two bursts and through the second, benches/enchatter.sp). The sleep hold and the floor are held to the wake-up from the long-sleep state by wakeup_sleep_cold, wakeup_sleep_low_supply and wakeup_sleep_g2_at_vlo (benches/wakeup_sleep.sp), which read 0 ns. A gate driver wired to the inverted arming delay instead of on_b pulls G2 for as long as the regulator is awake and fails static_zero_load, which the planted fault tests/faults/assist_stuck_on.patch shows on the redrawn layout.
+The rows of the project's own that guard the assist are assist_threshold (35 to 80 mV), assist_window (closed at most 150 ns after EN), assist_edge (the gate below 0.1 of VDD during a load edge 200 ns after EN, wakeup bench), and assist_burst and assist_chatter (under 1 ns of on-time through a burst, and after a 100 ns EN low between two bursts and through the second, benches/enchatter.sp). The sleep hold and the floor are held to the wake-up from the long-sleep state by wakeup_sleep_cold, wakeup_sleep_low_supply and wakeup_sleep_g2_at_vlo (benches/wakeup_sleep.sp), which read 0 ns. The wake-up after a short sleep is held by wakeup_short_cold and wakeup_short_hot_high (benches/wakeup_short.sp), which miss 200 ns and are on the pending list. A gate driver wired to the inverted arming delay instead of on_b pulls G2 for as long as the regulator is awake and fails static_zero_load, which the planted fault tests/faults/assist_stuck_on.patch shows on the redrawn layout.
 
 ## Sizes
 

@@ -33,11 +33,11 @@ Each rising edge lifts VLO by 106 to 148 mV, and VLO is back within 20 mV of its
 
 With EN low, the bias block stops, M3's switch opens, the standing source opens, and the OTA's output is held at a replica of M3's standing gate voltage. The divider and R3 then rest VLO at 0.693 of VHI, which is 3.464 V at 5.0 V. The sleep current from both supplies is 9.32 uA at tt, where the specification states its 10 uA limit. It is 8.10 uA at ss_cold and 13.1 uA at ff_hot, where VHI at 5.25 V and low-resistance passives raise the current of the sleep path and of the preset's feed (`signoff sim signoff/hoisink.toml sleep`, extracted core). The preset's feed adds about 0.55 uA of this. At ff_hot 2.4 uA comes from VDD, and 1.2 uA of it is leakage of the wake-up assist's devices in sleep (11.96 uA with the assist left out of the netlist, same bench).
 
-In sleep a weak pMOS in the assist pulls G2 to VLO, so that after about 10 us of sleep M1 and M2 carry no current and G2 rests at VLO whatever the junction leakage. Before that G2 is still on its way from its standing level, and a shorter sleep leaves it part of the way (0.48 V below VLO after 0.5 us at ss_cold, 0.16 V after 3 us at ss, 125 C and VHI 5.25 V). When EN rises, the bias starts within about 15 ns, READY closes the standing source, and the fall of ENB_INT kicks G2 down by about 0.55 V through a third of its hold capacitance. That stops short of G2's standing level at every corner, and the assist's floor pull-down takes G2 the rest of the way, with up to 0.44 mA at tt, until a replica of a tenth of M2 reports about a third of M2's standing current. In sleep the OTA's output is held at a replica of M3's standing gate voltage, fed from VHI so that it follows M3's standing current, and whatever error is left in that preset settles through Cc over a few microseconds. Where VHI is high the sleep path rests VLO and G2 well above their targets (3.64 V at 5.25 V), and the loop alone would take over 200 ns at slow, hot silicon to pull them down. There the wake-up assist (doc/assist.md) acts. Its sense string switches on with EN, its window opens once READY is high and about 25 ns have passed since EN, and while a comparator sees VLO more than 49 to 62 mV above 3.30 V it pulls about 100 uA out of G2, so the sink takes VLO down at full strength. VLO comes to rest within about 20 mV of its settled level, and the loop settles the rest. Below about VHI 4.83 V VLO rests under the trip point and the assist does not act. The assist acts neither during a burst nor after a short EN low, which benches/enchatter.sp and the wake-up bench's load edge 200 ns after EN check at every corner.
+In sleep a weak pMOS in the assist pulls G2 to VLO, so that after about 10 us of sleep M1 and M2 carry no current and G2 rests at VLO whatever the junction leakage. Before that G2 is still on its way from its standing level, and a shorter sleep leaves it part of the way (0.48 V below VLO after 0.5 us at ss_cold and 0.16 V after 3 us at ss, 125 C and VHI 5.25 V, benches/wakeup_short.sp in the clean-clone CI run of commit 8e96ed0, every block extracted). When EN rises, the bias starts within about 15 ns, READY closes the standing source, and the fall of ENB_INT kicks G2 down by about 0.55 V through a third of its hold capacitance. That stops short of G2's standing level at every corner, and the assist's floor pull-down takes G2 the rest of the way, with up to 0.44 mA at tt, until a replica of a tenth of M2 reports about a third of M2's standing current. In sleep the OTA's output is held at a replica of M3's standing gate voltage, fed from VHI so that it follows M3's standing current, and whatever error is left in that preset settles through Cc over a few microseconds. Where VHI is high the sleep path rests VLO and G2 well above their targets (3.64 V at 5.25 V), and the loop alone would take over 200 ns at slow, hot silicon to pull them down. There the wake-up assist (doc/assist.md) acts. Its sense string switches on with EN, its window opens once READY is high and about 25 ns have passed since EN, and while a comparator sees VLO more than 49 to 62 mV above 3.30 V it pulls about 100 uA out of G2, so the sink takes VLO down at full strength. VLO comes to rest within about 20 mV of its settled level, and the loop settles the rest. Below about VHI 4.83 V VLO rests under the trip point and the assist does not act. The assist acts neither during a burst nor after a short EN low, which benches/enchatter.sp and the wake-up bench's load edge 200 ns after EN check at every corner.
 
 VLO is within 20 mV of its settled level, judged against VLO 7.8 us after EN, 73.8 ns after EN at tt, 0 ns at ss_cold and 51.2 ns at ff_hot (`signoff run --release signoff/hoisink.toml`, every block extracted). At ss_cold VHI is 4.75 V, VLO rests 11 mV below its settled level, the comparator of the assist does not act, and the floor pull-down brings G2 down without VLO leaving its band. At the seven crossings it takes at most 161.1 ns (ff_cold, `make crossings`). With ten mismatch samples it takes 0 to 146 ns at ss_cold, 49 to 289 ns at ff_hot, 68 to 84 ns at ss_cold_high, 80 to 172 ns at ss_hot_high and 78 to 676 ns at ff_rc_high (`make wakeup-mismatch`, every block extracted), so two samples at ff_hot and one at ff_rc_high miss 200 ns, where VLO lands up to 21 mV below its settled level and creeps back on Cc's slow tail (doc/failures.md). If your application wakes hoisink with fast silicon hot and VHI near 5.25 V, allow 200 ns before the first burst, and note that three of the fifty mismatch samples run so far miss it.
 
-These figures hold after a long sleep, in which G2 has reached VLO. After a sleep of 0.5 to 3 us the wake-up misses 200 ns at two of the conditions run. At ss_cold it takes 209.3 ns after 0.5 us of sleep, 196.1 ns after 1 us and 0 ns after 3 us. At ss, 125 C, VDD 1.71 V and VHI 5.25 V with high passives it takes 215.4, 230.2 and 235.3 ns after 0.5, 1 and 3 us (benches/wakeup_short.sp, rows wakeup_short_cold and wakeup_short_hot_high, every block extracted). After such a sleep VLO wakes 13 to 37 mV above its settled level, outside the band but below the comparator's trip, so the assist does not act, and the OTA holds M3 off for about 40 ns while its input recovers from the start of its tail current. Both rows are on the pending list. Sleeps between 3 and 10 us were not run. If your application sleeps for less than about 10 us between bursts at slow, hot silicon with VHI near 5.25 V, note that the longest wake-up measured there is 235.3 ns.
+These figures hold after a long sleep, in which G2 has reached VLO. After a sleep of 0.5 to 3 us the wake-up misses 200 ns at two of the conditions run. At ss_cold it takes 209.3 ns after 0.5 us of sleep, 196.1 ns after 1 us and 0 ns after 3 us. At ss, 125 C, VDD 1.71 V and VHI 5.25 V with high passives it takes 215.4, 230.2 and 235.3 ns after 0.5, 1 and 3 us (rows wakeup_short_cold and wakeup_short_hot_high of `signoff run signoff/hoisink.toml`, benches/wakeup_short.sp, clean-clone CI run of commit 8e96ed0, every block extracted). The results page marks them as on the schematic only because the two kit inverters that drive EN in the bench are not extracted. In the failing cases VLO wakes 12.8 to 36.6 mV above its settled level, outside the band but below the comparator's trip, so the assist does not act. In a hand run of the same deck at ss, 125 C, VHI 5.25 V after 3 us, with every block extracted, the OTA's output stayed up to 0.16 V below its preset from about 25 to 60 ns after EN while its input recovered from the start of its tail current, which held M3 well below its standing current. Both rows are on the pending list. Sleeps between 3 and 10 us were not run. If your application sleeps for less than about 10 us between bursts at slow, hot silicon with VHI near 5.25 V, note that the longest wake-up measured there is 235.3 ns.
 
 ![Wake-up from sleep at tt](wakeup_tt.png)
 

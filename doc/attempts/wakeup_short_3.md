@@ -2,7 +2,7 @@
 
 ## Change
 
-When the bias starts, the tail of the OTA falls by about 0.6 V within 5 ns, and through the input pair's gate capacitance it takes FB about 125 mV low. FB recovers through the divider's 96 kOhm over some 30 ns, while VREF, fed from a low impedance, recovers at once, so the OTA holds OUT about 0.17 V below its preset and M3 off for 30 to 40 ns after EN. In this attempt INN of the OTA was fed from VREF through 96 kOhm of res_high_po (0.69 / 201.8 um) with a MIM of 10 x 10 um to VSS, so that INN takes the same kick as FB and the OTA sees it as common mode. The assist was left as built.
+When the bias starts, the tail of the OTA falls by about 0.6 V within 5 ns, and through the input pair's gate capacitance it takes FB about 125 mV low. FB recovers through the divider's 96 kOhm over some 30 ns, while VREF, fed from a low impedance, recovers at once, so the OTA holds OUT up to 0.22 V below its preset and M3 well below its standing current for 30 to 40 ns after EN (hand run after 3 us at ss, 125 C and VHI 5.25 V, with the OTA and assist from their schematics and every other block extracted). In this attempt INN of the OTA was fed from VREF through 96 kOhm of res_high_po (0.69 / 201.8 um) with a MIM of 10 x 10 um to VSS, so that INN takes the same kick as FB and the OTA sees it as common mode. The assist was left as built.
 
 ## Measurement
 

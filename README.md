@@ -32,8 +32,9 @@ The table below is from `signoff run --release signoff/hoisink.toml` on 2026-12-
 | Recovery to within 20 mV after each edge | 100 ns | 87.4 ns (ss_cold) | extracted | met |
 | Current pushed out of VLO across the static window | 500 uA | 317 uA (ff_hot) | extracted | met |
 | Active power at tt, load excluded | 4.5 mW | 2.01 mW | extracted | met |
-| Wake-up from EN to VLO within 20 mV of its settled level | 200 ns | 73.8 ns (tt) | extracted | met |
+| Wake-up from EN after a long sleep, to VLO within 20 mV of its settled level | 200 ns | 73.8 ns (tt) | extracted | met |
 | Wake-up after a long sleep: gmin 1e-14 S at ss_cold, gmin 1e-15 S at tt with both supplies low, and G2 started at VLO | 200 ns | 0 ns | extracted, EN through two kit inverters | met |
+| Wake-up after EN low for 0.5 to 3 us | 200 ns | 209.3 ns (ss_cold, 0.5 us), 235.3 ns (ss, 125 C, VDD 1.71 V, VHI 5.25 V, 3 us) | extracted, EN through two kit inverters | missed |
 | VLO error after a supply ramp | 80 mV | 2.6 mV (ff_hot) | extracted | met |
 | Sleep current at tt | 10 uA | 9.32 uA | extracted | met |
 | Sleep rest of VLO | 3.300 to 3.465 V | 3.291 V (ss_cold), 3.636 V (ff_hot) | extracted | missed, out of reach |
@@ -46,7 +47,7 @@ The table below is from `signoff run --release signoff/hoisink.toml` on 2026-12-
 | Least rejection of VHI and VDD, 10 kHz to 10 MHz | none | 28.2 dB (VHI, ff_hot), 29.4 dB (VDD, ss_cold) | extracted | stretch, printed |
 | Static yield from the model, 3 mismatch samples | none | 100 % | model from extraction | stretch, printed |
 
-The sleep rest cannot meet its window over the whole VHI range with a passive path, as doc/attempts/sleep_rest_1.md shows, and the row is recorded as out of reach. At the seven corner crossings outside the locked corners (doc/crossings.md), with every block extracted, the recovery after an edge at ss_hot (118.2 ns against 100 ns) and the OTA's 60 MHz bandwidth budget are missed, both because the drawn OTA carries more capacitance on its output than its schematic, and the wake-up takes at most 161.1 ns. With ten mismatch samples at each of five corners, two samples at ff_hot (205.6 and 289.3 ns) and one at ff_rc_high (675.5 ns) miss the 200 ns wake-up, where VLO lands up to 21 mV below its settled level after the pull-down and creeps back on Cc's slow tail. The project's own rows of the wake-up assist (doc/assist.md) are met at every corner and crossing. signoff/pending lists every row and planted fault that is not met or not built yet.
+The sleep rest cannot meet its window over the whole VHI range with a passive path, as doc/attempts/sleep_rest_1.md shows, and the row is recorded as out of reach; the wake-up after EN low for 0.5 to 3 us misses 200 ns at ss_cold and at ss, 125 C, VHI 5.25 V (rows wakeup_short_cold and wakeup_short_hot_high of the clean-clone CI run of commit 8e96ed0, same circuit). At the seven corner crossings outside the locked corners (doc/crossings.md), with every block extracted, the recovery after an edge at ss_hot (118.2 ns against 100 ns) and the OTA's 60 MHz bandwidth budget are missed, both because the drawn OTA carries more capacitance on its output than its schematic, and the wake-up takes at most 161.1 ns. With ten mismatch samples at each of five corners, two samples at ff_hot (205.6 and 289.3 ns) and one at ff_rc_high (675.5 ns) miss the 200 ns wake-up, where VLO lands up to 21 mV below its settled level after the pull-down and creeps back on Cc's slow tail. The project's own rows of the wake-up assist (doc/assist.md) are met at every corner and crossing. signoff/pending lists every row and planted fault that is not met or not built yet.
 
 doc/datasheet.md is the user guide: pins, operation, sleep and wake-up, the results at every corner with their plots, the crossings, mismatch, noise, layout and the design choices.
 

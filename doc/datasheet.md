@@ -60,7 +60,7 @@ The figures below are from `signoff run --release signoff/hoisink.toml` on 2026-
 | undershoot in a burst | 80 mV | 8.1 mV | 7.9 mV | 8.0 mV | extracted |
 | recovery after each edge | 100 ns | 60.7 ns | 87.4 ns | 27.5 ns | extracted |
 | current pushed out of VLO, DC | 500 uA | 266 uA | 209 uA | 317 uA | extracted |
-| wake-up from EN | 200 ns | 73.8 ns | 0 ns | 51.2 ns | extracted |
+| wake-up from EN, long sleep | 200 ns | 73.8 ns | 0 ns | 51.2 ns | extracted |
 | VLO error after a supply ramp | 80 mV | 0.5 mV | 2.1 mV | 2.6 mV | extracted |
 | phase margin at standing | 45 degrees | 66.3 | 66.6 | 66.7 | extracted |
 | phase margin at 8 mA | 45 degrees | 57.1 | 58.5 | 59.3 | extracted |
@@ -73,7 +73,7 @@ The figures below are from `signoff run --release signoff/hoisink.toml` on 2026-
 | least rejection of VHI, 10 kHz to 10 MHz | none | 29.3 dB | 29.7 dB | 28.2 dB | extracted |
 | least rejection of VDD, 10 kHz to 10 MHz | none | 38.1 dB | 29.4 dB | 40.2 dB | extracted |
 
-Every binding row is met at every corner except the sleep rest, which no passive path can meet (see below), and the overshoot meets the 150 mV stretch goal at every corner. At ss_cold VHI is 4.75 V, VLO rests within 20 mV of its settled level in sleep, and the wake-up row reads 0 ns. The wake-up from the long-sleep state (benches/wakeup_sleep.sp, EN through two kit inverters, the supplies through 0.5 Ohm and the load fixture attached) reads 0 ns at ss_cold with gmin lowered to 1e-14 S, at tt with both supplies at their low end and gmin at 1e-15 S, and with G2 started at VLO at both. The assist's own rows (doc/assist.md) are met at every corner: its trip point lies 49.3 to 62.1 mV above 3.30 V, its window closes 72 to 117 ns after EN, and it is never on during a burst, after a short EN low or at a load edge 200 ns after EN.
+Every binding row is met at every corner except the sleep rest, which no passive path can meet (see below), and the wake-up after a sleep of 0.5 to 3 us (see Sleep, wake-up and EN timing). The overshoot meets the 150 mV stretch goal at every corner. At ss_cold VHI is 4.75 V, VLO rests within 20 mV of its settled level in sleep, and the wake-up row reads 0 ns. The wake-up from the long-sleep state (benches/wakeup_sleep.sp, EN through two kit inverters, the supplies through 0.5 Ohm and the load fixture attached) reads 0 ns at ss_cold with gmin lowered to 1e-14 S, at tt with both supplies at their low end and gmin at 1e-15 S, and with G2 started at VLO at both. The assist's own rows (doc/assist.md) are met at every corner: its trip point lies 49.3 to 62.1 mV above 3.30 V, its window closes 72 to 117 ns after EN, and it is never on during a burst, after a short EN low or at a load edge 200 ns after EN.
 
 ![Loop gain and phase at tt](loop_gain_tt.png)
 

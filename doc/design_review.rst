@@ -158,7 +158,7 @@ The plan of hoisink was reviewed before design by readers who had no part in it,
      - G2 sleeps at VLO, and the assist pulls it to a floor set by an M2 replica.
      - wakeup_sleep rows
    * - 30
-     - A sleep of 0.5 to 3 us wakes VLO above the band but below the trip, and the OTA's start-up dip holds M3 low (209 to 235 ns).
+     - After a sleep of 0.5 to 3 us VLO wakes high, below the trip, and rises on while the OTA's start-up dip holds M3 low (209 to 235 ns).
      - misses a row
      - None yet, three attempts recorded, listed as pending.
      - wakeup_short rows

@@ -15,7 +15,7 @@
 
 ## Operation
 
-XHS, a pfet_g5v0d10v5 of 0.42 / 4 um, joins G2 to VLO while EN is low. Its gate hg comes from a level shifter in the VLO domain (XHP1, XHP2, XHN1, XHN2), which holds hg at VSS in sleep and at VLO while awake and draws no static current in either state. It is about 120 kOhm (107 kOhm at ss_cold, 143 kOhm at ff_hot, from an operating point of the schematic device), so G2 reaches VLO within about 10 us of EN falling, and it takes little of the kick in the few nanoseconds before hg rises at wake-up. After a short EN low, such as 100 ns between bursts, G2 has moved only a few percent of the way, and the kick at wake-up returns it close to its standing level. After 0.5 to 3 us it is part of the way, and VLO has moved from its settled level by up to 37 mV. The wake-up then misses 200 ns at ss_cold after 0.5 us and at ss, 125 C, VDD 1.71 V and VHI 5.25 V after 0.5 to 3 us (benches/wakeup_short.sp, every block extracted, doc/datasheet.md), because VLO wakes above the band but below the comparator's trip.
+XHS, a pfet_g5v0d10v5 of 0.42 / 4 um, joins G2 to VLO while EN is low. Its gate hg comes from a level shifter in the VLO domain (XHP1, XHP2, XHN1, XHN2), which holds hg at VSS in sleep and at VLO while awake and draws no static current in either state. It is about 120 kOhm (107 kOhm at ss_cold, 143 kOhm at ff_hot, from an operating point of the schematic device), so G2 reaches VLO within about 10 us of EN falling, and it takes little of the kick in the few nanoseconds before hg rises at wake-up. After a short EN low, such as 100 ns between bursts, G2 has moved only a few percent of the way, and the kick at wake-up returns it close to its standing level. After 0.5 to 3 us it is part of the way, and VLO has moved from its settled level by up to 37 mV. The wake-up then misses 200 ns at ss_cold after 0.5 us and at ss, 125 C, VDD 1.71 V and VHI 5.25 V after 0.5 to 3 us (benches/wakeup_short.sp, every block extracted, doc/datasheet.md), because VLO stands up to 36.6 mV above its settled level when EN rises, below the comparator's trip, and goes on rising after EN to a peak up to 49.9 mV above that level.
 
 The floor pull-down measures M2 through XFR, a tenth of M2 on the same gate and source. XFN and XFD mirror five times the replica's current against 5 uA from qref (at tt), and what the reference has left over runs XFM, which XFP copies 64 times into G2 through the thick switch XFW. With M2 off the pull-down is 443 uA at tt (345 uA at ss_cold, 591 uA at ff_hot, assist_block bench). It fades out as M2's current approaches about 10 uA, a third of its standing current, so G2 is left above its standing level, and the loop takes over from there. The floor window opens with EN_INT and closes at the timeout below, and XFU holds the switch's source at VDD in sleep. XFR draws about 3 uA from VLO at standing, which the sink does not see. A fifth of M2 raised the overshoot at ff_hot by 1.6 mV this way (doc/failures.md).
 

@@ -37,7 +37,7 @@ In sleep a weak pMOS in the assist pulls G2 to VLO, so that after about 10 us of
 
 VLO is within 20 mV of its settled level, judged against VLO 7.8 us after EN, 73.8 ns after EN at tt, 0 ns at ss_cold and 51.2 ns at ff_hot (`signoff run --release signoff/hoisink.toml`, every block extracted). At ss_cold VHI is 4.75 V, VLO rests 11 mV below its settled level, the comparator of the assist does not act, and the floor pull-down brings G2 down without VLO leaving its band. At the seven crossings it takes at most 161.1 ns (ff_cold, `make crossings`). With ten mismatch samples it takes 0 to 146 ns at ss_cold, 49 to 289 ns at ff_hot, 68 to 84 ns at ss_cold_high, 80 to 172 ns at ss_hot_high and 78 to 676 ns at ff_rc_high (`make wakeup-mismatch`, every block extracted), so two samples at ff_hot and one at ff_rc_high miss 200 ns, where VLO lands up to 21 mV below its settled level and creeps back on Cc's slow tail (doc/failures.md). If your application wakes hoisink with fast silicon hot and VHI near 5.25 V, allow 200 ns before the first burst, and note that three of the fifty mismatch samples run so far miss it.
 
-These figures hold after a long sleep, in which G2 has reached VLO. After a sleep of 0.5 to 3 us the wake-up misses 200 ns at two of the conditions run. At ss_cold it takes 209.3 ns after 0.5 us of sleep, 196.1 ns after 1 us and 0 ns after 3 us. At ss, 125 C, VDD 1.71 V and VHI 5.25 V with high passives it takes 215.4, 230.2 and 235.3 ns after 0.5, 1 and 3 us (rows wakeup_short_cold and wakeup_short_hot_high of `signoff run signoff/hoisink.toml`, benches/wakeup_short.sp, clean-clone CI run of commit 8e96ed0, every block extracted). The results page marks them as on the schematic only because the two kit inverters that drive EN in the bench are not extracted. In the failing cases VLO wakes 12.8 to 36.6 mV above its settled level, outside the band but below the comparator's trip, so the assist does not act. In a hand run of the same deck at ss, 125 C, VHI 5.25 V after 3 us, with every block extracted, the OTA's output stayed up to 0.16 V below its preset from about 25 to 60 ns after EN while its input recovered from the start of its tail current, which held M3 well below its standing current. Both rows are on the pending list. Sleeps between 3 and 10 us were not run. If your application sleeps for less than about 10 us between bursts at slow, hot silicon with VHI near 5.25 V, note that the longest wake-up measured there is 235.3 ns.
+These figures hold after a long sleep, in which G2 has reached VLO. After a sleep of 0.5 to 3 us the wake-up misses 200 ns at two of the conditions run. At ss_cold it takes 209.3 ns after 0.5 us of sleep, 196.1 ns after 1 us and 0 ns after 3 us. At ss, 125 C, VDD 1.71 V and VHI 5.25 V with high passives it takes 215.4, 230.2 and 235.3 ns after 0.5, 1 and 3 us (rows wakeup_short_cold and wakeup_short_hot_high of `signoff run signoff/hoisink.toml`, benches/wakeup_short.sp, clean-clone CI run of commit 8e96ed0, every block extracted). The results page marks them as on the schematic only because the two kit inverters that drive EN in the bench are not extracted. In the failing cases VLO stands 12.8 to 36.6 mV above its settled level when EN rises, below the assist comparator's trip of 49.3 to 62.1 mV at the locked corners, and after EN it goes on rising to a peak 32.6 to 49.9 mV above that level (the same run's printed en_rest_mv and wake_rise_mv). In a hand run of the same deck at ss, 125 C, VHI 5.25 V after 3 us, with every block extracted, the OTA's output stayed up to 0.16 V below its preset from about 25 to 60 ns after EN while its input recovered from the start of its tail current, which held M3 well below its standing current. Both rows are on the pending list. Sleeps between 3 and 10 us were not run. If your application sleeps for less than about 10 us between bursts at slow, hot silicon with VHI near 5.25 V, note that the longest wake-up measured there is 235.3 ns.
 
 ![Wake-up from sleep at tt](wakeup_tt.png)
 

@@ -195,4 +195,4 @@ With the sleep hold and the floor pull-down, `make wakeup-mismatch` reads 0 to 1
 
 ## The wake-up after a short sleep misses 200 ns
 
-benches/wakeup_short.sp runs the regulator from regulation, holds EN low for 0.5, 1 and 3 us and raises it again. At ss_cold it reads 209.3 ns after 0.5 us, and at ss, 125 C, VDD 1.71 V and VHI 5.25 V with high passives 215.4 to 235.3 ns, with every block extracted. When EN falls, the kick lifts G2 and M2 stops while the standing source is still on, so VLO rises by 10 to 30 mV, and at high VHI it then drifts up towards its sleep rest. G2 takes about 10 us to reach VLO through the sleep hold. A wake within that time starts with VLO 13 to 37 mV high, above the band and below the comparator's trip, so only the loop acts. The OTA makes that slow, because the start of its tail current takes FB about 125 mV low for some 30 ns, and OUT falls about 0.16 V below its preset, which holds M3 well below its standing current for about 40 ns (hand runs of the deck after 3 us at ss, 125 C and VHI 5.25 V, FB read with the OTA and assist from their schematics and OUT with every block extracted). A higher M2 floor, a fast sleep hold and an RC on the OTA's inverting input that matches FB were tried (doc/attempts/wakeup_short_1.md to _3.md). The last mends every short sleep, but the OTA then drives OUT to its clamp after a long sleep at high VHI and VLO falls 110 mV below its target at ff_hot. No change was kept, and the two rows are on the pending list.
+benches/wakeup_short.sp runs the regulator from regulation, holds EN low for 0.5, 1 and 3 us and raises it again. At ss_cold it reads 209.3 ns after 0.5 us, and at ss, 125 C, VDD 1.71 V and VHI 5.25 V with high passives 215.4 to 235.3 ns, with every block extracted. When EN falls, the kick lifts G2 and M2 stops while the standing source is still on, so VLO rises by 10 to 30 mV, and at high VHI it then drifts up towards its sleep rest. G2 takes about 10 us to reach VLO through the sleep hold. In the four failing cases VLO stands 12.8 to 36.6 mV high when EN rises, below the comparator's trip, and goes on rising after EN to 32.6 to 49.9 mV high (printed by the same runs). The OTA makes that slow, because the start of its tail current takes FB about 125 mV low for some 30 ns, and OUT falls about 0.16 V below its preset, which holds M3 well below its standing current for about 40 ns (hand runs of the deck after 3 us at ss, 125 C and VHI 5.25 V, FB read with the OTA and assist from their schematics and OUT with every block extracted). A higher M2 floor, a fast sleep hold and an RC on the OTA's inverting input that matches FB were tried (doc/attempts/wakeup_short_1.md to _3.md). The last mends every short sleep, but the OTA then drives OUT to its clamp after a long sleep at high VHI and VLO falls 110 mV below its target at ff_hot. No change was kept, and the two rows are on the pending list.
